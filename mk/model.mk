@@ -1,0 +1,19 @@
+.PHONY: tables sizing test-model
+
+all: tables sizing
+
+MODEL_TABLES := $(BUILD)/tables/gmid_sg13_hv_nmos.csv $(BUILD)/tables/gmid_sg13_lv_nmos.csv \
+	$(BUILD)/tables/gmid_sg13_lv_pmos.csv $(BUILD)/tables/inverter_delay.csv
+
+tables: $(MODEL_TABLES)
+
+$(MODEL_TABLES) &: scripts/device_tables.py
+	$(PYTHON) scripts/device_tables.py --out $(BUILD)/tables
+
+sizing: $(BUILD)/sizing/sizing.json
+
+$(BUILD)/sizing/sizing.json: scripts/size_output.py scripts/device_tables.py model/pa_model.py
+	$(PYTHON) scripts/size_output.py --out $(BUILD)/sizing
+
+test-model:
+	$(PYTHON) -m pytest -q tests/test_pa_model.py
