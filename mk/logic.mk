@@ -1,0 +1,33 @@
+LOGIC_BUILD := $(BUILD)/pa_ctrl
+LOGIC_RTL := rtl/pa_ctrl_clock_gate.sv rtl/pa_ctrl.sv
+LOGIC_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LOGIC_LIBERTY = $(LOGIC_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+LOGIC_SPICE = $(LOGIC_CELLS)/spice/sg13g2_stdcell.spice
+
+.PHONY: logic test-logic logic-check-kit
+all: logic
+
+logic: $(LOGIC_BUILD)/pa_ctrl.spice $(LOGIC_BUILD)/pa_ctrl.vvp
+
+logic-check-kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@test -f "$(LOGIC_LIBERTY)" || { echo "missing $(LOGIC_LIBERTY)" >&2; exit 1; }
+	@test -f "$(LOGIC_SPICE)" || { echo "missing $(LOGIC_SPICE)" >&2; exit 1; }
+
+$(LOGIC_BUILD)/pa_ctrl_synth.v: $(LOGIC_RTL) scripts/synth_pa_ctrl.tcl | logic-check-kit
+	mkdir -p $(LOGIC_BUILD)
+	TMPDIR=/tmp LIBERTY=$(LOGIC_LIBERTY) RTL_DIR=rtl SYNTH_NETLIST=$@ \
+	  yosys -q -l $(LOGIC_BUILD)/synth.log -c scripts/synth_pa_ctrl.tcl
+
+# bias_on, drv_on and kick switch the analog blocks and get the larger buffer
+$(LOGIC_BUILD)/pa_ctrl.spice: $(LOGIC_BUILD)/pa_ctrl_synth.v scripts/verilog_to_spice.py | logic-check-kit
+	$(PYTHON) scripts/verilog_to_spice.py $< --cells $(LOGIC_SPICE) \
+	  --buffer sg13g2_buf_4 --buffer ready=sg13g2_buf_2 --wire-cap 3f -o $@
+
+# d_cosim runs the first root module it finds, so the root is named here
+$(LOGIC_BUILD)/pa_ctrl.vvp: $(LOGIC_RTL)
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -s pa_ctrl -o $@ $(LOGIC_RTL)
+
+test-logic:
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests/test_verilog_to_spice.py
