@@ -1,0 +1,91 @@
+bias start-up from enable and from a supply ramp
+
+* case a: supply steady, bias_on and kick rise at 200 ns, kick falls at 300 ns
+vlog_a dig_a 0 {vdd}
+vblk_a blk_a 0 {vdd}
+vpa_a pa_a 0 {vdd_pa}
+von_a on_src_a 0 pulse(0 {vdd} 200n 200p 200p 10u 20u)
+vkick_a kick_src_a 0 pulse(0 {vdd} 200n 200p 200p 100n 20u)
+ron_a on_src_a on_in_a 1k
+rkick_a kick_src_a kick_in_a 1k
+xbon_a on_a on_in_a dig_a 0 sg13g2_buf_2
+xbkick_a kick_a kick_in_a dig_a 0 sg13g2_buf_2
+
+xstart_a on_a nb_a pb_a vgb_a blk_a 0 pa_startup
+xbias_a rep_bias_a krep_a vgb_a nb_a pb_a kick_a blk_a 0 pa_bias
+vrep_a rep_bias_a rep_a 0
+xout_a drain_a gate_a rep_a krep_a vgb_a 0 pa_out
+
+* driver coupling capacitor stands in for the driver, low impedance at dc
+xcc1_a gate_a 0 cap_cmim w=57.7u l=57.7u
+xcc2_a gate_a 0 cap_cmim w=57.7u l=57.7u
+* choke at dc
+rchoke_a pa_a drain_a 2
+
+* case b: 1 us supply ramp from 0 V with bias_on tied high and kick low
+vsup_b sup_b 0 pwl(0 0 1u {vdd})
+vpa_b pa_b 0 pwl(0 0 1u {vdd_pa})
+ron_b sup_b on_in_b 1k
+rkick_b 0 kick_in_b 1k
+xbon_b on_b on_in_b sup_b 0 sg13g2_buf_2
+xbkick_b kick_b kick_in_b sup_b 0 sg13g2_buf_2
+
+xstart_b on_b nb_b pb_b vgb_b sup_b 0 pa_startup
+xbias_b rep_b krep_b vgb_b nb_b pb_b kick_b sup_b 0 pa_bias
+xout_b drain_b gate_b rep_b krep_b vgb_b 0 pa_out
+
+xcc1_b gate_b 0 cap_cmim w=57.7u l=57.7u
+xcc2_b gate_b 0 cap_cmim w=57.7u l=57.7u
+rchoke_b pa_b drain_b 2
+
+.control
+save v(blk_a) v(on_a) v(vgb_a) v(gate_a) v(xbias_a.nr) v(xbias_b.nr) v(vgb_b) i(vblk_a) i(vrep_a) i(vpa_a) v(pb_a) v(nb_a) v(pb_b) v(nb_b)
+tran 0.1n 1.6u 0 0.2n
+
+* reference current is read as the voltage across its resistor
+let nr_a_final = v(xbias_a.nr)[length(time) - 1]
+let nr_b_final = v(xbias_b.nr)[length(time) - 1]
+let vgb_final = v(vgb_a)[length(time) - 1]
+
+* time origin a: bias_on at the block crosses half supply
+meas tran t_edge when v(on_a)=0.6 rise=1
+meas tran t_ref_a when v(xbias_a.nr)=$&nr_a_final*0.9 rise=last
+* time origin b: end of the supply ramp
+meas tran t_ref_b when v(xbias_b.nr)=$&nr_b_final*0.9 rise=last
+
+let start_edge_ns = (t_ref_a - t_edge) * 1e9
+let start_ramp_ns = (t_ref_b - 1u) * 1e9
+if start_ramp_ns < 0
+  let start_ramp_ns = 0
+end
+* a reference left in its zero-current state would pass the 90% test on noise
+if nr_a_final < 20m
+  echo case a reference did not start
+  let start_edge_ns = 1e4
+end
+if nr_b_final < 20m
+  echo case b reference did not start
+  let start_ramp_ns = 1e4
+end
+
+let start_ns = start_edge_ns
+if start_ramp_ns > start_ns
+  let start_ns = start_ramp_ns
+end
+
+let vgb_error = abs(v(vgb_a) / vgb_final - 1)
+meas tran t_vgb when vgb_error=0.02 cross=last
+let vgb_settle_ns = (t_vgb - t_edge) * 1e9
+
+meas tran i_rep avg i(vrep_a) from=1.5u to=1.6u
+meas tran i_out avg i(vpa_a) from=1.5u to=1.6u
+meas tran i_pd avg i(vblk_a) from=100n to=190n
+let iq_rep_ua = i_rep * 1e6
+let iq_out_ma = -i_out * 1e3
+let ipd_ua = -i_pd * 1e6
+let vgb_v = vgb_final
+let headroom_mv = (v(blk_a)[0] - vgb_final) * 1e3
+
+print start_ns start_edge_ns start_ramp_ns vgb_settle_ns iq_rep_ua iq_out_ma vgb_v headroom_mv ipd_ua
+.endc
+.end

@@ -1,0 +1,24 @@
+.subckt pa_out drain gate rep kick_rep vgb vss
+
+* output device, 140 fingers of 5 um
+* 700 um carries the 28 mA knee current in saturation at ss_hot, about 4 mA quiescent
+xmout drain gate vss vss sg13_hv_nmos w=700u l=0.6u ng=140 ad=133p as=134.5p pd=753.2u ps=763.8u
+
+* replicas in the same finger array
+xmrep rep vgb vss vss sg13_hv_nmos w=5u l=0.6u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xmkick kick_rep vgb vss vss sg13_hv_nmos w=50u l=0.6u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u
+
+* end dummies
+xmdum1 vss vss vss vss sg13_hv_nmos w=5u l=0.6u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xmdum2 vss vss vss vss sg13_hv_nmos w=5u l=0.6u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+
+* gate resistor, about 1 kohm
+xrb vgb gate vss rppd w=1u l=3.6u
+
+* wire loads, estimated
+xw1 drain vss cparasitic c=60f
+xw2 gate vss cparasitic c=40f
+xw3 vgb vss cparasitic c=10f
+xw4 rep vss cparasitic c=5f
+xw5 kick_rep vss cparasitic c=5f
+.ends
