@@ -1,0 +1,79 @@
+ginger-burst output power, gain, efficiency and device stress at 2.44 GHz
+.include $ROOT/circuits/pa_core.spice
+
+.param f0=2.44e9 pav_dbm=-4
+.param vsig={2*sqrt(2*50*1e-3*10**(pav_dbm/10))}
+
+* supplies
+vsup vdd 0 {vdd}
+vsuppa vdd_pa 0 {vdd_pa}
+
+* control inputs, held on from the operating point, through kit buffers
+venable en_src 0 {vdd}
+renable en_src en_in 1k
+xbufb bias_on en_in vdd 0 sg13g2_buf_2
+xbufd drv_on en_in vdd 0 sg13g2_buf_2
+vkick kick_in 0 0
+xbufk kick kick_in vdd 0 sg13g2_buf_2
+
+* 50 ohm source with -4 dBm available, 50 ohm load
+vsrc src 0 dc 0 sin(0 {vsig} {f0} 0.2n)
+rsrc src rfin 50
+rload rfout 0 50
+
+xpa rfin rfout bias_on drv_on kick vdd vdd_pa 0 pa_core
+
+.control
+save v(rfout) v(xpa.drain) v(xpa.gate) v(xpa.in) v(xpa.xdrv.x1) v(xpa.xdrv.x2) v(xpa.xdrv.x3) v(xpa.vgb) i(vsup) i(vsuppa) v(vdd) v(vdd_pa)
+tran 2p 150n
+
+* window: the last 20 carrier cycles, from 141.803 ns
+linearize v(rfout) v(xpa.drain) v(xpa.gate) v(xpa.in) v(xpa.xdrv.x1) v(xpa.xdrv.x2) v(xpa.xdrv.x3) i(vsup) i(vsuppa) v(vdd) v(vdd_pa)
+let t1 = 150n - 20/2.44e9
+let t2 = 150n
+
+* fundamental of the load voltage
+let vcos = v(rfout)*cos(2*pi*2.44e9*time)
+let vsin = v(rfout)*sin(2*pi*2.44e9*time)
+meas tran qcos integ vcos from=141.803n to=150n
+meas tran qsin integ vsin from=141.803n to=150n
+let amplitude = 2*sqrt(qcos^2 + qsin^2)/(t2 - t1)
+let pout_w = amplitude^2/(2*50)
+let pout_dbm = 10*log10(pout_w/1e-3)
+let gain_db = pout_dbm + 4
+
+* supply power over the same window
+let ppa = -v(vdd_pa)*i(vsuppa)
+let pcore = -v(vdd)*i(vsup)
+meas tran ppa_w avg ppa from=141.803n to=150n
+meas tran pcore_w avg pcore from=141.803n to=150n
+let de_pct = 100*pout_w/ppa_w
+let pdc_mw = 1e3*(ppa_w + pcore_w)
+
+* stress: thick-oxide output device rated 3.3 V, thin-oxide devices 1.65 V
+* ngspice max() takes one vector, so pairs use (a + b + |a - b|)/2
+let vdg = v(xpa.drain) - v(xpa.gate)
+meas tran drain_max max v(xpa.drain) from=141.803n to=150n
+meas tran vdg_max max vdg from=141.803n to=150n
+meas tran gate_max max v(xpa.gate) from=141.803n to=150n
+meas tran gate_min min v(xpa.gate) from=141.803n to=150n
+let hv_a = (drain_max + vdg_max + abs(drain_max - vdg_max))/2
+let hv_b = (gate_max - gate_min + abs(gate_max + gate_min))/2
+let stress_hv = (hv_a + hv_b + abs(hv_a - hv_b))/2/3.3
+
+* every thin-oxide node of the driver against both rails
+let lv_span = 0*time
+foreach node v(xpa.in) v(xpa.xdrv.x1) v(xpa.xdrv.x2) v(xpa.xdrv.x3)
+  let above = $node
+  let below = v(vdd) - $node
+  let lv_span = (lv_span + above + abs(lv_span - above))/2
+  let lv_span = (lv_span + below + abs(lv_span - below))/2
+end
+meas tran lv_max max lv_span from=141.803n to=150n
+let stress_lv = lv_max/1.65
+let stress_ratio = (stress_hv + stress_lv + abs(stress_hv - stress_lv))/2
+
+print pout_dbm gain_db de_pct pdc_mw stress_ratio
+print drain_max gate_max gate_min stress_hv stress_lv
+.endc
+.end

@@ -1,0 +1,18 @@
+.subckt pa_match rfin in drain rfout vdd_pa vss
+
+* input network, 50 ohm up to the driver input
+xcblk rfin nin1 cap_cmim w=40u l=40u          ; dc block, about 2.4 pF
+lin nin1 nin2 5n                             ; series element of the low-pass step-up
+rin nin2 in 6.39                             ; q = 12 at 2.44 GHz
+xcin in vss cap_cmim w=12u l=12u              ; shunt element with the inverter input
+
+* choke, shunt element of the output match
+lch vdd_pa nch 4.6n
+rch nch drain 5.88                           ; q = 12, its dc drop counts
+
+* drain tank capacitor, sets the loaded q against choke loss
+xcd drain vss cap_cmim w=14u l=14u
+
+* series element and dc block to the load
+xcs1 drain rfout cap_cmim w=33.5u l=33.5u
+.ends
