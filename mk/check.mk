@@ -1,0 +1,23 @@
+.PHONY: setup typical test test-python signoff
+
+# debian packages, then the python packages that the project imports
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make >/dev/null
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# the whole amplifier with its sequencer, enabled from power-down at the typical corner
+typical: logic
+	signoff sim signoff/pa.toml enable --corner tt --samples 0
+
+test-python:
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# only SIGNOFF PASS is a sign-off; OPEN means every failure is on signoff/pending
+signoff: all
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run signoff/pa.toml 2>&1 | tee $(BUILD)/signoff.log
+	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "verdict is not PASS or OPEN" >&2; exit 1; }
+
+test: test-python signoff
