@@ -1,24 +1,38 @@
 # Bias, replica and start-up
 
-The output device takes its DC gate level from a replica in its own finger array. pa_bias holds a self-biased constant-gm reference, feeds the replica from a PMOS mirror, and charges vgb quickly through a kick replica. pa_startup starts the reference and clamps every bias node in power-down.
+The output device takes its DC gate level from a replica finger in its own array. pa_bias holds a threshold-referenced current reference, feeds the replica from a PMOS mirror, and closes a servo loop that drives vgb so that the replica carries exactly the feed current. The replica drain is held about 0.5 V below vgb, which leaves the feed in saturation at every corner. During kick, a ten-finger kick replica and ten times the feed current join the loop, and a boost path charges vgb, Cf and the output gate. pa_startup starts the reference and clamps the bias nodes in power-down.
 
 ## Reference
 
-The reference is a beta multiplier with thin-oxide devices of L = 1 um and longer. The NMOS pair has a 4:1 ratio and a 6.6 kohm rppd resistor in the source of the wide device. Its PMOS unit (20/1 um) sets 28 uA at tt. The NMOS devices are kept at a low W/L (1 and 4 squares) because the wide device holds the full supply from pb in power-down, and a 20 square device leaked 0.3 uA at ff_hot.
+The reference current is the gate-source voltage of xmn1 (10/1 um, near threshold) across xr, a 9 kohm rppd resistor. xmn2 (8/2 um) is a source follower from nb onto xr, and the PMOS pair xmp1 and xmp2 returns the resistor current to xmn1, so the loop settles where both carry the same current. The current is 40 uA at tt. The gate-source voltage falls with temperature and in the fast corner, which nearly offsets the resistor corners, so the replica current stays between 76 and 93 uA over the corners. A constant-gm reference, used before, followed mobility and gave 17 to 45 uA.
 
-nb and pb are the reference rails. pa_startup uses nb to sense that the reference is running, and clamps both rails in power-down.
+nb sits at the sum of two gate-source voltages, 0.76 to 1.05 V. At ss_cold this leaves xmp2 only 0.09 V, and the reference loses about 4% of its current there, which the results include. Doubling xmn2 restores it but raises the power-down current at ff_hot to 0.26 uA, because xmn2 holds the full supply with its gate at 0 V.
 
-## Replica and kick
+Every PMOS mirror is built from the same unit of 5/0.5 um at 20 uA, and pb is their gate rail. pa_startup senses nb to see that the reference runs.
 
-One PMOS unit feeds the 1-finger replica in pa_out. The replica drain (rep) is tied to vgb through a 100 ohm rppd link that carries no DC current, so the replica is diode-connected. Cf (5 pF MIM) filters vgb, and Rb (1 kohm) carries vgb to the output gate. The output device therefore carries 140 times the replica current, plus about 5% from its higher drain voltage.
+## Replica servo
 
-While kick is high, ten PMOS units feed the 10-finger kick replica (kick_rep), and a PMOS pass device joins kick_rep to vgb. The gate of the ten units is switched between pb and vdd by a transmission gate and a pull-up. Eleven fingers then carry eleven units of current, so vgb is charged at the final current density and does not step when kick falls. With kick low, the pass device opens and the kick replica discharges kick_rep by itself.
+Four units (xmp3, 85 uA at tt) feed the replica drain rep. rep drives the gate of xmf, a PMOS source follower whose source is vgb, and one unit (xmpu) biases the follower. The loop therefore sets vgb so that the replica sinks the whole feed current, and no DC current leaves rep. rep sits about 0.5 V below vgb, between 0.43 and 0.56 V over the corners, so the feed keeps at least 0.57 V across it.
+
+xrz and xcc (2 kohm and 1 pF) at rep make rep the dominant pole and add a zero that keeps the follower and the vgb network out of the crossover. Cf is 2 pF. Rb (1 kohm) carries vgb to the output gate.
+
+The output device runs with its drain near the supply and the replica near 0.5 V, so the output device carries 150 to 158 times the replica current instead of 140 times.
+
+## Charge boost and kick
+
+While vgb is below its final value the replica is starved and rep rises toward vdd. rep drives xmg, a thick-oxide NMOS whose drain current is mirrored 1:4 by xmd and xmo into vgb. It delivers several hundred microamperes while rep is high and turns itself off as the loop settles, when xmg carries at most 1.8 uA (ss_hot). xmg is a thick-oxide device so that its threshold tracks the output device and stays above rep in steady state.
+
+While kick is high, pkick is joined to pb by a transmission gate, forty units (xmk1) feed kick_rep, and xmsw joins kick_rep to rep. Eleven units per finger then flow into eleven fingers, so the loop holds the same vgb with eleven times the replica transconductance. When kick falls, pkick is pulled to vdd and xmsw opens. The kick feed and kick replica leave together, so vgb does not step.
+
+Note that nothing that carries current into vgb is switched at kick fall, and the boost turns off by itself. Variants that switched the kick feed at its drain, or a kick pull-up on vgb, disturbed pb or vgb when kick fell.
 
 ## Start-up and power-down
 
-When bias_on rises, the clamps release and a weak pull-up (0.5/4 um) raises the sense node. The sense node turns on a 4/0.13 um NMOS that pulls pb down and starts the reference. When nb carries the reference current, the sense device (2/1 um, gate on nb) pulls the sense node low and the injection stops. The same path starts the reference on a supply ramp with bias_on high.
+When bias_on rises, the clamps release and a weak pull-up (0.5/4 um) raises the sense node. The sense node turns on a 4/0.13 um NMOS that pulls pb down and starts the reference. When nb rises, the sense device (2/1 um, gate on nb) pulls the sense node low and the injection stops. The same path starts the reference on a supply ramp with bias_on high.
 
-With bias_on low, pb is clamped to vdd, nb and vgb to vss, and the sense node to vss. Every current of the two blocks is then off, and the output device is off because its gate discharges through Rb.
+With bias_on low, pb is clamped to vdd and nb and vgb to vss. A floating rep would turn on xmg, so rep is pulled to vss by xmcr while nb is low. Its gate node is held high by a 0.5/8 um PMOS and pulled low by an NMOS on nb while the reference runs. The output device is off because its gate discharges through Rb.
+
+The DC operating point with bias_on high and kick low is the enabled state at every corner (op_error_pct below 0.2%).
 
 ## Ports
 
@@ -29,8 +43,9 @@ With bias_on low, pb is clamped to vdd, nb and vgb to vss, and the sense node to
 | pa_out | rep | input | replica drain |
 | pa_out | kick_rep | input | kick replica drain |
 | pa_out | vgb | input | replica gates and the far end of Rb |
-| pa_bias | rep, kick_rep, vgb | output | to pa_out |
-| pa_bias | nb, pb | inout | reference rails, shared with pa_startup |
+| pa_bias | rep, kick_rep | inout | replica drains, fed by the mirror |
+| pa_bias | vgb | output | servo output to pa_out |
+| pa_bias | nb, pb | inout | reference nodes, shared with pa_startup |
 | pa_bias | kick | input | logic at vdd, high for 94 to 125 ns after en |
 | pa_startup | bias_on | input | logic at vdd, low for power-down |
 | pa_startup | nb, pb, vgb | inout | start-up injection and clamps |
@@ -39,9 +54,9 @@ The output device has 140 fingers of 5 um (700 um, L = 0.6 um). The replica has 
 
 ## Testbench
 
-The startup testbench holds two copies of pa_bias, pa_startup and pa_out. The output gate is loaded with 10 pF of MIM in place of Cc, and the drain is fed from vdd_pa through 2 ohm. bias_on and kick reach the blocks through sg13g2_buf_2 cells driven through 1 kohm with 200 ps edges.
+The startup testbench holds four copies of pa_bias, pa_startup and pa_out. The output gate is loaded with 15 pF of MIM to vss in place of Cc and the driver, and the drain is fed from vdd_pa through 2 ohm. bias_on and kick reach the blocks through sg13g2_buf_2 cells driven through 1 kohm with 200 ps edges.
 
-In case a the supply is steady, and bias_on and kick rise together, kick staying high for 100 ns. The time origin is bias_on at the block crossing 0.6 V. In case b both supplies ramp from 0 V over 1 us with bias_on tied high and kick low, and the time origin is the end of the ramp. The reference current is read as the voltage across its resistor. A time that falls before the end of the ramp is printed as 0, and a reference whose final current stays near zero makes start_ns 10000.
+In case a the supply is steady, and bias_on and kick rise together, kick staying high for 100 ns. The time origin is bias_on at the block crossing 0.6 V. In case b both supplies ramp from 0 V over 1 us with bias_on tied high and kick low, and the time origin is the end of the ramp. The reference current is read as the voltage across its resistor. A time that falls before the end of the ramp is printed as 0, and a reference whose resistor voltage stays below 0.1 V makes start_ns 10000. Cases c and d start enabled from the operating point, with kick low and high, and take a 4 uA step into rep through 100 kohm at 300 ns.
 
 | Figure | Meaning |
 |---|---|
@@ -50,35 +65,50 @@ In case a the supply is steady, and bias_on and kick rise together, kick staying
 | iq_rep_ua | replica current in steady state |
 | iq_out_ma | output device current in steady state |
 | vgb_v | vgb in steady state |
-| headroom_mv | supply minus vgb, the voltage across the replica feed |
-| ipd_ua | supply current of pa_bias and pa_startup with bias_on low |
+| headroom_mv | supply minus vgb, what a diode-connected replica would leave its feed |
+| ibias_ua | supply current of pa_bias and pa_startup, enabled |
+| ipd_ua | supply current of pa_bias, pa_startup and pa_out with bias_on low |
+| op_error_pct | vgb at the operating point of case c against the final vgb of case a |
+| step_mv, overshoot_pct | vgb step and its overshoot above the final value, case c |
+| step_kick_mv, overshoot_kick_pct | the same with kick high, case d |
 
 ## Results
 
 All figures are from the schematic, each from `signoff sim CONFIG startup --corner X` with the cells pa_out, pa_bias and pa_startup.
 
-| Corner | start_ns | vgb_settle_ns | iq_rep_ua | iq_out_ma | vgb_v | headroom_mv | ipd_ua |
-|---|---|---|---|---|---|---|---|
-| tt | 5.2 | 73 | 28.1 | 4.10 | 0.866 | 334 | 0.003 |
-| ss_cold | 29.3 | 327 | 16.7 | 2.45 | 0.884 | 256 | 0.0001 |
-| ss_hot | 42.4 | 167 | 29.1 | 4.19 | 0.915 | 225 | 0.009 |
-| ff_cold | 3.6 | 50 | 25.5 | 3.84 | 0.809 | 451 | 0.002 |
-| ff_hot | 4.4 | 53 | 44.9 | 6.54 | 0.864 | 396 | 0.105 |
+| Corner | start_ns | vgb_settle_ns | iq_rep_ua | iq_out_ma | vgb_v | headroom_mv | ibias_ua | ipd_ua |
+|---|---|---|---|---|---|---|---|---|
+| tt | 12.8 | 22.0 | 84.8 | 13.07 | 1.060 | 141 | 190 | 0.005 |
+| ss_cold | 6.7 | 47.8 | 84.6 | 12.70 | 1.104 | 36 | 168 | 0.0002 |
+| ss_hot | 16.1 | 54.6 | 75.8 | 11.39 | 1.105 | 35 | 161 | 0.012 |
+| ff_cold | 8.2 | 11.2 | 92.8 | 14.49 | 0.998 | 262 | 212 | 0.004 |
+| ff_hot | 8.9 | 10.5 | 78.2 | 12.34 | 0.992 | 268 | 185 | 0.167 |
 
-start_ns meets the specification's 50 ns at every corner. In case b the reference reaches 90% before the supply ramp ends at every corner. The power-down current meets its 0.3 uA budget at ff_hot.
-
-The replica current follows the constant-gm reference, which rises with temperature because mobility falls. The quiescent current of the output device is therefore 2.45 mA at ss_cold and 6.54 mA at ff_hot, not 4 mA at every corner. At ss_cold the low current also leaves vgb short of its final value when kick falls, and the replica alone then finishes the charge. vgb settles in 327 ns there, against 70 ns in the enable timeline of the architecture.
+start_ns meets 50 ns at every corner, and in case b the reference reaches 90% before the supply ramp ends. vgb settles within the 70 ns of the enable timeline, the quiescent current stays between 11.4 and 14.5 mA, and the power-down current meets its 0.3 uA budget at ff_hot.
 
 ## Replica headroom
 
-The diode-connected replica leaves vdd minus vgb across its PMOS feed. A DC operating point was run outside the project with one 20/1 um PMOS unit, mirrored from a 30 uA diode into the 5/0.6 um replica, and the results follow.
+At 85 uA a finger the replica needs vgb = 1.10 V at ss_cold and ss_hot, so a diode-connected replica would leave 35 mV across its feed (headroom_mv). No PMOS feed holds its current there, because even in weak inversion it would lose about a third at 85 C. The replica drain is therefore separated from its gate by the servo, and the feed keeps 0.57 to 0.59 V at ss_cold and ss_hot. The replica current at ss_cold (84.6 uA) is within 0.3% of tt, and is set by the reference alone.
 
-| Corner | vgb (V) | feed current (uA) | same unit at 0.54 V drain-source (uA) |
+## Servo stability
+
+The step responses of cases c and d show one overshoot and no undershoot after it. Waveforms of vgb_c and vgb_d from the same deck show the peak 65 to 100 ns after the step and no crossing of the final value after the peak at tt and ss_cold.
+
+| Corner | step_mv | overshoot_pct | step_kick_mv | overshoot_kick_pct |
+|---|---|---|---|---|
+| tt | 8.94 | 5.6 | 0.88 | 0.23 |
+| ss_cold | 7.13 | 2.9 | 0.88 | 0 |
+| ss_hot | 10.3 | 3.9 | 1.14 | 0.09 |
+| ff_cold | 7.25 | 4.4 | 0.69 | 0 |
+| ff_hot | 11.1 | 6.7 | 1.06 | 0.21 |
+
+## Whole amplifier
+
+The rf bench (`signoff sim CONFIG rf --corner X --samples 0` with the cells pa_out, pa_driver, pa_bias, pa_startup and pa_match) gives the figures below with these blocks.
+
+| Corner | pout_dbm | de_pct | pdc_mw |
 |---|---|---|---|
-| tt | 0.871 | 29.24 | 30.09 |
-| ss_cold | 0.936 | 28.02 | 29.80 |
-| ss_hot | 0.912 | 28.41 | 29.89 |
-| ff_cold | 0.825 | 29.72 | 30.36 |
-| ff_hot | 0.802 | 29.92 | 30.36 |
+| tt | 7.62 | 35.0 | 24.8 |
+| ss_hot | 2.60 | 13.6 | 17.9 |
 
-About 0.2 V is left at ss_cold, not 40 mV. The feed is at the edge of saturation there, because its output conductance at 0.19 to 0.24 V is about three times that at 0.5 V, and the replica current is 6% below that of the same unit with ample drain voltage (3% at tt). The kick feed has the same headroom and the same loss, so the density match at kick fall holds. The replica drain has not been separated from its gate. A servo on vgb was not built, because a simple follower or transconductor loop has two high-impedance poles on rep and on the 5 pF vgb node and needs either a large capacitor at rep or a loop slower than the enable time.
+At ss_hot the gate swing amplitude is 0.29 V, which the driver sets. With the driver's middle stage at its earlier symmetric sizing (30/65 um), the same deck gives a 0.44 V amplitude, 6.09 dBm and 27.9% at ss_hot. In the rf bench the driver pulls vgb up to 53 mV above its final value when it starts, and the servo brings it back within 2% by about 50 ns.
