@@ -15,11 +15,15 @@ xm1n x1 in vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=
 xm1p x1 in vdrv vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 xrf x1 in vss rppd w=0.5u l=37u       ; about 20 kohm, keeps the input pole far below 2.44 GHz
 
-* taper, about 3.5 per stage
-* a middle stage with the same trip point as the self-biased input stage leaves x3 undefined at idle, and the
-* crowbar current through vdrv then closes a slow relaxation loop
-xm2n x2 x1 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 ad=4.18p as=5.83p pd=23.52u ps=35.12u
-xm2p x2 x1 vdrv vdd sg13_lv_pmos w=84u l=0.13u ng=14 ad=15.96p as=17.76p pd=89.32u ps=101.9u     ; trip point above the input stage's, so x3 rests low when the input is idle
+* middle inverter, ac coupled and self-biased on its own
+* with a dc-coupled middle stage the idle chain rests on a trip point, and the crowbar
+* current through vdrv then closes a slow relaxation loop
+xc12 x1 x1b cap_cmim w=26u l=26u                       ; 1 pF, five times the stage input
+xm2n x2 x1b vss vss sg13_lv_nmos w=30u l=0.13u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u
+xm2p x2 x1b vdrv vdd sg13_lv_pmos w=65u l=0.13u ng=12 ad=12.35p as=13.98p pd=69.56u ps=80.99u
+xrf2 x2 x1b vss rppd w=0.5u l=37u
+
+* last inverter, about 3.5 above the middle one
 xm3n x3 x2 vss vss sg13_lv_nmos w=100u l=0.13u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u
 xm3p x3 x2 vdrv vdd sg13_lv_pmos w=220u l=0.13u ng=44 ad=41.8p as=43.3p pd=236.7u ps=247.3u
 
@@ -30,6 +34,7 @@ xcc3 x3 out cap_cmim w=57u l=57u
 
 * wire loads, estimated
 xw1 x1 vss cparasitic c=5f
+xw1b x1b vss cparasitic c=5f
 xw2 x2 vss cparasitic c=15f
 xw3 x3 vss cparasitic c=40f
 xw4 out vss cparasitic c=30f

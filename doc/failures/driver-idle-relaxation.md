@@ -2,8 +2,10 @@
 
 Seen: with the RF input idle and the amplifier enabled, the idle bench at tt read -35.0 dBm at the load and a late-window power 29.7 dB above the early one. The driver output x3 crept from 0 V to the supply over about 50 ns and then snapped back, every 75 ns, dragging the output gate and vgb with it.
 
-Cause: the middle inverter of the taper had the same n/p ratio as the self-biased input inverter, so its trip point sat on the input stage's operating point. With no input, x2 and x3 rested in the high-gain region, the last stage drew crowbar current, and the droop of the header-fed vdrv moved the trip points. That supply feedback closed a slow loop.
+Cause: the middle inverter of the taper was DC-coupled to the self-biased input inverter and had the same n/p ratio, so its trip point sat on the input stage's operating point. With no input, x2 and x3 rested in the high-gain region, the last stage drew crowbar current, and the droop of the header-fed vdrv moved the trip points. That supply feedback closed a slow loop.
 
-Fix: the middle stage was skewed (22/84 um instead of 30/65 um), which moves its trip point above the input stage's, so x3 rests low when the input is idle. At -4 dBm drive the skew costs 0.06 dB of output power at tt. A schematic run of the RF path with the gate bias taken from an ideal 0.86 V source (a development deck that is not kept) gave 6.52 dBm before and 6.46 dBm after.
+First fix, withdrawn: the middle stage was skewed (22/84 um) so that x3 rested low at idle. The idle bench then read -108.9 dBm at tt, but the skew narrowed the drive pulses where the input stage's swing is small, and the gate swing at ss_hot fell to 0.29 V amplitude (2.6 dBm output).
 
-Run: `signoff sim signoff/pa.toml idle --corner tt` gives out_dbm = -108.9 and growth_db = 0.02.
+Fix: the middle inverter is AC-coupled through a 1 pF MIM and self-biased through its own 20 kohm rppd, so it rests at its own trip point whatever the input stage does, and no DC path joins the stages. The idle bench reads -122.8 dBm at tt with no growth, and the rf bench gives 5.95 dBm at ss_hot.
+
+Runs: `signoff sim signoff/pa.toml idle --corner tt` and `signoff sim signoff/pa.toml rf --corner ss_hot`.
