@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of ginger-burst was reviewed before any circuit was designed, and a second set of cases was raised later against the same plan. Each row below is a fault that was shown with a concrete failing case, the fix taken in the design, and the bench or test that now covers it. Rows D1 and D2 are faults that only the first simulations of the whole amplifier showed. Their notes are in doc/failures.
+The plan of ginger-burst was reviewed before any circuit was designed, and a second set of cases was raised later against the same plan. Each row below is a fault that was shown with a concrete failing case, the fix taken in the design, and the bench or test that now covers it. Rows D1 to D3 are faults that only the first simulations of the whole amplifier showed. Their notes are in doc/failures.
 
 .. list-table::
    :header-rows: 1
@@ -59,9 +59,9 @@ The plan of ginger-burst was reviewed before any circuit was designed, and a sec
      - rf at tt (dc_power)
    * - R1
      - A diode-connected replica at ss_cold leaves about 40 mV across its PMOS feed and the kick source, so neither stays in saturation.
-     - (see fix)
-     - The case overstates the loss. A hand run gave vgb = 0.934 V at ss_cold and 5.7 uA/um, which leaves about 0.2 V across the feed, not 40 mV. The feed then sits at the edge of saturation and delivers 6% less current than with ample drain voltage (3% at tt). The bias was reworked, see doc/bias.md.
-     - startup at every corner (iq_rep_ua and headroom_mv printed)
+     - serious
+     - For the plan's 4 mA the case overstates the loss: vgb was 0.934 V at ss_cold, which leaves about 0.2 V, and the feed lost 6% of its current. Once the quiescent current was raised to about 13 mA (row D2), vgb reached 1.10 V at ss and the headroom fell to 35 mV, so the case then held in full. The replica drain is now separated from its gate, and a PMOS follower servo drives vgb with the replica drain about 0.5 V below it (see the bias reference, Replica servo).
+     - startup at every corner (iq_rep_ua, headroom_mv, step overshoot of the servo with kick low and high)
    * - R2
      - The idle bench had no stimulus and took only the 2.44 GHz component over 8.2 ns, so an oscillation at 1.83 GHz, or one that never started, would pass.
      - serious
@@ -70,10 +70,15 @@ The plan of ginger-burst was reviewed before any circuit was designed, and a sec
    * - D1
      - With the RF input idle, the driver's middle stage rested on the input stage's trip point, and the header-fed supply closed a slow relaxation loop (-35 dBm at the load at tt).
      - serious
-     - The middle stage is skewed so that x3 rests low at idle.
-     - idle at every corner
+     - The middle stage is AC-coupled and self-biased on its own, so it rests at its own trip point. A skewed middle stage was tried first and cost 3 dB of output power at ss_hot.
+     - idle at every corner (stability, idle_growth)
    * - D2
      - The inverter driver through Cc gives about 0.45 V of gate swing amplitude, not 0.55 V, so at a 4 mA quiescent current the output power at ss_hot was 4.3 dBm.
      - fatal
-     - The quiescent current was raised to about 12 mA and the last driver stage and Cc enlarged.
+     - The quiescent current was raised to about 13 mA at tt (replica servo, row R1), Cc to 14.7 pF, and every driver stage enlarged (row D3).
      - rf at ss_hot and ss_cold (output_power)
+   * - D3
+     - At ff_hot the last inverter's crowbar current moved the shared driver supply and the trip points of the first two stages, and with their self-bias nodes closed a 50 MHz loop (-18.3 dBm at the load, growing).
+     - serious
+     - The first two stages have their own header and decoupling. Both headers are widened and lengthened to L = 0.2 um for power-down leakage.
+     - idle at every corner, powerdown at ff_hot
