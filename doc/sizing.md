@@ -56,3 +56,7 @@ The textbook design misses 7.2 dBm at ss_hot by 1.4 dB and the 6 dBm row itself.
 ## Caveats
 
 The model's current is linear in the gate voltage between the threshold and the peak, while the simulated device bends upward. With the sine gate drive and no clipping, the model's I_1 is 11% above the quasi-static I_1 of the simulated device at both corners, and its I_DC is 27% above. The P_out above is therefore optimistic by up to about 1 dB where the current limits, and less where Ron does. Both ratios are written to sizing.json for every run. Harmonics are assumed shorted at the drain, and the drain's higher-harmonic impedance depends on the tank's loaded Q, which is set later. The choke as modelled has no drain MIM, so its DC drop of about 0.1 V is an upper bound.
+
+## Design as built
+
+The amplifier keeps the plan's 140 fingers (700 um) rather than the model's 112, with a drain load of about 73 ohm. The margin matters because the transistor runs fall well short of the model. The model assumes a 0.55 V sine at the gate, while the inverter driver gives a trapezoid of about 0.45 V amplitude, and at the plan's 4 mA quiescent current the RF path gave 4.3 dBm at ss_hot against the model's 7.9 dBm for the same device. The quiescent current was therefore raised to about 13 mA at tt, and the driver enlarged, which brings the schematic to 6.62 dBm at ss_hot and 8.26 dBm at tt (`signoff run signoff/pa.toml`, rf bench, schematic). The model is not yet fed with the measured gate waveform and quiescent current, so its agreement with the transistors is not yet measured, and that row is listed in signoff/pending.
