@@ -21,3 +21,8 @@ signoff: all
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "verdict is not PASS or OPEN" >&2; exit 1; }
 
 test: test-python signoff
+
+# datasheet plot, from the enable runs that the last signoff run left in build/
+.PHONY: plots
+plots:
+	$(PYTHON) scripts/plot_enable.py --out doc/plots/enable.png
