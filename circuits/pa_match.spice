@@ -7,12 +7,15 @@ rin nin2 in 6.39                             ; q = 12 at 2.44 GHz
 xcin in vss cap_cmim w=12u l=12u              ; shunt element with the inverter input
 
 * choke, shunt element of the output match
+* 70 ohm at 2.44 GHz balances its rf loss against its dc drop at about 12 mA
 lch vdd_pa nch 4.6n
 rch nch drain 5.88                           ; q = 12, its dc drop counts
 
-* drain tank capacitor, sets the loaded q against choke loss
+* drain capacitor
+* trims the drain to about 73 ohm real together with the device's own capacitance. A tank that
+* shorts the second harmonic would need a loaded q near 3 and lose more in the choke than it gains
 xcd drain vss cap_cmim w=14u l=14u
 
 * series element and dc block to the load
-xcs1 drain rfout cap_cmim w=33.5u l=33.5u
+xcs1 drain rfout cap_cmim w=33.5u l=33.5u      ; 1.68 pF, 50 ohm up to 73 ohm
 .ends
