@@ -13,7 +13,8 @@ venable en_src 0 {vdd}
 renable en_src en_in 1k
 xbufb bias_on en_in vdd 0 sg13g2_buf_2
 xbufd drv_on en_in vdd 0 sg13g2_buf_2
-vkick kick_in 0 0
+vkick kick_src 0 0
+rkick kick_src kick_in 1k
 xbufk kick kick_in vdd 0 sg13g2_buf_2
 
 * 50 ohm source with -4 dBm available, 50 ohm load

@@ -85,7 +85,8 @@ let nr_b_final = v(xbias_b.nr)[length(time) - 1]
 let vgb_final = v(vgb_a)[length(time) - 1]
 
 * time origin a: bias_on at the block crosses half supply
-meas tran t_edge when v(on_a)=0.6 rise=1
+let half_a = v(blk_a)[0]/2
+meas tran t_edge when v(on_a)=$&half_a rise=1
 meas tran t_ref_a when v(xbias_a.nr)=$&nr_a_final*0.9 rise=last
 * time origin b: end of the supply ramp
 meas tran t_ref_b when v(xbias_b.nr)=$&nr_b_final*0.9 rise=last

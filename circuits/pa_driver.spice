@@ -25,7 +25,7 @@ xcfront1 vfront vss cap_cmim w=50u l=50u
 xcfront2 vfront vss cap_cmim w=50u l=50u
 
 * input inverter, self-biased through rf
-xm1n x1 in vss vss sg13_lv_nmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u
+xm1n x1 in vss vss sg13_lv_nmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u     ; p/n of 2 puts the trip point near mid-supply
 xm1p x1 in vfront vdd sg13_lv_pmos w=18u l=0.13u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
 xrf x1 in vss rppd w=0.5u l=37u       ; about 20 kohm, keeps the input pole far below 2.44 GHz
 
@@ -41,7 +41,7 @@ xrf2 x2 x1b vss rppd w=0.5u l=37u
 xm3n x3 x2 vss vss sg13_lv_nmos w=130u l=0.13u ng=26 ad=24.7p as=26.2p pd=139.9u ps=150.5u
 xm3p x3 x2 vdrv vdd sg13_lv_pmos w=286u l=0.13u ng=56 ad=54.34p as=55.87p pd=307.3u ps=318.1u
 
-* coupling to the output gate, four times its gate capacitance with miller
+* coupling to the output gate, 14.7 pF, large against the gate's capacitance with miller
 xcc1 x3 out cap_cmim w=57u l=57u
 xcc2 x3 out cap_cmim w=57u l=57u
 xcc3 x3 out cap_cmim w=57u l=57u

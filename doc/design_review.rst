@@ -45,7 +45,7 @@ The plan of ginger-burst was reviewed before any circuit was designed, and a sec
    * - 7
      - The high-pass L match leaves 45 - j20 ohm at the drain at the second harmonic, where the model assumes a short.
      - serious
-     - Not taken as planned. A drain tank that brings the second harmonic to 20% of the load needs a loaded Q near 3.3, and with Q = 12 inductors that loses more than a quarter of the power. Simulations with a 2.3 nH and a 1.5 nH choke gave 0.3 to 0.6 dB less output power at ss_hot than the 4.6 nH choke. The drain capacitor only trims the load.
+     - Not taken as planned. A drain tank that brings the second harmonic to 20% of the load needs a loaded Q near 3.3, and with Q = 12 inductors that loses more than a quarter of the power. In a development deck with the gate bias from an ideal source (not kept), a 2.3 nH and a 1.5 nH choke gave 0.2 to 0.6 dB less output power at ss_hot than the 4.6 nH choke. The drain capacitor only trims the load.
      - rf at every corner. The model's harmonic error is left to the model agreement row, listed in signoff/pending.
    * - 8
      - Power-down current averaged over 100 ns, 3.2 clock periods, reads 6% low to 25% high with the clock phase.

@@ -1,6 +1,6 @@
 # RF path
 
-The RF path runs from the 50 ohm input through the input network and the inverter driver to the gate of the output device, and from its drain through the choke and the output network to the 50 ohm load. The output device and its replicas are described with the bias. The figures here come from schematic runs of `signoff sim signoff/pa.toml rf` and are listed in the README's results table.
+The RF path runs from the 50 ohm input through the input network and the inverter driver to the gate of the output device, and from its drain through the choke and the output network to the 50 ohm load. The output device and its replicas are described with the bias. The amplifier's figures come from `signoff run signoff/pa.toml` and are listed in the results table of the README.
 
 ## Input network
 
@@ -28,4 +28,4 @@ The inverter drive gives a trapezoid of about 0.45 V amplitude at the output gat
 | drain MIM | 0.29 pF (14 x 14 um) | trims the drain reactance |
 | series MIM | 1.68 pF (33.5 x 33.5 um) | DC block and series element |
 
-The network presents about 73 ohm at the drain at 2.44 GHz. The choke's series resistance is the Q = 12 model's, so its DC drop (about 70 mV at 12 mA) counts against the drain swing. A smaller choke that would short the second harmonic costs more in choke loss than it gains, with Q = 12 inductors, so the tank is not tuned for harmonics (design review finding 7).
+The network is designed for about 73 ohm at the drain at 2.44 GHz. A development deck with a current probe at the drain (not kept) read 73.0 ohm with a reactance under 1 ohm, with the output device at 4 mA of quiescent current. The rf bench does not print this impedance. The choke's series resistance is the Q = 12 model's, so its DC drop (about 70 mV at 12 mA) counts against the drain swing. A smaller choke that would short the second harmonic costs more in choke loss than it gains, with Q = 12 inductors, so the tank is not tuned for harmonics (design review finding 7).
