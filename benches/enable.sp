@@ -32,7 +32,7 @@ xready ready 0 cparasitic c=20f
 
 .control
 save v(rfout) v(en)
-tran 4p 780n
+tran 10p 780n 0 10p
 linearize v(rfout) v(en)
 wrdata enable.txt v(rfout) v(en)
 .endc

@@ -26,7 +26,7 @@ xpa rfin rfout bias_on drv_on kick vdd vdd_pa 0 pa_core
 
 .control
 save v(rfout)
-tran 5p 300n
+tran 10p 300n 0 10p
 linearize v(rfout)
 
 * total ac power in the load over the last 100 ns, and its trend between the two halves

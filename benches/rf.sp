@@ -26,7 +26,7 @@ xpa rfin rfout bias_on drv_on kick vdd vdd_pa 0 pa_core
 
 .control
 save v(rfout) v(xpa.drain) v(xpa.gate) v(xpa.in) v(xpa.xdrv.x1) v(xpa.xdrv.x2) v(xpa.xdrv.x3) v(xpa.vgb) i(vsup) i(vsuppa) v(vdd) v(vdd_pa)
-tran 2p 150n
+tran 10p 150n 0 10p
 
 * window: the last 20 carrier cycles, from 141.803 ns
 linearize v(rfout) v(xpa.drain) v(xpa.gate) v(xpa.in) v(xpa.xdrv.x1) v(xpa.xdrv.x2) v(xpa.xdrv.x3) i(vsup) i(vsuppa) v(vdd) v(vdd_pa)

@@ -11,6 +11,13 @@ xcin in vss cap_cmim w=12u l=12u              ; shunt element with the inverter 
 lch vdd_pa nch 4.6n
 rch nch drain 5.88                           ; q = 12, its dc drop counts
 
+* choke supply end decoupled here, so the match does not hang on the supply lead
+* 20 pF, 3.3 ohm at 2.44 GHz against 15 ohm of a 1 nH lead
+xcsup1 vdd_pa vss cap_cmim w=58u l=58u
+xcsup2 vdd_pa vss cap_cmim w=58u l=58u
+xcsup3 vdd_pa vss cap_cmim w=58u l=58u
+xcsup4 vdd_pa vss cap_cmim w=58u l=58u
+
 * drain capacitor
 * trims the drain to about 73 ohm real together with the device's own capacitance. A tank that
 * shorts the second harmonic would need a loaded q near 3 and lose more in the choke than it gains

@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Run each block's shortest bench once at every crossing corner and write doc/crossings.md."""
+
+import argparse
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+# configuration, bench, the block whose shortest bench it is
+PLAN = [
+    ("crossings/pa_crossings.toml", "rf", "pa_match and the whole rf path"),
+    ("crossings/pa_crossings.toml", "idle", "the enabled amplifier, stability"),
+    ("crossings/pa_crossings.toml", "startup", "pa_bias and pa_startup"),
+    ("crossings/pa_out_crossings.toml", "pa_out_dc", "pa_out"),
+    ("crossings/pa_driver_crossings.toml", "pa_driver_swing", "pa_driver"),
+]
+
+HEADER = """# Crossings of the ranges
+
+The five signed-off corners pair slow devices with the low supply and fast devices with the high supply, with the passives following the devices. Each block's shortest bench was also run once at the crossings that the specification's ranges allow: slow devices at the high supply, fast devices at the low supply, and passives against transistors (resistors and capacitors at bcs with ss devices, and at wcs with ff devices), each at -40 and 85 C. The drawn blocks are simulated as the configuration names them (the merged extraction of pa_out and pa_driver in the amplifier's benches, Magic's netlist in the block benches).
+
+This file is written by `make crossings` (scripts/crossings.py). It is not part of CI. Every run is listed, failures too; the status column is signoff's own.
+
+| Corner | Process | Supply (V) | Temperature (C) | Passives |
+|---|---|---|---|---|
+"""
+
+
+class CrossingError(RuntimeError):
+    pass
+
+
+def crossing_corners(path):
+    with open(path, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    if not corners:
+        raise CrossingError(f"{path} holds no corner")
+    for corner in corners:
+        for key in ("name", "process", "vdd", "temp", "res"):
+            if key not in corner:
+                raise CrossingError(f"corner {corner.get('name', '?')} in {path} has no {key}")
+    return corners
+
+
+def run_one(config, bench, corner, out_root):
+    out = out_root / f"{bench}_{corner}"
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    log = out_root / f"{bench}_{corner}.log"
+    log.write_text(result.stdout + result.stderr)
+    rows = []
+    table = out / "spec" / "table.md"
+    if table.is_file():
+        for line in table.read_text().splitlines()[2:]:
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) != 8:
+                raise CrossingError(f"{table}: unread line {line!r}")
+            rows.append({"row": cells[0], "value": cells[2], "unit": cells[3], "where": cells[4], "status": cells[7]})
+    last = (result.stdout.strip().splitlines() or ["no output"])[-1]
+    return {"bench": bench, "corner": corner, "code": result.returncode, "rows": rows, "last": last}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--doc", default="doc/crossings.md")
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args()
+
+    corners = crossing_corners("crossings/corners.toml")
+    out_root = Path(args.out)
+    out_root.mkdir(parents=True, exist_ok=True)
+    jobs = [(config, bench, corner["name"]) for config, bench, _ in PLAN for corner in corners]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda job: run_one(*job, out_root), jobs))
+
+    lines = [HEADER.rstrip("\n")]
+    for corner in corners:
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:.2f} | {corner['temp']} | {corner['res']} |")
+    lines += ["", "## Results", "", "| Bench | Block | Corner | Row | Figure | Unit | Status |", "|---|---|---|---|---|---|---|"]
+    blocks = {bench: block for _, bench, block in PLAN}
+    failed = 0
+    for result in results:
+        if result["code"] != 0 or not result["rows"]:
+            failed += 1
+            lines.append(f"| {result['bench']} | {blocks[result['bench']]} | {result['corner']} | (run failed) | | | {result['last']} |")
+            continue
+        for row in result["rows"]:
+            lines.append(f"| {result['bench']} | {blocks[result['bench']]} | {row['where']} | {row['row']} | "
+                         f"{row['value']} | {row['unit']} | {row['status']} |")
+    lines += ["", "Each run is `signoff sim CONFIG BENCH --corner CORNER --samples 0`, with its deck and log under build/crossings/."]
+    Path(args.doc).write_text("\n".join(lines) + "\n")
+    print(f"{len(results)} crossing runs, {failed} failed to run; results in {args.doc}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
