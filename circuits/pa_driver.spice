@@ -48,11 +48,4 @@ xcc1 out x3 cap_cmim w=57u l=57u
 xcc2 out x3 cap_cmim w=57u l=57u
 xcc3 out x3 cap_cmim w=57u l=57u
 
-* wire loads, estimated
-xw0 drv_off vss cparasitic c=30f
-xw1 x1 vss cparasitic c=5f
-xw1b x1b vss cparasitic c=5f
-xw2 x2 vss cparasitic c=15f
-xw3 x3 vss cparasitic c=40f
-xw4 out vss cparasitic c=30f
 .ends

@@ -16,10 +16,4 @@ xmdum2 vss vss vss vss sg13_hv_nmos w=5u l=0.6u ng=1 ad=1.7p as=1.7p pd=10.68u p
 * gate resistor, about 1 kohm
 xrb vgb gate vss rppd w=1u l=3.6u
 
-* wire loads, estimated
-xw1 drain vss cparasitic c=60f
-xw2 gate vss cparasitic c=40f
-xw3 vgb vss cparasitic c=10f
-xw4 rep vss cparasitic c=5f
-xw5 kick_rep vss cparasitic c=5f
 .ends
