@@ -14,7 +14,7 @@ PLAN = [
     ("crossings/pa_crossings.toml", "idle", "the enabled amplifier, stability"),
     ("crossings/pa_crossings.toml", "startup", "pa_bias and pa_startup"),
     ("crossings/pa_out_crossings.toml", "pa_out_dc", "pa_out"),
-    ("crossings/pa_driver_crossings.toml", "pa_driver_swing", "pa_driver"),
+    ("crossings/pa_driver_crossings.toml", "swing", "pa_driver"),
 ]
 
 HEADER = """# Crossings of the ranges

@@ -82,3 +82,94 @@ The mean channel current agrees with the supply current of vdd_pa within 0.5% in
 | kick_rep | Metal3 | left end of the kick_rep bar |
 | vgb | Metal1 | left end of the vgb bus |
 | vss | Metal3 | both ends of the vss bus |
+
+## pa_driver
+
+pa_driver is drawn as one signal row of inverters along the bottom of the block, with the two supply headers above the row, their decoupling MIMs above the headers and the coupling capacitor Cc as a column at the right-hand edge. The input enters at the left, and the port out is the top plate of Cc on the right-hand edge, which faces pa_out. The block is 377.6 um wide and 217.5 um tall (82,128 um2). layout/pa_driver.py writes it (`make gds-pa_driver`). Every device is the kit's PCell, and the script draws the gate contacts, wiring, ties and port labels in the top cell.
+
+### Floorplan
+
+The rows are listed from the bottom up. The resistors and the AC coupling capacitor sit below the substrate tie under the front end.
+
+| Row | y (um) | Contents |
+|---|---|---|
+| front-end passives | -40.9 to -1.3 | xrf, xc12, xrf2 |
+| substrate tie | 0 to 1 | ptap1 strip under the whole row (vss) |
+| NMOS | 2 to 7.6 | xmen_n, xm1n, xm2n, xm3n |
+| gate channel | 6.2 to 9.8 | Metal1 joining the two gate bars of each inverter |
+| PMOS | 10 to 15.4 | xmen_p, xm1p, xm2p, xm3p |
+| n-well tie | 16.5 to 17.5 | ntap1 strip (vdd) |
+| header row A | 18.5 to 23.5 | first half of xmhdr2 and xmhdr |
+| drv_off channel | 23.7 to 25.3 | Metal1 gate line of both headers |
+| header row B | 25.5 to 30.5 | second half of xmhdr2 and xmhdr |
+| n-well tie | 31.5 to 32.5 | ntap1 strip (vdd) |
+| supply bus | 34 to 37.6 | Metal2 to TopMetal1 stack, one for vfront and one for vdrv |
+| decoupling | 38.6 to 142 | vfront array (2 x 1) on the left, vdrv array (4 x 2) on the right |
+
+In the signal row the devices are placed from left to right in signal order: the enable inverter at x = 3 um, the input inverter at 9 um, the middle inverter at 47.5 um and the last inverter at the right-hand end of the row, under the end of the vdrv header and next to Cc. x2 runs on Metal2 along the gate channel height from the middle inverter to the last one, about 230 um. xrf lies below the input inverter, xc12 between the two resistors and xrf2 below the middle inverter.
+
+### Devices
+
+Each multi-finger device is one PCell of the schematic's finger width, with w the total width and ng the finger count. Magic extracts one device per finger. The finger counts and widths are constants at the top of the script.
+
+| Device | PCell | Fingers x width (um) | l (um) |
+|---|---|---|---|
+| xmen_n, xmen_p | nmos, pmos | 1 x 4.0, 2 x 4.0 | 0.13 |
+| xm1n, xm1p | nmos, pmos | 2 x 4.5, 4 x 4.5 | 0.13 |
+| xm2n, xm2p | nmos, pmos | 6 x 5.6, 14 x 5.44 | 0.13 |
+| xm3n, xm3p | nmos, pmos | 21 x 5.0, 45 x 5.1 | 0.13 |
+| xmhdr2 | pmos, two rows | 36 + 36 x 5.0 | 0.2 |
+| xmhdr | pmos, two rows | 120 + 120 x 5.0 | 0.2 |
+| xrf, xrf2 | rppd, straight (b = 0) | w = 0.5 | 37 |
+| xc12 | cmim | 26 x 26 | |
+| xcdec1 to xcdec8, xcfront1, xcfront2 | cmim | 50 x 50 | |
+| xcc1 to xcc3 | cmim | 57 x 57 | |
+
+The MOS PCells draw no gate contacts. Each device gets a poly bar along the Activ edge that faces its partner, one contact per finger and the Metal1 channel over the contacts. The source and drain strips are widened to 0.21 um for Via1. Sources are the even strips, counted from the left, and drains the odd ones. The pmos PCell draws some strips twice, so the strips are merged before they are counted. The resistors are drawn straight, so the PCell's l equals the schematic's 37 um and Magic extracts the same l.
+
+### Supplies and decoupling
+
+The inverter PMOS sources are not on vdd. xm1p and xm2p take vfront and xm3p takes vdrv, while all PMOS wells are on vdd. Each supply is one Metal2 plate that covers the upper half of its inverter PMOS, the n-well tie, both header rows and the supply bus, with Via1 on the inverter sources and on the header drains only. The header sources are carried on Metal1 to the n-well tie beside their row. The bus stacks Metal2 to Metal5 and lands the TopMetal1 of its MIM array through TopVia1, outside the bottom plates.
+
+Each decoupling array has its bottom plates joined into one Metal5 sheet and its top plates strapped into one TopMetal1 sheet over the gaps. Both Metal5 sheets (vss) join a 4 um Metal5 strap between the two arrays, which drops through a Metal1 to Metal5 stack onto the substrate tie at the bottom of the row. xmhdr2 sits under the vfront array and xmhdr under the right-hand end of the vdrv array, above xm3p.
+
+### Coupling capacitor
+
+Cc is a column of three 57 um MIMs with the plate order of the schematic: the top plates (TopMetal1, reached through the PCell's own vias) are out, and the bottom plates (Metal5) are x3. Both plates are joined into sheets in the same way as the decoupling arrays. x3 carries the whole gate drive current, so it leaves the last inverter's drain plate on a stack of Metal2 to Metal5 that is 7 um wide and runs straight into the Metal5 sheet of Cc.
+
+### Ties
+
+A ptap1 strip 1 um wide runs under every NMOS, and the NMOS sources reach it on Metal1, so every N+ Activ is within 7 um of a substrate tie (LU.b). Two ntap1 strips 1 um wide run the full length of the n-well, one between the inverter PMOS and header row A and one above header row B, so that every P+ Activ in the well is within 7 um of an n-well tie (LU.a). The n-well extends 1.3 um past the Activ of each ntap1 (NBL.a). The two ntap strips are joined on Metal2 at x = 60 um and x = 236 um, so vdd does not depend on the well.
+
+### Ports
+
+| Port | Layer | Shape |
+|---|---|---|
+| in | Metal1 | gate channel of the input inverter, at its left end |
+| out | TopMetal1 | top-plate sheet of Cc, at the right-hand edge |
+| drv_on | Metal1 | gate channel of the enable inverter |
+| vdd | Metal1 | lower ntap1 strip |
+| vss | Metal1 | ptap1 strip |
+
+### Extraction
+
+`signoff extract` lists 423 devices: 30 NMOS and 377 PMOS fingers, 14 MIMs and the two resistors, plus one floating net for each resistor body. The extracted capacitance on the main nets is listed below (Magic, coupling to every other net included).
+
+| Net | Total (fF) | Largest parts |
+|---|---|---|
+| out | 37.7 | x3 19.6, vss 13.5, vdrv 4.5 |
+| x3 | 172.1 | vss 107.2, vdrv 34.5, out 19.6, x2 9.9 |
+| vdrv | 346.3 | vdd 169.9, vss 99.1, drv_off 34.6, x3 34.5 |
+| vfront | 133.8 | vdd 67.8, vss 36.5, drv_off 14.7, x2 10.8 |
+
+The block testbench drives pa_driver from the input network with -4 dBm available from 50 ohm and loads it with the output stage, its gate biased at 1.05 V through 1 kohm. It prints the fundamental at the output gate over the last ten carrier cycles of a 50 ns transient. The row asks for at least 0.36 V at every corner. The values below are from `signoff run signoff/pa_driver.toml -j 2` (Magic's netlist) and `signoff sim signoff/pa_driver.toml swing --schematic` at each corner.
+
+| Corner | Gate fundamental, Magic's netlist (V) | Gate fundamental, schematic (V) |
+|---|---|---|
+| tt | 0.544 | 0.541 |
+| ss_cold | 0.469 | 0.442 |
+| ss_hot | 0.458 | 0.439 |
+| ff_cold | 0.593 | 0.593 |
+| ff_hot | 0.581 | 0.579 |
+
+Magic's netlist reads higher than the schematic at the slow corners because it carries pre_layout=0 on every device, which removes part of the gate overlap capacitance from the card, and Magic does not extract that capacitance back. With pre_layout=1 on the same netlist, the ss_hot figure was 0.369 V after 100 ns, in a development run that is not kept.
