@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of ginger-burst was reviewed before any circuit was designed, and a second set of cases was raised later against the same plan. Each row below is a fault that was shown with a concrete failing case, the fix taken in the design, and the bench or test that now covers it. Rows D1 to D3 are faults that only the first simulations of the whole amplifier showed. Their notes are in doc/failures.
+The plan of ginger-burst was reviewed before any circuit was designed, and a second set of cases (C1 and C2) was raised later against the same plan. Each row below is a fault that was shown with a concrete failing case, the fix taken in the design, and the bench or test that now covers it. Rows D1 to D4 are faults that only simulations of the whole amplifier showed. Their notes are in doc/failures. Rows S1 to S4 come from a review of the design as built on the schematic, and rows R1 to R5 from a review of the plan for the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -57,12 +57,12 @@ The plan of ginger-burst was reviewed before any circuit was designed, and a sec
      - serious
      - Budget revised. The driver is sized from simulation and the DC power row is held at tt.
      - rf at tt (dc_power)
-   * - R1
+   * - C1
      - A diode-connected replica at ss_cold leaves about 40 mV across its PMOS feed and the kick source, so neither stays in saturation.
      - serious
      - For the plan's 4 mA the case overstates the loss: vgb was 0.934 V at ss_cold, which leaves about 0.2 V, and the feed lost 6% of its current. Once the quiescent current was raised to about 13 mA (row D2), vgb reached 1.10 V at ss and the headroom fell to 35 mV, so the case then held in full. The replica drain is now separated from its gate, and a PMOS follower servo drives vgb with the replica drain about 0.5 V below it (see the bias reference, Replica servo).
      - startup at every corner (iq_rep_ua, headroom_mv, step overshoot of the servo with kick low and high)
-   * - R2
+   * - C2
      - The idle bench had no stimulus and took only the 2.44 GHz component over 8.2 ns, so an oscillation at 1.83 GHz, or one that never started, would pass.
      - serious
      - The idle bench enables the amplifier from power-down at 2 ns, kicks the load with a 2 mA, 200 ps current pulse at 150 ns, and takes the total AC power in the load over the last 100 ns. A second row, idle_growth, fails when the last 50 ns hold more than 1 dB above the 50 ns before.
@@ -75,10 +75,60 @@ The plan of ginger-burst was reviewed before any circuit was designed, and a sec
    * - D2
      - The inverter driver through Cc gives about 0.45 V of gate swing amplitude, not 0.55 V, so at a 4 mA quiescent current the output power at ss_hot was 4.3 dBm.
      - fatal
-     - The quiescent current was raised to about 13 mA at tt (replica servo, row R1), Cc to 14.7 pF, and every driver stage enlarged (row D3).
+     - The quiescent current was raised to about 13 mA at tt (replica servo, row C1), Cc to 14.7 pF, and every driver stage enlarged (row D3).
      - rf at ss_hot and ss_cold (output_power)
    * - D3
      - At ff_hot the last inverter's crowbar current moved the shared driver supply and the trip points of the first two stages, and with their self-bias nodes closed a 50 MHz loop (-18.3 dBm at the load, growing).
      - serious
      - The first two stages have their own header and decoupling. Both headers are widened and lengthened to L = 0.2 um for power-down leakage.
      - idle at every corner, powerdown at ff_hot
+   * - D4
+     - With every multi-finger device in the finger form, the DC power at tt on the schematic was 30.95 mW, above the 30 mW budget of the drawn core.
+     - moderate
+     - The last and middle driver inverters were cut to about 0.8 of their width. The quiescent current and Cc are unchanged.
+     - rf at tt on the extraction (dc_power), the failure note on DC power in the finger form
+   * - S1
+     - Magic lists one device per finger, about 580 for both blocks. An rf run at tt took 693 s against 61 s, and the enable bench at a 4 ps step would take 41 to 67 minutes a corner on extraction.
+     - serious
+     - Every RF bench has a 10 ps maximum step, shown at tt to move P_out by at most 0.014 dB, drain efficiency by 0.14 points and settle_ns by 0 ns. The amplifier's benches simulate the merged extraction (6 and 26 devices), which agreed with Magic's netlist within 0.001 dB and 0.012 mW at tt. One enable run on it takes 320 s at tt.
+     - the simulation reference of the drawn core (time step, merged against Magic's netlist), CI time
+   * - S2
+     - A per-finger listing gave 9.13 dBm and 31.5 mW at tt against 8.26 dBm and 27.7 mW, with the same DC drain current.
+     - minor
+     - The cause is the card's gate resistance per instance (R1). Budget of 30 mW at tt on extraction, met with 29.2 mW.
+     - rf at tt on the extraction (dc_power, output_power)
+   * - S3
+     - P_out at ss_hot was 6.62 dBm on the schematic, and with the MIM corner at bcs and estimated wiring about 6.2 dBm, so the drawn core could miss the row.
+     - serious
+     - The finger form (R1) and the smaller driver (D4) leave 7.71 dBm at ss_hot on the extraction, and 6.97 dBm on the schematic at ss with bcs passives. Cc's top plate is on the gate and its bottom plate on the driver output, in the schematic and in the drawing.
+     - rf at every corner on the extraction (output_power), `make crossings` (doc/crossings.md)
+   * - S4
+     - The choke's supply end was the only AC ground of the output match, so a 1 nH supply lead (15 ohm at 2.44 GHz) moved the drain load, and no bench could see it.
+     - serious
+     - 20 pF of MIM at the choke's supply end in pa_match. P_out at tt moved 0.126 dB without it and 0.0001 dB with it, with 1 nH and 0.2 ohm in the lead.
+     - supply_lead at tt (row supply_lead, at most 0.3 dB)
+   * - R1
+     - One ng = 140 instance of the output device carries the same current as 140 fingers but shows 34 mS and 0.90 pF at 2.44 GHz against 59 mS and 1.74 pF, because the card adds 35 ohm of gate resistance to each instance.
+     - serious
+     - Every multi-finger device of pa_out and pa_driver is the finger with the kit's m, in the schematic and in the merged extraction. The design was re-tuned (D4).
+     - rf at tt on Magic's netlist against the merged one (recorded once), dc_power and output_power on the extraction
+   * - R2
+     - With the merged netlist named as pa_out's extracted key, `signoff extract` on that configuration returns the named file, which a fresh clone lacks, and a layout fault would fail in the build.
+     - serious
+     - signoff/pa_out.toml and signoff/pa_driver.toml carry no extracted key and are signed off on Magic's netlist. `make extract` and `make merge` build the merged files, and only signoff/pa.toml names them. The layout fault's build makes only the GDS.
+     - the layout fault of signoff/pa_out.toml (a kick replica drain left open, caught by LVS), a fresh-clone CI run
+   * - R3
+     - The plan put Cc's top plate on the gate while the schematic's node order put it on the driver output, so LVS would fail.
+     - moderate
+     - The schematic now lists the gate first (top plate on the gate), and the drawing agrees. The orientation is not counted toward margin.
+     - LVS of pa_driver
+   * - R4
+     - A planted circuit fault in a drawn block only makes its extraction differ from the schematic, which signoff reports as an error.
+     - moderate
+     - The circuit fault is a decimal slip in the choke's series resistance in pa_match, which stays schematic. It is caught by output_power on the rf bench.
+     - the choke_resistance fault of signoff/pa.toml
+   * - R5
+     - The drain and source metal of pa_out was budgeted at 15 mA mean, below the 14.7 to 19 mA that the stage draws, and no check covers current density.
+     - moderate
+     - Drain and source metal sized for 20 mA mean and the 50.7 mA peak at ff_cold, against the current densities of the SG13G2 process specification (section 2.15).
+     - the current table of the layout reference, from rf runs at ff_cold, tt and ss_hot with a drain current probe

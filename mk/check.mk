@@ -14,11 +14,17 @@ test-python:
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # only SIGNOFF PASS is a sign-off; OPEN means every failure is on signoff/pending
+# the drawn blocks on magic's netlist first, then the amplifier on their merged extraction
+SIGNOFF_CONFIGS := pa_out pa_driver pa
+
 signoff: all
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/pa.toml 2>&1 | tee $(BUILD)/signoff.log
-	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "verdict is not PASS or OPEN" >&2; exit 1; }
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run signoff/$$config.toml 2>&1 | tee $(BUILD)/signoff_$$config.log; \
+	  tail -n 1 $(BUILD)/signoff_$$config.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
+	    { echo "signoff/$$config.toml: verdict is not PASS or OPEN" >&2; exit 1; }; \
+	done
 
 test: test-python signoff
 

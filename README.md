@@ -47,15 +47,17 @@ Rows that are not met, and parts not built yet, are listed with their reasons in
 
 ## Running it
 
-The machine needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` is a sign-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The machine needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, KLayout with its Python module in $PYTHON_EXE (gdstk is installed into a venv under build/ by the build), Magic and Netgen, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` is a sign-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Set up, build, and run the whole amplifier with its sequencer at the typical corner:
 
     make setup all typical
 
-Run the tests, which are the model and script tests and the whole sign-off at every corner:
+Run the tests, which are the model and script tests and the whole sign-off at every corner (signoff/pa_out.toml and signoff/pa_driver.toml on Magic's netlist, then signoff/pa.toml on the merged extraction):
 
     make test
+
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges and writes doc/crossings.md, and `make layout-plot` draws doc/plots/core.png from the GDS.
 
 `bash .ci/run` does both on a fresh clone.
 
@@ -64,11 +66,14 @@ Run the tests, which are the model and script tests and the whole sign-off at ev
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: pa_out, pa_driver, pa_bias, pa_startup, pa_match, the analog top pa_core and the top ginger_burst, and the d_cosim view of pa_ctrl |
+| layout/ | one gdstk script a drawn block (pa_out, pa_driver), and the helper that draws one kit PCell in its own process |
 | rtl/ | pa_ctrl in SystemVerilog |
-| benches/ | ngspice benches rf, enable, powerdown, idle and startup, and the settling script of the enable bench |
+| benches/ | ngspice benches rf, enable, powerdown, idle, startup and supply_lead, the block benches pa_out_dc and pa_driver_swing, and the settling script of the enable bench |
 | model/ | the power model |
-| scripts/ | device tables, output sizing, sequencer synthesis and its netlist converter |
-| signoff/ | the configuration, the locked limits and the pending list |
+| scripts/ | device tables, output sizing, sequencer synthesis and its netlist converter, the finger merge of the extraction, the layout plot and the crossing runs |
+| signoff/ | the configurations (pa for the amplifier, pa_out and pa_driver for the drawn blocks), the locked limits and the pending list |
+| crossings/ | the crossing corners and the configurations that `make crossings` runs, outside CI |
+| tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
 | doc/ | reference text for the blocks, the sizing, the design review and the design failures |
 
 ## Documents
@@ -79,5 +84,8 @@ Run the tests, which are the model and script tests and the whole sign-off at ev
 | doc/bias.md | reference, replica servo, kick and start-up |
 | doc/sequencer.md | pa_ctrl, its timing, synthesis and the two SPICE views |
 | doc/sizing.md | output device sizing with the model, beside the zero-on-resistance textbook result |
+| doc/layout.md | floorplans, finger order, metal and current densities of pa_out and pa_driver |
+| doc/extraction.md | device form, time step, the merged extraction against Magic's netlist, supply decoupling |
+| doc/crossings.md | each block's shortest bench at the crossings of the ranges, written by `make crossings` |
 | doc/design_review.rst | faults found in the plan and in the first simulations, with their fixes and runs |
 | doc/failures/ | one note for each design failure met, with cause and fix |

@@ -1,0 +1,71 @@
+# Simulation of the drawn core
+
+pa_out and pa_driver are drawn (see the layout reference) and every bench of the amplifier simulates them from their extraction. `signoff extract` on signoff/pa_out.toml and signoff/pa_driver.toml writes Magic's netlist, one device a finger (154 devices for pa_out, 423 for pa_driver). scripts/merge_fingers.py then merges parallel fingers with equal nets and parameters into one instance of the same form (ng = 1, the finger's w and l, the kit's m), keeps every extracted capacitor and resistor line as it is, and keeps the junction totals. This leaves 6 and 26 devices. signoff/pa.toml names the merged netlists as the cells' extracted keys, so the header of each run's cells.spice reads "pa_out, extracted by the project". The blocks' own configurations carry no extracted key, so their DRC, LVS and block bench run on Magic's netlist.
+
+| Make target | Output |
+|---|---|
+| `make gds` | build/layout/pa_out.gds, build/layout/pa_driver.gds |
+| `make extract` | build/extracted/CELL.spice, Magic's netlist through `signoff extract` |
+| `make merge` | build/merged/CELL.spice, the netlist that the amplifier's benches simulate |
+| `make layout-plot` | doc/plots/core.png |
+
+## Device form
+
+The thick-oxide card adds a gate resistance rgo of 35 ohm to each instance, whatever its finger count, and divides its fringe capacitance by ng. One instance with ng = 140 therefore has a lumped gate resistance that a drawn array with a contact on every finger does not have. Every multi-finger device of pa_out and pa_driver is written as its finger with the kit's m, which is also the form that Magic's netlist and the merge give. The thin-oxide card has no such resistance outside its RF mode, but the driver follows the same form so that schematic, extraction and merge agree.
+
+The two forms side by side, rf bench at tt on the schematic with estimated wire loads and a 2 ps step (the first column is the design before the change, the second the same design with every multi-finger device of both blocks in the finger form):
+
+| Figure | ng = N, one instance | finger with m |
+|---|---|---|
+| P_out (dBm) | 8.26 | 9.27 |
+| drain efficiency (%) | 38.0 | 46.3 |
+| DC power (mW) | 27.7 | 31.0 |
+| gate swing, peak to peak (V) | 1.02 | 1.01 |
+| gate peak (V) | 1.57 | 1.55 |
+
+The stronger gate drive of the finger form raised the output power at every corner, but the larger input capacitance of the output device raised the driver's power, and the DC power at tt came within 1 mW of its limit. The driver was therefore resized (see the failure note on DC power in the finger form).
+
+## Time step
+
+Every RF bench (rf, enable, idle, supply_lead) runs with an explicit maximum step of 10 ps, 41 points a carrier period. At tt on the schematic the figures moved as below against the earlier steps. The runs were `signoff sim` on copies of the benches that differ only in the step.
+
+| Bench | Figure | Earlier step | 10 ps | Change |
+|---|---|---|---|---|
+| rf (2 ps) | P_out (dBm) | 9.2688 | 9.2593 | 0.010 dB |
+| | drain efficiency (%) | 46.252 | 46.111 | 0.14 points |
+| | DC power (mW) | 30.953 | 30.985 | 0.03 mW |
+| | run time (s) | 55 | 25 | |
+| enable (4 ps) | settle_ns | 46.311 | 46.311 | 0 ns |
+| | P_out (dBm) | 9.265 | 9.251 | 0.014 dB |
+| | run time (s) | 281 | 300 | |
+| idle (5 ps) | out_dbm | -123.98 | -123.98 | 0 dB |
+| | run time (s) | 31 | 16 | |
+
+The enable bench is not faster at 10 ps, because its steps are set by the clock and logic edges of the sequencer, not by the limit.
+
+## Merged against Magic's netlist
+
+The rf bench at tt was run once on Magic's netlists of both blocks and once on the merged ones, with every other block on its schematic (`signoff sim` with a configuration that names build/extracted/CELL.spice as the extracted key, and `signoff sim signoff/pa.toml rf --corner tt`).
+
+| Netlist | P_out (dBm) | drain efficiency (%) | DC power (mW) | run time (s) |
+|---|---|---|---|---|
+| Magic, one device a finger | 9.3147 | 46.851 | 29.211 | 296 |
+| merged | 9.3157 | 46.886 | 29.199 | about 40 |
+
+They agree within 0.001 dB and 0.012 mW. One enable run on the merged extraction took 320 s at tt and 247 s at ss_hot.
+
+## Gate overlap after extraction
+
+Magic writes pre_layout=0 on every device. The kit's cards then drop their own fringe capacitance and shorten the gate overlap (lov) by 9 nm on thin-oxide devices and 10 nm on thick-oxide ones, on the assumption that the extraction puts that capacitance back between the gate and the contacts. Magic extracts wiring capacitance, but not the overlap under the gate edge, so the extracted amplifier can read optimistic. As a bound, the rf bench was run on the merged netlists with pre_layout=1 put back, which counts the card's own capacitance on top of Magic's and so reads pessimistic (development configuration, not kept):
+
+| Corner | Extraction as signed off | pre_layout=1 on the extraction | Schematic with estimated wire loads |
+|---|---|---|---|
+| tt, P_out (dBm) | 9.32 | 8.87 | 9.16 |
+| tt, DC power (mW) | 29.2 | 30.7 | 29.9 |
+| ss_hot, P_out (dBm) | 7.71 | 6.10 | 7.11 |
+
+Even the pessimistic bound meets the specification's rows (6 dBm, 32 mW), but not the drawn core's margin budgets (6.5 dBm and 30 mW). The signed-off figures are those of the extraction as signoff reads it.
+
+## Supply decoupling
+
+The choke's supply end is decoupled inside pa_match by four 58 um MIMs (20 pF), so the output match does not depend on the supply lead. The bench supply_lead runs two amplifiers in one transient, one on the ideal vdd_pa and one behind 1 nH and 0.2 ohm, and prints the magnitude of the difference in P_out (row supply_lead, at most 0.3 dB at tt). On the schematic at tt the difference was 0.126 dB without the MIMs and 0.0001 dB with them (`signoff sim` on development copies of the blocks, the same bench).
