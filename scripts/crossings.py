@@ -21,7 +21,7 @@ HEADER = """# Crossings of the ranges
 
 The five signed-off corners pair slow devices with the low supply and fast devices with the high supply, with the passives following the devices. Each block's shortest bench was also run once at the crossings that the specification's ranges allow: slow devices at the high supply, fast devices at the low supply, and passives against transistors (resistors and capacitors at bcs with ss devices, and at wcs with ff devices), each at -40 and 85 C. The drawn blocks are simulated as the configuration names them (the merged extraction of pa_out and pa_driver in the amplifier's benches, Magic's netlist in the block benches).
 
-This file is written by `make crossings` (scripts/crossings.py). It is not part of CI. Every run is listed, failures too; the status column is signoff's own.
+This file is written by `make crossings` (scripts/crossings.py). It is not part of CI. Every run is listed, failures too. The status column is signoff's own, and a row that the specification sets at one corner only is marked where it does not bind.
 
 | Corner | Process | Supply (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -42,6 +42,22 @@ def crossing_corners(path):
             if key not in corner:
                 raise CrossingError(f"corner {corner.get('name', '?')} in {path} has no {key}")
     return corners
+
+
+def bound_corners(config):
+    """Row text (about, else name) to the corners that a row is limited to, through the includes."""
+    bound = {}
+    pending = [config]
+    while pending:
+        with open(pending.pop(), "rb") as handle:
+            data = tomllib.load(handle)
+        include = data.get("include", [])
+        pending += [include] if isinstance(include, str) else include
+        for spec in data.get("spec", []):
+            if "corners" in spec:
+                bound[spec.get("about", spec["name"])] = spec["corners"]
+                bound[spec["name"]] = spec["corners"]
+    return bound
 
 
 def run_one(config, bench, corner, out_root):
@@ -81,16 +97,23 @@ def main():
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:.2f} | {corner['temp']} | {corner['res']} |")
     lines += ["", "## Results", "", "| Bench | Block | Corner | Row | Figure | Unit | Status |", "|---|---|---|---|---|---|---|"]
     blocks = {bench: block for _, bench, block in PLAN}
+    bounds = {config: bound_corners(config) for config, _, _ in PLAN}
+    configs = {bench: config for config, bench, _ in PLAN}
     failed = 0
     for result in results:
-        if result["code"] != 0 or not result["rows"]:
+        if not result["rows"]:
             failed += 1
             lines.append(f"| {result['bench']} | {blocks[result['bench']]} | {result['corner']} | (run failed) | | | {result['last']} |")
             continue
         for row in result["rows"]:
+            only = bounds[configs[result["bench"]]].get(row["row"])
+            if only and row["where"] not in only:
+                row["status"] += f" (binds only at {', '.join(only)})"
             lines.append(f"| {result['bench']} | {blocks[result['bench']]} | {row['where']} | {row['row']} | "
                          f"{row['value']} | {row['unit']} | {row['status']} |")
-    lines += ["", "Each run is `signoff sim CONFIG BENCH --corner CORNER --samples 0`, with its deck and log under build/crossings/."]
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    lines += ["", "Each run is `signoff sim CONFIG BENCH --corner CORNER --samples 0`, with its deck and log under "
+              f"build/crossings/, on the work tree of commit {commit or 'unknown'}."]
     Path(args.doc).write_text("\n".join(lines) + "\n")
     print(f"{len(results)} crossing runs, {failed} failed to run; results in {args.doc}")
     return 1 if failed else 0
