@@ -50,7 +50,7 @@ The DC operating point with bias_on high and kick low is the enabled state at ev
 | pa_startup | bias_on | input | logic at vdd, low for power-down |
 | pa_startup | nb, pb, vgb | inout | start-up injection and clamps |
 
-The output device has 140 fingers of 5 um (700 um, L = 0.6 um). The replica has 1 finger and the kick replica 10, in the same array with one dummy finger at each end.
+The output device has 140 fingers of 5 um (700 um, L = 0.6 um). The replica has 1 finger and the kick replica 10, in the same array with one dummy finger at each end. The replica sits at the centre of the array and the kick replica is split five and five about it (see the layout reference).
 
 ## Testbench
 

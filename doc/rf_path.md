@@ -11,8 +11,8 @@ A 2.4 pF MIM blocks DC at rfin. A 5 nH inductor (Q = 12 at 2.44 GHz, 6.39 ohm se
 | Stage | n / p width (um), L 0.13 um | Bias | Load |
 |---|---|---|---|
 | input inverter | 9 / 18 | self-biased through 20 kohm rppd | middle stage through 1 pF |
-| middle inverter | 45 / 98 | AC-coupled, self-biased through its own 20 kohm rppd | last inverter |
-| last inverter | 130 / 286 | DC-coupled | Cc, 14.7 pF MIM, to the output gate |
+| middle inverter | 34 / 76 | AC-coupled, self-biased through its own 20 kohm rppd | last inverter |
+| last inverter | 105 / 230 | DC-coupled | Cc, 14.7 pF MIM, to the output gate |
 
 The first two stages are fed from vfront and the last from vdrv. Each has its own thin-oxide PMOS header to vdd (360 um and 1200 um, L = 0.2 um), on while drv_on is high, and its own MIM decoupling (7.5 pF and 30 pF) for the carrier-frequency current peaks. The longer header channel keeps the power-down leakage at ff_hot near a quarter of what L = 0.13 um would give. In power-down the headers are off and the stages discharge toward ground.
 
@@ -25,6 +25,7 @@ The inverter drive gives a trapezoid of about 0.45 V amplitude at the output gat
 | Element | Value | Function |
 |---|---|---|
 | choke | 4.6 nH, 5.88 ohm series | DC feed from vdd_pa, shunt element of the match |
+| supply decoupling | 20 pF (four 58 x 58 um MIMs) | AC ground at the choke's supply end, so the match does not depend on the supply lead |
 | drain MIM | 0.29 pF (14 x 14 um) | trims the drain reactance |
 | series MIM | 1.68 pF (33.5 x 33.5 um) | DC block and series element |
 
