@@ -18,30 +18,39 @@ rfin --[input network]--[pa_driver]--Cc--+--gate--[pa_out]    [choke]
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/pa.toml` on the commit that added this table, which writes the same figures to build/signoff/pa/spec/table.md. No layout is drawn yet, so every figure is from the schematic with estimated wire loads. The corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C) and ff_cold and ff_hot (1.26 V, -40 and 85 C).
+Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit c5f05f3, whose `signoff run signoff/pa.toml` writes the same figures to build/signoff/pa/spec/table.md. pa_out and pa_driver are simulated from their extracted layout (Magic's netlist with parallel fingers merged, see the simulation reference of the drawn core), and pa_match, pa_bias, pa_startup and the kit's logic cells from their schematics. signoff labels every row "on the schematic" because some cells stay schematic; the header of each run's cells.spice names pa_out and pa_driver as "extracted by the project". The corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C) and ff_cold and ff_hot (1.26 V, -40 and 85 C).
 
-| Figure | Limit | Worst (schematic) | Corner | Range over the corners |
+| Figure | Limit | Worst (extracted core) | Corner | Range over the corners |
 |---|---|---|---|---|
-| P_out at 2.44 GHz, -4 dBm available from 50 ohm (rf.pout_dbm) | at least 6 dBm | 6.62 dBm | ss_hot | 6.62 to 9.41 dBm |
-| power gain (rf.gain_db) | at least 8 dB | 10.62 dB | ss_hot | 10.62 to 13.41 dB |
-| drain efficiency, inductor losses included (rf.de_pct) | at least 25% | 31.4% | ss_hot | 31.4 to 42.6% |
-| drain efficiency, stretch (rf.de_pct) | at least 35% at tt | 38.0% | tt | |
-| DC power while transmitting (rf.pdc_mw) | at most 32 mW at tt | 27.7 mW | tt | |
-| device stress over rating (rf.stress_ratio) | at most 1 | 0.77 | ff_cold | 0.67 to 0.77 |
-| enable to within 1 dB of final P_out (enable.settle_ns) | at most 200 ns | 61.9 ns | ss_hot | 35.2 to 61.9 ns |
-| final P_out after enable by the sequencer (enable.pout_dbm) | at least 6 dBm | 6.61 dBm | ss_hot | 6.61 to 9.41 dBm, 8.26 dBm at tt |
-| power-down current, clock running (powerdown.idd_ua) | at most 3 uA at ff_hot | 1.95 uA | ff_hot | |
-| load power with the input idle (idle.out_dbm) | at most -40 dBm | -114.6 dBm | ss_cold | -128.2 to -114.6 dBm |
-| growth of the idle load power (idle.growth_db) | at most 1 dB | 0.00 dB | tt | -0.25 to 0.00 dB |
-| reference start-up (startup.start_ns) | at most 50 ns | 16.1 ns | ss_hot | 6.7 to 16.1 ns |
-| P_out, ten mismatch samples at tt | at least 6 dBm | 8.23 dBm | tt | 8.23 to 8.35 dBm |
-| drain efficiency, ten mismatch samples at tt | at least 25% | 37.9% | tt | 37.9 to 38.3% |
+| P_out at 2.44 GHz, -4 dBm available from 50 ohm (rf.pout_dbm) | at least 6 dBm | 7.71 dBm | ss_hot | 7.71 to 10.33 dBm |
+| power gain (rf.gain_db) | at least 8 dB | 11.71 dB | ss_hot | 11.71 to 14.33 dB |
+| drain efficiency, inductor losses included (rf.de_pct) | at least 25% | 39.2% | ss_hot | 39.2 to 50.7% |
+| drain efficiency, stretch (rf.de_pct) | at least 35% at tt | 46.9% | tt | |
+| DC power while transmitting (rf.pdc_mw) | at most 32 mW at tt | 29.2 mW | tt | |
+| device stress over rating (rf.stress_ratio) | at most 1 | 0.77 | ff_cold | 0.68 to 0.77 |
+| enable to within 1 dB of final P_out (enable.settle_ns) | at most 200 ns | 61.1 ns | ss_hot | 32.8 to 61.1 ns |
+| final P_out after enable by the sequencer (enable.pout_dbm) | at least 6 dBm | 7.72 dBm | ss_hot | 7.72 to 10.31 dBm, 9.31 dBm at tt |
+| power-down current, clock running (powerdown.idd_ua) | at most 3 uA at ff_hot | 1.94 uA | ff_hot | |
+| load power with the input idle (idle.out_dbm) | at most -40 dBm | -112.9 dBm | ss_cold | -129.0 to -112.9 dBm |
+| growth of the idle load power (idle.growth_db) | at most 1 dB | 0.00 dB | tt | -0.40 to 0.00 dB |
+| reference start-up (startup.start_ns) | at most 50 ns | 16.0 ns | ss_hot | 6.7 to 16.0 ns |
+| P_out, ten mismatch samples at tt | at least 6 dBm | 9.28 dBm | tt | 9.28 to 9.34 dBm |
+| drain efficiency, ten mismatch samples at tt | at least 25% | 46.7% | tt | 46.7 to 47.2% |
+| P_out moved by 1 nH and 0.2 ohm in the vdd_pa lead (supply_lead.shift_db) | at most 0.3 dB at tt | 0.002 dB | tt | |
+| P_out, low bound with the cards' gate overlap put back (overlap_bound.pout_dbm) | at least 6 dBm | 6.10 dBm | ss_hot | 6.10 to 10.08 dBm |
+| DC power, high bound with the cards' gate overlap put back (overlap_bound.pdc_mw) | at most 32 mW at tt | 30.7 mW | tt | |
 | model P_out against the transistors | at most 1.5 dB | not measured | | |
 | sequencer bench, reset test and flow | | not measured | | |
 
+The drawn blocks pass their own sign-off in the same run: `signoff run signoff/pa_out.toml` (zero DRC errors, LVS match, saturation current of the output device at a 1.48 V gate, 35.6 to 72.7 mA against at least 28 mA, and the planted layout fault caught) and `signoff run signoff/pa_driver.toml` (zero DRC errors, LVS match, gate swing at 2.44 GHz, 0.458 to 0.593 V against at least 0.36 V), both SIGNOFF PASS on Magic's netlist. The planted circuit fault of signoff/pa.toml (the choke's series resistance) is caught by output_power. The crossings of the ranges are in doc/crossings.md (outside CI, worst P_out 7.59 dBm at ss with bcs passives at 85 C).
+
 ![Output power per carrier cycle after enable](doc/plots/enable.png)
 
-The plot shows the output power of each carrier cycle after en rises, for both bursts of the enable bench at tt, ss_hot and ff_cold, from the same run (schematic). It is generated by `make plots` (scripts/plot_enable.py) from the waveforms that the run leaves in build/.
+The plot shows the output power of each carrier cycle after en rises, for both bursts of the enable bench at tt, ss_hot and ff_cold, from the same run (extracted core). It is generated by `make plots` (scripts/plot_enable.py) from the waveforms that the run leaves in build/.
+
+![Drawn core, pa_driver left and pa_out right](doc/plots/core.png)
+
+The drawn core, pa_driver (378 x 218 um) on the left and pa_out (153 x 17 um) on the right, generated by `make layout-plot` (scripts/plot_layout.py) from the GDS of the same commit.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
