@@ -2,6 +2,7 @@
 
 * output device, 140 fingers of 5 um
 * 700 um carries the 28 mA knee current in saturation at ss_hot, 11 to 15 mA quiescent
+* written as the finger with m, because one ng = 140 instance lumps the card's 35 ohm of gate resistance
 xmout drain gate vss vss sg13_hv_nmos w=5u l=0.6u ng=1 m=140 ad=0.95p as=0.96p pd=5.38u ps=5.46u
 
 * replicas in the same finger array
