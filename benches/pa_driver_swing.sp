@@ -8,7 +8,11 @@ pa_driver swing at the output gate, 2.44 GHz, from the input network into the ou
 * supplies
 vsup vdd 0 {vdd}
 vsuppa vdd_pa 0 {vdd_pa}
-von drv_on 0 {vdd}
+
+* drv_on held on from the operating point, through a kit buffer as the sequencer drives it
+venable en_src 0 {vdd}
+renable en_src en_in 1k
+xbufd drv_on en_in vdd 0 sg13g2_buf_2
 
 * 50 ohm source with -4 dBm available, 50 ohm load
 vsrc src 0 dc 0 sin(0 {vsig} {f0} 0.2n)
@@ -22,8 +26,8 @@ vrep rep 0 0.5
 vkick kick_rep 0 0.5
 
 * wire loads of the core around the driver, as estimated in pa_core
-cwin in 0 20f
-cwgate gate 0 40f
+xwin in 0 cparasitic c=20f
+xwgate gate 0 cparasitic c=40f
 
 xmatch rfin in drain rfout vdd_pa 0 pa_match
 xdut in gate drv_on vdd 0 pa_driver

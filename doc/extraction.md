@@ -50,13 +50,13 @@ The rf bench at tt was run once on Magic's netlists of both blocks and once on t
 | Netlist | P_out (dBm) | drain efficiency (%) | DC power (mW) | run time (s) |
 |---|---|---|---|---|
 | Magic, one device a finger | 9.3147 | 46.851 | 29.211 | 296 |
-| merged | 9.3157 | 46.886 | 29.199 | about 40 |
+| merged | 9.3157 | 46.886 | 29.199 | 32 |
 
 They agree within 0.001 dB and 0.012 mW. One enable run on the merged extraction took 320 s at tt and 247 s at ss_hot.
 
 ## Gate overlap after extraction
 
-Magic writes pre_layout=0 on every device. The kit's cards then drop their own fringe capacitance and shorten the gate overlap (lov) by 9 nm on thin-oxide devices and 10 nm on thick-oxide ones, on the assumption that the extraction puts that capacitance back between the gate and the contacts. Magic extracts wiring capacitance, but not the overlap under the gate edge. On the output device the 10 nm are about 120 fF from gate to drain, against the 33 fF that Magic lists between the two nets, so the extracted amplifier can read optimistic. This is a limit of the sign-off's extraction, and it stands in signoff/pending.
+Magic writes pre_layout=0 on every device. The kit's cards then drop their own fringe capacitance and shorten the gate overlap (lov) by 9 nm on thin-oxide devices and 10 nm on thick-oxide ones, on the assumption that the extraction puts that capacitance back between the gate and the contacts. Magic extracts wiring capacitance, but not the overlap under the gate edge. On the output device the 10 nm come to about 120 fF from gate to drain (an estimate from the card's overlap oxide, toxovdo = 2 nm, and the 700 um width, not a simulation), against the 33 fF that Magic lists between the two nets, so the extracted amplifier can read optimistic. This is a limit of the sign-off's extraction, and it stands in signoff/pending.
 
 The command bench overlap_bound stands in for it. It takes the netlist that signoff gives the rf bench, sets pre_layout=1 on every extracted device, and runs the rf bench on it. The cards' own overlap and fringe then come on top of Magic's capacitance, part of which is counted twice, so the bench reads low on power and high on DC power. Its rows hold the bound to the specification's limits (P_out at least 6 dBm at every corner, DC power at most 32 mW at tt). The table compares it with the extraction as signed off and with the schematic with estimated wire loads, at tt and ss_hot (`signoff sim` runs, the same figures as the CI run named in the README).
 
