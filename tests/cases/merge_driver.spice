@@ -1,4 +1,4 @@
-* inverter and header in the format of signoff extract (Magic), edited by hand to hold an m and a continuation line, with a mim
+* inverter and header in the format of signoff extract (Magic), written to hold an m and a continuation line, with a mim
 .subckt pa_driver in out drv_on vdd vss
 X0 out in vss vss sg13_lv_nmos ad=0.34p pd=2.68u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
 X1 vdrv in out vdd sg13_lv_pmos ad=0.38p pd=4.38u as=0.38p ps=4.38u w=2u l=0.13u pre_layout=0

@@ -1,4 +1,4 @@
-* finger array like pa_out in the format of signoff extract (Magic), written by hand: six output fingers, replica, three kick fingers, two dummies, rb and wiring
+* finger array like pa_out in the format of signoff extract (Magic): six output fingers, replica, three kick fingers, two dummies, rb and wiring
 .subckt pa_out drain gate rep kick_rep vgb vss
 X0 drain gate vss vss sg13_hv_nmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=0.6u pre_layout=0
 X1 vss gate drain vss sg13_hv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.6u pre_layout=0
