@@ -1,0 +1,47 @@
+ginger-burst drain load and network loss at the quiescent point
+* 1 A into the drain: v(drain) is the drain impedance, v(rfout) gives the power into 50 ohm
+.include $ROOT/circuits/pa_core.spice
+
+.param f0=2.44e9
+
+vsup vdd 0 {vdd}
+vsuppa vdd_pa 0 {vdd_pa}
+
+venable en_src 0 {vdd}
+renable en_src en_in 1k
+xbufb bias_on en_in vdd 0 sg13g2_buf_2
+vkick kick_src 0 0
+rkick kick_src kick_in 1k
+xbufk kick kick_in vdd 0 sg13g2_buf_2
+
+* the output stage at its bias point, its gate behind rb and cc as in the amplifier
+rrfin rfin 0 50
+xmatch rfin in drain rfout vdd_pa 0 pa_match
+rload rfout 0 50
+xout drain gate rep kick_rep vgb 0 pa_out
+xcc gate 0 cap_cmim w=57u l=57u m=3
+xbias rep kick_rep vgb nb pb kick vdd 0 pa_bias
+xstart bias_on nb pb vgb vdd 0 pa_startup
+xw2 gate 0 cparasitic c=40f
+itest 0 drain dc 0 ac 1
+
+.control
+set num_threads=1
+op
+let iq = -i(vsuppa)
+let vdrain_dc = v(drain)
+let vsupply = v(vdd_pa)
+print vsupply iq vdrain_dc
+
+ac lin 3 2.44e9 7.32e9
+let zr = real(v(drain))
+let zi = imag(v(drain))
+let pl = mag(v(rfout))^2/50
+let zr = zr[0]
+let zr_h2 = real(v(drain))[1]
+let zr_h3 = real(v(drain))[2]
+let zi = zi[0]
+let pload = pl[0]
+print zr zi pload zr_h2 zr_h3
+.endc
+.end

@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+"""Power model fed from block simulations at one corner, against the transistors' rf bench."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import pa_model  # noqa: E402
+
+PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+RON_DRAIN = 0.05
+
+DECKS = {
+    "device": ("benches/model/device.sp", ()),
+    "drive": ("benches/model/drive.sp", ("vgb_op", "iq_op", "gate_swing", "gate_dc", "gate_max", "gate_min")),
+    "network": ("benches/model/network.sp", ("vsupply", "iq", "vdrain_dc", "zr", "pload", "zr_h2", "zr_h3")),
+    "rf": ("benches/rf.sp", ("pout_dbm", "pdc_mw")),
+}
+
+
+class ModelBenchError(RuntimeError):
+    pass
+
+
+def bench_deck(deck, header, cells, root):
+    lines = deck.splitlines()
+    if not lines or lines[0].startswith((".", "*")):
+        raise ModelBenchError("the bench has no title line")
+    body = [line.replace("$ROOT", str(root)) for line in lines[1:]]
+    return "\n".join([lines[0], f".include {header}", f".include {cells}"] + body) + "\n"
+
+
+def check_log(log):
+    for line in log.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
+            raise ModelBenchError(f"ngspice: {line.strip()}")
+
+
+def read_printed(log, names):
+    """Figures printed as 'name = value'; a vector printed twice keeps its first values in order."""
+    check_log(log)
+    figures = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise ModelBenchError(f"unread figure in {line.strip()!r}") from error
+        if not math.isfinite(value):
+            raise ModelBenchError(f"unread figure in {line.strip()!r}")
+        figures.setdefault(match.group(1), []).append(value)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ModelBenchError(f"ngspice printed no {', '.join(missing)}")
+    return figures
+
+
+def read_sweep(text):
+    """Gate sweep written by wrdata: gate, saturation current, gate, on current."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError as error:
+            raise ModelBenchError(f"device sweep line {number} is not numeric: {line.strip()!r}") from error
+        if len(values) != 4 or values[0] != values[2] or not all(map(math.isfinite, values)):
+            raise ModelBenchError(f"device sweep line {number} is garbled: {line.strip()!r}")
+        rows.append(values)
+    if len(rows) < 50:
+        raise ModelBenchError(f"device sweep has {len(rows)} points")
+    table = np.array(rows)
+    gate, i_sat, i_on = table[:, 0], table[:, 1], table[:, 3]
+    if np.any(np.diff(gate) <= 0):
+        raise ModelBenchError("device sweep gate voltage is not increasing")
+    return gate, i_sat, i_on
+
+
+def threshold(gate, current):
+    """Square root of the saturation current, extrapolated to zero from its steepest point."""
+    root = np.sqrt(np.clip(current, 0, None))
+    slope = np.gradient(root, gate)
+    steepest = int(np.argmax(slope))
+    if slope[steepest] <= 0:
+        raise ModelBenchError("device sweep never turns on")
+    return float(gate[steepest] - root[steepest] / slope[steepest])
+
+
+def at_gate(gate, current, voltage, name):
+    if not gate[0] <= voltage <= gate[-1]:
+        raise ModelBenchError(f"{name} at {voltage:.3f} V is outside the device sweep")
+    value = float(np.interp(voltage, gate, current))
+    if value <= 0:
+        raise ModelBenchError(f"{name} at {voltage:.3f} V is not positive")
+    return value
+
+
+def model_inputs(sweep, drive, network):
+    gate, i_sat, i_on = sweep
+    v_gb = drive["gate_dc"][0]
+    v_swing = drive["gate_swing"][0]
+    v_peak = v_gb + v_swing
+    iq, v_supply = network["iq"][0], network["vsupply"][0]
+    if iq <= 0:
+        raise ModelBenchError(f"quiescent current {iq:.3g} A is not positive")
+    r_load, p_load = network["zr"][0], network["pload"][0]
+    if r_load <= 0 or not 0 < p_load <= r_load:
+        raise ModelBenchError(f"drain load {r_load:.3g} ohm with {p_load:.3g} in the load is not passive")
+    return {
+        "v_supply": v_supply,
+        "r_choke": max(0.0, (v_supply - network["vdrain_dc"][0]) / iq),
+        "r_on": RON_DRAIN / at_gate(gate, i_on, v_peak, "on current"),
+        "i_sat": at_gate(gate, i_sat, v_peak, "saturation current"),
+        "v_gb": v_gb,
+        "v_th": threshold(gate, i_sat),
+        "v_swing": v_swing,
+        "r_load": r_load,
+    }, p_load / r_load
+
+
+def compare(inputs, efficiency, rf_pout_dbm):
+    """Model and zero-Ron textbook P_out in the 50 ohm load, and their errors against the rf bench."""
+    loss_db = -10 * math.log10(efficiency)
+    model = pa_model.evaluate(inputs)
+    book = pa_model.evaluate(dict(inputs, r_on=0.0))
+    pout = pa_model.dbm(model["p_out"]) - loss_db
+    book_pout = pa_model.dbm(book["p_out"]) - loss_db
+    return {
+        "pout_dbm": pout,
+        "pout_error_db": abs(pout - rf_pout_dbm),
+        "textbook_pout_dbm": book_pout,
+        "textbook_error_db": abs(book_pout - rf_pout_dbm),
+        "rf_pout_dbm": rf_pout_dbm,
+        "loss_db": loss_db,
+        "current_limited": int(model["current_limited"]),
+        "alpha_deg": math.degrees(model["alpha"]),
+        "beta_deg": math.degrees(model["beta"]),
+        "v_min": model["v_min"],
+    }
+
+
+def run_deck(name, path, header, cells, run_dir, root):
+    deck = bench_deck((root / path).read_text(), header, cells, root)
+    (run_dir / f"{name}.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True, text=True,
+                         timeout=1800)
+    log = run.stdout + run.stderr
+    (run_dir / f"{name}.log").write_text(log)
+    if run.returncode != 0:
+        raise ModelBenchError(f"ngspice exited with {run.returncode} on {name}, see {run_dir / (name + '.log')}")
+    return log
+
+
+def main():
+    argparse.ArgumentParser(description=__doc__).parse_args()
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        cells = Path(os.environ["SIGNOFF_NETLIST"])
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as error:
+        raise SystemExit(f"model: {error.args[0]} is not set")
+
+    try:
+        logs = {name: run_deck(name, path, header, cells, run_dir, ROOT) for name, (path, _) in DECKS.items()}
+        figures = {name: read_printed(logs[name], names) for name, (_, names) in DECKS.items()}
+        sweep = read_sweep((run_dir / "device.txt").read_text())
+        inputs, efficiency = model_inputs(sweep, figures["drive"], figures["network"])
+        result = compare(inputs, efficiency, figures["rf"]["pout_dbm"][0])
+    except (OSError, ValueError, subprocess.TimeoutExpired, ModelBenchError) as error:
+        raise SystemExit(f"model: {error}")
+
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in inputs.items():
+        print(f"{name} = {value:.6g}")
+    print(f"iq_ma = {1e3 * figures['network']['iq'][0]:.6g}")
+    print(f"zr_h2 = {figures['network']['zr_h2'][0]:.6g}")
+    print(f"zr_h3 = {figures['network']['zr_h3'][0]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
