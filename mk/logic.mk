@@ -20,9 +20,12 @@ $(LOGIC_BUILD)/pa_ctrl_synth.v: $(LOGIC_RTL) scripts/synth_pa_ctrl.tcl | logic-c
 	  yosys -q -l $(LOGIC_BUILD)/synth.log -c scripts/synth_pa_ctrl.tcl
 
 # bias_on, drv_on and kick switch the analog blocks and get the larger buffer
-$(LOGIC_BUILD)/pa_ctrl.spice: $(LOGIC_BUILD)/pa_ctrl_synth.v scripts/verilog_to_spice.py | logic-check-kit
-	$(PYTHON) scripts/verilog_to_spice.py $< --cells $(LOGIC_SPICE) \
-	  --buffer sg13g2_buf_4 --buffer ready=sg13g2_buf_2 --wire-cap 3f -o $@
+$(LOGIC_BUILD)/pa_ctrl_cells.spice: $(LOGIC_BUILD)/pa_ctrl_synth.v scripts/verilog_to_spice.tcl | logic-check-kit
+	NETLIST=$< CELL_SPICE=$(LOGIC_SPICE) OUTPUT_BUFFERS="sg13g2_buf_4 ready=sg13g2_buf_2" SPICE_NETLIST=$@ \
+	  yosys -q -l $(LOGIC_BUILD)/spice.log -c scripts/verilog_to_spice.tcl
+
+$(LOGIC_BUILD)/pa_ctrl.spice: $(LOGIC_BUILD)/pa_ctrl_cells.spice scripts/spice_wire_loads.py
+	$(PYTHON) scripts/spice_wire_loads.py $< --wire-cap 3f -o $@
 
 # d_cosim runs the first root module it finds, so the root is named here
 $(LOGIC_BUILD)/pa_ctrl.vvp: $(LOGIC_RTL)

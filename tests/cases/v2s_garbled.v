@@ -1,4 +1,4 @@
-/* Yosys-style netlist with escaped names, a bus and two assigns */
+/* the known netlist with the comma after .D missing */
 module toggle(clk, rst_n, d, q, d_copy);
   input clk;
   wire clk;

@@ -1,4 +1,4 @@
-/* Yosys-style netlist with escaped names, a bus and two assigns */
+/* the known netlist with sg13g2_inv_7, a cell that the kit does not have */
 module toggle(clk, rst_n, d, q, d_copy);
   input clk;
   wire clk;

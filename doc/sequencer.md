@@ -50,7 +50,7 @@ An RTL testbench must give rst_n or en a value change after time zero, for examp
 | pa_ctrl.spice | the same netlist as a SPICE subcircuit of kit cells with output buffers |
 | pa_ctrl.vvp | Icarus object of the RTL for d_cosim |
 
-The synthesis script stops if clk drives anything other than exactly one sg13g2_lgcp_1, or if there are more than 12 flops. scripts/verilog_to_spice.py takes the pin order of every cell from the kit SPICE library, maps VDD and VSS to vdd and vss, and adds an estimated 3 fF load on every net with two or more pins. It stops on an unknown cell, an unconnected pin, a constant on a pin or any line that it cannot parse. `make test-logic` runs its tests.
+The synthesis script stops if clk drives anything other than exactly one sg13g2_lgcp_1, or if there are more than 12 flops. Yosys writes the SPICE netlist itself (write_spice, scripts/verilog_to_spice.tcl). It takes the pin order of every cell from the kit SPICE library, read as blackboxes, adds the output buffers and ties VDD and VSS to vdd and vss. Yosys gives an instance no parameters, so scripts/spice_wire_loads.py adds the estimated 3 fF load (the kit's cparasitic) on every net with two or more pins. The two steps stop on an unknown cell, an unconnected pin, a constant on a pin, an undriven output or any line that they cannot parse. Yosys numbers the instances, so they do not keep their Verilog names. `make test-logic` runs its tests.
 
 The synthesised netlist contains the following cells.
 
