@@ -64,6 +64,28 @@ The synthesised netlist contains the following cells.
 | sg13g2_buf_4 | 3 | bias_on, drv_on and kick outputs |
 | sg13g2_buf_2 | 1 | ready output |
 
+## Verification
+
+The testbench benches/logic/pa_ctrl_tb.sv runs pa_ctrl with K = 1 and K = 2 side by side in Icarus, each beside the reference model benches/logic/pa_ctrl_model.sv, and compares every output 0.5 ns after each clock edge and each input change. It enables on both clock phases, powers down for less than a clock period, asserts rst_n in every state on both phases, and drives en glitches, high and low, shorter than a clock period. It prints the number of failed checks. The reset test benches/logic/pa_ctrl_reset_tb.sv counts outputs that are X or Z after reset. benches/logic.py compiles and runs both and prints logic.failures and logic.unknown_outputs for the rows logic_bench and logic_reset. A missing tool, a failed compile or run, or a missing or garbled figure line stops it without a figure.
+
+The planted logic fault starts the kick counter from the first synchroniser stage, so kick falls and ready rises one clock cycle early. On a patched copy, benches/logic.py reports 1413 failed checks.
+
+## Physical flow
+
+benches/flow.py runs the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2) on pa_ctrl with the design configuration in flow/pa_ctrl, up to the final GDS and the flow's KLayout DRC. The flow's `make lvs` fails as installed and is not called. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a hold margin of 0.1 ns. The die is 110 x 110 um, because the stock power grid fails on TopMetal1 (PDN-0185) in a core narrower than about 54 um. clk must reach only the clock pin of sg13g2_lgcp_1 in the final netlist, so the tree is built behind the gate.
+
+| Constraint | Value |
+|---|---|
+| clock | 31.25 ns, uncertainty 0.2 ns setup and 0.05 ns hold |
+| derate | 0.95 early, 1.05 late |
+| inputs | driven by sg13g2_buf_4 |
+| outputs | 20 fF |
+| en, rst_n | asynchronous, at most 5 ns to any flop, no hold check |
+| en, rst_n to bias_on, drv_on, kick | at most 1.5 ns |
+| ready | 5 ns output delay |
+
+flow.violations is the sum of the detailed router's DRC errors, the nets that fail the antenna check, and the items of the flow's KLayout DRC. The minimal deck's global density and 800 um coverage rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2) hold for the filled chip, not for a 110 um block, so their findings are printed apart as flow.density_findings and not counted, as signoff itself leaves density out for a block that is not a finished tile. There are 15 such findings. The flow's own metal fill cleared only the two TopMetal rules. The slack figures are the worst of setup and hold at each corner, timed by flow/pa_ctrl/slack.tcl with one corner's Liberty loaded at a time on the final database and its parasitics.
+
 ## Views
 
 Both views have the same ports: `.subckt pa_ctrl clk rst_n en bias_on drv_on kick ready vdd vss`.
