@@ -32,3 +32,10 @@ test: test-python signoff
 .PHONY: plots
 plots:
 	$(PYTHON) scripts/plot_enable.py --out doc/plots/enable.png
+	$(PYTHON) scripts/plot_model.py --out doc/plots/model.png
+
+# outside ci: the rf bench against available input power at tt and the two extreme corners,
+# recorded in doc/drive_sweep.csv and doc/plots/drive_sweep.png
+.PHONY: drive-sweep
+drive-sweep: all
+	$(PYTHON) scripts/sweep_drive.py --out $(BUILD)/sweep --csv doc/drive_sweep.csv --plot doc/plots/drive_sweep.png --jobs 3
