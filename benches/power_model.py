@@ -3,8 +3,6 @@
 
 import argparse
 import math
-import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -15,8 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import pa_model  # noqa: E402
+from spice_log import SpiceLogError, bench_deck, read_figures, signoff_paths  # noqa: E402
 
-PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 RON_DRAIN = 0.05
 
 DECKS = {
@@ -27,43 +25,7 @@ DECKS = {
 }
 
 
-class ModelBenchError(RuntimeError):
-    pass
-
-
-def bench_deck(deck, header, cells, root):
-    lines = deck.splitlines()
-    if not lines or lines[0].startswith((".", "*")):
-        raise ModelBenchError("the bench has no title line")
-    body = [line.replace("$ROOT", str(root)) for line in lines[1:]]
-    return "\n".join([lines[0], f".include {header}", f".include {cells}"] + body) + "\n"
-
-
-def check_log(log):
-    for line in log.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
-            raise ModelBenchError(f"ngspice: {line.strip()}")
-
-
-def read_printed(log, names):
-    """Figures printed as 'name = value'; a vector printed twice keeps its first values in order."""
-    check_log(log)
-    figures = {}
-    for line in log.splitlines():
-        match = PRINTED.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError as error:
-            raise ModelBenchError(f"unread figure in {line.strip()!r}") from error
-        if not math.isfinite(value):
-            raise ModelBenchError(f"unread figure in {line.strip()!r}")
-        figures.setdefault(match.group(1), []).append(value)
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ModelBenchError(f"ngspice printed no {', '.join(missing)}")
-    return figures
+ModelBenchError = SpiceLogError
 
 
 def read_sweep(text):
@@ -109,18 +71,18 @@ def at_gate(gate, current, voltage, name):
 
 def model_inputs(sweep, drive, network):
     gate, i_sat, i_on = sweep
-    v_gb = drive["gate_dc"][0]
-    v_swing = drive["gate_swing"][0]
+    v_gb = drive["gate_dc"]
+    v_swing = drive["gate_swing"]
     v_peak = v_gb + v_swing
-    iq, v_supply = network["iq"][0], network["vsupply"][0]
+    iq, v_supply = network["iq"], network["vsupply"]
     if iq <= 0:
         raise ModelBenchError(f"quiescent current {iq:.3g} A is not positive")
-    r_load, p_load = network["zr"][0], network["pload"][0]
+    r_load, p_load = network["zr"], network["pload"]
     if r_load <= 0 or not 0 < p_load <= r_load:
         raise ModelBenchError(f"drain load {r_load:.3g} ohm with {p_load:.3g} in the load is not passive")
     return {
         "v_supply": v_supply,
-        "r_choke": max(0.0, (v_supply - network["vdrain_dc"][0]) / iq),
+        "r_choke": max(0.0, (v_supply - network["vdrain_dc"]) / iq),
         "r_on": RON_DRAIN / at_gate(gate, i_on, v_peak, "on current"),
         "i_sat": at_gate(gate, i_sat, v_peak, "saturation current"),
         "v_gb": v_gb,
@@ -166,18 +128,16 @@ def run_deck(name, path, header, cells, run_dir, root):
 def main():
     argparse.ArgumentParser(description=__doc__).parse_args()
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        cells = Path(os.environ["SIGNOFF_NETLIST"])
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        raise SystemExit(f"model: {error.args[0]} is not set")
+        header, cells, run_dir = signoff_paths()
+    except SpiceLogError as error:
+        raise SystemExit(f"model: {error}")
 
     try:
         logs = {name: run_deck(name, path, header, cells, run_dir, ROOT) for name, (path, _) in DECKS.items()}
-        figures = {name: read_printed(logs[name], names) for name, (_, names) in DECKS.items()}
+        figures = {name: read_figures(logs[name], names) for name, (_, names) in DECKS.items()}
         sweep = read_sweep((run_dir / "device.txt").read_text())
         inputs, efficiency = model_inputs(sweep, figures["drive"], figures["network"])
-        result = compare(inputs, efficiency, figures["rf"]["pout_dbm"][0])
+        result = compare(inputs, efficiency, figures["rf"]["pout_dbm"])
     except (OSError, ValueError, subprocess.TimeoutExpired, ModelBenchError) as error:
         raise SystemExit(f"model: {error}")
 
@@ -185,9 +145,9 @@ def main():
         print(f"{name} = {value:.6g}")
     for name, value in inputs.items():
         print(f"{name} = {value:.6g}")
-    print(f"iq_ma = {1e3 * figures['network']['iq'][0]:.6g}")
-    print(f"zr_h2 = {figures['network']['zr_h2'][0]:.6g}")
-    print(f"zr_h3 = {figures['network']['zr_h3'][0]:.6g}")
+    print(f"iq_ma = {1e3 * figures['network']['iq']:.6g}")
+    print(f"zr_h2 = {figures['network']['zr_h2']:.6g}")
+    print(f"zr_h3 = {figures['network']['zr_h3']:.6g}")
     return 0
 
 

@@ -21,7 +21,7 @@ The plan of ginger-burst was reviewed before any circuit was designed, and a sec
      - The quiescent current put straight into equation 1 caps the model's peak current far below the device's, so the model chooses loads of 92 to 263 ohm.
      - serious
      - Conduction angle from the gate waveform, unclipped peak from a DC simulation, intercept from continuity.
-     - tests/test_pa_model.py, ``make sizing``. The model bench at every corner is not built yet and is listed in signoff/pending.
+     - tests/test_pa_model.py, ``make sizing``, model bench at every corner (model_agreement)
    * - 3
      - A thick-oxide device shorter than 0.6 um has no 3.3 V rating, so a 2.9 V drain peak at ff_cold cannot be judged.
      - serious
@@ -31,7 +31,7 @@ The plan of ginger-burst was reviewed before any circuit was designed, and a sec
      - After a burst the gated counter is never cleared, so kick does not rise at the next enable and the second burst settles in 250 to 410 ns.
      - serious
      - Synchroniser, counter, kick and ready are cleared asynchronously while en is low or rst_n is low.
-     - enable bench (second burst after 100 ns of power-down). The self-checking logic bench is not built yet and is listed in signoff/pending.
+     - enable bench (second burst after 100 ns of power-down), logic bench (logic_bench, power-down shorter than a clock period and rst_n in every state)
    * - 5
      - A synchroniser on the free-running clock draws 2.0 to 2.4 uA at ff_hot, and the power-down total passes 3 uA.
      - serious
@@ -46,7 +46,7 @@ The plan of ginger-burst was reviewed before any circuit was designed, and a sec
      - The high-pass L match leaves 45 - j20 ohm at the drain at the second harmonic, where the model assumes a short.
      - serious
      - Not taken as planned. A drain tank that brings the second harmonic to 20% of the load needs a loaded Q near 3.3, and with Q = 12 inductors that loses more than a quarter of the power. In a development deck with the gate bias from an ideal source (not kept), a 2.3 nH and a 1.5 nH choke gave 0.2 to 0.6 dB less output power at ss_hot than the 4.6 nH choke. The drain capacitor only trims the load.
-     - rf at every corner. The model's harmonic error is left to the model agreement row, listed in signoff/pending.
+     - rf at every corner. The model's harmonic error is left to the model agreement row, which the model bench meets at every corner with the drain's real impedance at the second and third harmonic printed beside it
    * - 8
      - Power-down current averaged over 100 ns, 3.2 clock periods, reads 6% low to 25% high with the clock phase.
      - minor

@@ -2,37 +2,18 @@
 """Model, zero-Ron textbook and transistor P_out at every corner, from the model bench of a signoff run."""
 
 import argparse
-import math
 import pathlib
-import re
 import sys
 
 import matplotlib
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+from spice_log import SpiceLogError, read_figures  # noqa: E402
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-PRINTED = re.compile(r"^(\w+) = (\S+)$")
 NEEDED = ("rf_pout_dbm", "pout_dbm", "textbook_pout_dbm", "pout_error_db", "textbook_error_db")
-
-
-class PlotError(RuntimeError):
-    pass
-
-
-def read_corner(path):
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = PRINTED.match(line.strip())
-        if match:
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise PlotError(f"{path}: unread figure in {line.strip()!r}")
-            figures[match.group(1)] = value
-    missing = [name for name in NEEDED if name not in figures]
-    if missing:
-        raise PlotError(f"{path}: no {', '.join(missing)}")
-    return figures
 
 
 def main(argv=None):
@@ -44,8 +25,9 @@ def main(argv=None):
     corners = args.corners.split(",")
 
     try:
-        figures = [read_corner(pathlib.Path(args.run) / corner / "command.log") for corner in corners]
-    except (OSError, ValueError, PlotError) as error:
+        figures = [read_figures((pathlib.Path(args.run) / corner / "command.log").read_text(), NEEDED)
+                   for corner in corners]
+    except (OSError, SpiceLogError) as error:
         print(f"plot_model.py: {error}", file=sys.stderr)
         return 1
 

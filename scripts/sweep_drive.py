@@ -4,7 +4,6 @@
 import argparse
 import concurrent.futures
 import csv
-import math
 import os
 import pathlib
 import re
@@ -13,12 +12,14 @@ import sys
 
 import matplotlib
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+from spice_log import SpiceLogError, read_figures  # noqa: E402
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 POWER_LINE = re.compile(r"^\.param f0=2\.44e9 pav_dbm=-4$", re.MULTILINE)
 FIGURES = ("pout_dbm", "gain_db", "de_pct", "pdc_mw")
-PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 class SweepError(RuntimeError):
@@ -42,23 +43,6 @@ def corner_deck(config, corner, out):
     return deck.parent, text
 
 
-def read_figures(log):
-    figures = {}
-    for line in log.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
-            raise SweepError(f"ngspice: {line.strip()}")
-        match = PRINTED.match(line.strip())
-        if match and match.group(1) in FIGURES:
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise SweepError(f"unread figure in {line.strip()!r}")
-            figures[match.group(1)] = value
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise SweepError(f"ngspice printed no {', '.join(missing)}")
-    return figures
-
-
 def run_point(folder, text, corner, power):
     name = f"sweep_{power:+g}".replace("+", "p").replace("-", "m")
     (folder / f"{name}.sp").write_text(POWER_LINE.sub(f".param f0=2.44e9 pav_dbm={power:g}", text))
@@ -70,7 +54,7 @@ def run_point(folder, text, corner, power):
     (folder / f"{name}.log").write_text(log)
     if run.returncode != 0:
         raise SweepError(f"{corner} at {power:g} dBm: ngspice exited with {run.returncode}")
-    figures = read_figures(log)
+    figures = read_figures(log, FIGURES)
 
     # the rf deck prints its gain for -4 dBm available, so it is taken again here
     figures["gain_db"] = figures["pout_dbm"] - power
@@ -117,7 +101,7 @@ def main(argv=None):
             decks = dict(zip(corners, pool.map(lambda corner: corner_deck(args.config, corner, out), corners)))
             jobs = [pool.submit(run_point, *decks[corner], corner, power) for corner in corners for power in powers]
             rows = [job.result() for job in jobs]
-    except (OSError, ValueError, subprocess.TimeoutExpired, SweepError) as error:
+    except (OSError, ValueError, subprocess.TimeoutExpired, SweepError, SpiceLogError) as error:
         print(f"sweep_drive.py: {error}", file=sys.stderr)
         return 1
 

@@ -29,41 +29,48 @@ def test_schematic_netlist_is_refused():
 
 def test_deck_keeps_title_and_includes_first():
     deck = "rf bench title\n.include $ROOT/circuits/pa_core.spice\nvsup vdd 0 1.2\n"
-    text = overlap_bound.bound_deck(deck, Path("/run/header.spice"), Path("/run/cells_bound.spice"), Path("/project"))
+    text = overlap_bound.bench_deck(deck, Path("/run/header.spice"), Path("/run/cells_bound.spice"), Path("/project"))
     assert text.splitlines() == ["rf bench title", ".include /run/header.spice", ".include /run/cells_bound.spice",
                                  ".include /project/circuits/pa_core.spice", "vsup vdd 0 1.2"]
 
 
 def test_deck_without_title_is_refused():
     with pytest.raises(overlap_bound.BoundError, match="title"):
-        overlap_bound.bound_deck(".include x.spice\n", Path("h"), Path("c"), Path("r"))
+        overlap_bound.bench_deck(".include x.spice\n", Path("h"), Path("c"), Path("r"))
 
 
 def test_known_log():
-    figures = overlap_bound.read_figures((CASES / "bound_run.log").read_text())
+    figures = overlap_bound.read_figures((CASES / "bound_run.log").read_text(), overlap_bound.FIGURES)
     assert figures == {"pout_dbm": pytest.approx(6.1017), "gain_db": pytest.approx(10.1017),
                        "de_pct": pytest.approx(27.911), "pdc_mw": pytest.approx(22.541)}
 
 
 def test_garbled_figure_fails():
     with pytest.raises(overlap_bound.BoundError, match="de_pct"):
-        overlap_bound.read_figures((CASES / "bound_garbled.log").read_text())
+        overlap_bound.read_figures((CASES / "bound_garbled.log").read_text(), overlap_bound.FIGURES)
 
 
 def test_nan_figure_fails():
     log = (CASES / "bound_run.log").read_text().replace("pout_dbm = 6.1017000000e+00", "pout_dbm = nan")
     with pytest.raises(overlap_bound.BoundError, match="pout_dbm"):
-        overlap_bound.read_figures(log)
+        overlap_bound.read_figures(log, overlap_bound.FIGURES)
 
 
 def test_missing_figure_fails():
     log = "\n".join(line for line in (CASES / "bound_run.log").read_text().splitlines()
                     if not line.startswith("pdc_mw"))
     with pytest.raises(overlap_bound.BoundError, match="pdc_mw"):
-        overlap_bound.read_figures(log)
+        overlap_bound.read_figures(log, overlap_bound.FIGURES)
 
 
 def test_ngspice_error_fails():
     log = (CASES / "bound_run.log").read_text() + "Error: unknown subckt: pa_core\n"
     with pytest.raises(overlap_bound.BoundError, match="unknown subckt"):
-        overlap_bound.read_figures(log)
+        overlap_bound.read_figures(log, overlap_bound.FIGURES)
+
+
+def test_missing_signoff_variable_fails():
+    with pytest.raises(overlap_bound.BoundError, match="SIGNOFF_NETLIST not set"):
+        overlap_bound.signoff_paths({"SIGNOFF_HEADER": "h", "SIGNOFF_DIR": "d"})
+    assert overlap_bound.signoff_paths({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": "d"}) == \
+        (Path("h"), Path("n"), Path("d"))

@@ -8,8 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import power_model  # noqa: E402
 
-DRIVE = {"gate_dc": [1.0], "gate_swing": [0.6]}
-NETWORK = {"iq": [0.010], "vsupply": [1.2], "vdrain_dc": [1.15], "zr": [60.0], "pload": [48.0]}
+DRIVE = {"gate_dc": 1.0, "gate_swing": 0.6}
+NETWORK = {"iq": 0.010, "vsupply": 1.2, "vdrain_dc": 1.15, "zr": 60.0, "pload": 48.0}
 
 
 def sweep_text(threshold=0.5, gain=0.08, ron=6.0, step=0.002):
@@ -25,34 +25,25 @@ def sweep_text(threshold=0.5, gain=0.08, ron=6.0, step=0.002):
 
 def test_printed_figures_are_read():
     log = "vgb_op = 1.05e+00\ngate_dc             =  1.06e+00 from=  9.1e-08 to=  1.0e-07\ngate_dc = 1.0600e+00\n"
-    figures = power_model.read_printed(log, ("vgb_op", "gate_dc"))
-    assert figures == {"vgb_op": [1.05], "gate_dc": [1.06]}
+    figures = power_model.read_figures(log, ("vgb_op", "gate_dc"))
+    assert figures == {"vgb_op": 1.05, "gate_dc": 1.06}
 
 
 def test_missing_figure_fails():
     with pytest.raises(power_model.ModelBenchError, match="printed no gate_swing"):
-        power_model.read_printed("gate_dc = 1.0\n", ("gate_dc", "gate_swing"))
+        power_model.read_figures("gate_dc = 1.0\n", ("gate_dc", "gate_swing"))
 
 
 def test_garbled_figure_fails():
     with pytest.raises(power_model.ModelBenchError, match="unread figure"):
-        power_model.read_printed("gate_dc = 1.0e+0x\n", ("gate_dc",))
+        power_model.read_figures("gate_dc = 1.0e+0x\n", ("gate_dc",))
     with pytest.raises(power_model.ModelBenchError, match="unread figure"):
-        power_model.read_printed("gate_dc = nan\n", ("gate_dc",))
+        power_model.read_figures("gate_dc = nan\n", ("gate_dc",))
 
 
 def test_ngspice_error_fails():
     with pytest.raises(power_model.ModelBenchError, match="ngspice"):
-        power_model.read_printed("Error: no such vector gate\ngate_dc = 1.0\n", ("gate_dc",))
-
-
-def test_deck_keeps_title_and_includes_first():
-    text = power_model.bench_deck("title\n.include $ROOT/circuits/pa_core.spice\n", Path("/run/h.spice"),
-                                  Path("/run/cells.spice"), Path("/project"))
-    assert text.splitlines() == ["title", ".include /run/h.spice", ".include /run/cells.spice",
-                                 ".include /project/circuits/pa_core.spice"]
-    with pytest.raises(power_model.ModelBenchError, match="title"):
-        power_model.bench_deck("* no title\n", Path("h"), Path("c"), Path("r"))
+        power_model.read_figures("Error: no such vector gate\ngate_dc = 1.0\n", ("gate_dc",))
 
 
 # device sweep
@@ -92,15 +83,15 @@ def test_inputs_come_from_the_blocks():
 def test_gate_beyond_the_sweep_fails():
     sweep = power_model.read_sweep(sweep_text())
     with pytest.raises(power_model.ModelBenchError, match="outside"):
-        power_model.model_inputs(sweep, {"gate_dc": [1.5], "gate_swing": [0.6]}, NETWORK)
+        power_model.model_inputs(sweep, {"gate_dc": 1.5, "gate_swing": 0.6}, NETWORK)
 
 
 def test_active_network_fails():
     sweep = power_model.read_sweep(sweep_text())
     with pytest.raises(power_model.ModelBenchError, match="passive"):
-        power_model.model_inputs(sweep, DRIVE, dict(NETWORK, pload=[70.0]))
+        power_model.model_inputs(sweep, DRIVE, dict(NETWORK, pload=70.0))
     with pytest.raises(power_model.ModelBenchError, match="not positive"):
-        power_model.model_inputs(sweep, DRIVE, dict(NETWORK, iq=[-1e-3]))
+        power_model.model_inputs(sweep, DRIVE, dict(NETWORK, iq=-1e-3))
 
 
 # comparison

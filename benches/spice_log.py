@@ -1,0 +1,53 @@
+"""Decks that a command bench builds from a plain bench, and the figures that ngspice prints."""
+
+import math
+import os
+import re
+from pathlib import Path
+
+PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+class SpiceLogError(RuntimeError):
+    pass
+
+
+def bench_deck(deck, header, cells, root):
+    """The bench with signoff's header and netlist included after its title, and $ROOT made absolute."""
+    lines = deck.splitlines()
+    if not lines or lines[0].startswith((".", "*")):
+        raise SpiceLogError("the bench has no title line")
+    body = [line.replace("$ROOT", str(root)) for line in lines[1:]]
+    return "\n".join([lines[0], f".include {header}", f".include {cells}"] + body) + "\n"
+
+
+def read_figures(log, names):
+    """The first value printed as 'name = value' for each name; an error line or a missing name fails."""
+    for line in log.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
+            raise SpiceLogError(f"ngspice: {line.strip()}")
+    figures = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise SpiceLogError(f"unread figure in {line.strip()!r}") from error
+        if not math.isfinite(value):
+            raise SpiceLogError(f"unread figure in {line.strip()!r}")
+        figures.setdefault(match.group(1), value)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SpiceLogError(f"ngspice printed no {', '.join(missing)}")
+    return figures
+
+
+def signoff_paths(environment=None):
+    """Header, netlist and run folder that signoff gives a command bench."""
+    environment = os.environ if environment is None else environment
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not environment.get(name)]
+    if missing:
+        raise SpiceLogError(f"{', '.join(missing)} not set")
+    return tuple(Path(environment[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))

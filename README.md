@@ -18,9 +18,9 @@ rfin --[input network]--[pa_driver]--Cc--+--gate--[pa_out]    [choke]
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit fce9ef9 (and, with the same figures, of c5f05f3), whose `signoff run signoff/pa.toml` writes the same figures to build/signoff/pa/spec/table.md. pa_out and pa_driver are simulated from their extracted layout (Magic's netlist with parallel fingers merged, see the simulation reference of the drawn core), and pa_match, pa_bias, pa_startup and the kit's logic cells from their schematics. signoff labels every row "on the schematic" because some cells stay schematic; the header of each run's cells.spice names pa_out and pa_driver as "extracted by the project". The corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C) and ff_cold and ff_hot (1.26 V, -40 and 85 C).
+Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 80e511f, whose `signoff run signoff/pa.toml` writes the same figures to build/signoff/pa/spec/table.md. pa_out and pa_driver are simulated from their extracted layout (Magic's netlist with parallel fingers merged, see the simulation reference of the drawn core), and pa_match, pa_bias, pa_startup and the kit's logic cells from their schematics. signoff labels every row "on the schematic" because some cells stay schematic; the header of each run's cells.spice names pa_out and pa_driver as "extracted by the project". The corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C) and ff_cold and ff_hot (1.26 V, -40 and 85 C).
 
-| Figure | Limit | Worst (extracted core) | Corner | Range over the corners |
+| Figure | Limit | Worst | Corner | Range over the corners |
 |---|---|---|---|---|
 | P_out at 2.44 GHz, -4 dBm available from 50 ohm (rf.pout_dbm) | at least 6 dBm | 7.71 dBm | ss_hot | 7.71 to 10.33 dBm |
 | power gain (rf.gain_db) | at least 8 dB | 11.71 dB | ss_hot | 11.71 to 14.33 dB |
@@ -39,10 +39,14 @@ Every figure below comes from one run of `bash .ci/run` in a fresh clone of comm
 | P_out moved by 1 nH and 0.2 ohm in the vdd_pa lead (supply_lead.shift_db) | at most 0.3 dB at tt | 0.002 dB | tt | |
 | P_out, low bound with the cards' gate overlap put back (overlap_bound.pout_dbm) | at least 6 dBm | 6.10 dBm | ss_hot | 6.10 to 10.08 dBm |
 | DC power, high bound with the cards' gate overlap put back (overlap_bound.pdc_mw) | at most 32 mW at tt | 30.7 mW | tt | |
-| model P_out against the transistors | at most 1.5 dB | not measured | | |
-| sequencer bench, reset test and flow | | not measured | | |
+| model P_out against the transistors (model.pout_error_db) | at most 1.5 dB | 0.39 dB | ff_cold | 0.12 to 0.39 dB |
+| zero-Ron textbook model against the transistors (model.textbook_error_db), printed only | | 2.41 dB | ss_hot | 0.61 to 2.41 dB |
+| sequencer testbench failures against its reference model (logic.failures) | at most 0 | 0 | | run once |
+| sequencer outputs unknown after reset, Icarus (logic.unknown_outputs) | at most 0 | 0 | | run once |
+| sequencer routing and DRC violations after the stock flow (flow.violations) | at most 0 | 0 | | run once |
+| sequencer worst setup or hold slack, 5% derate (flow.slack_slow_ns, flow.slack_fast_ns) | at least 0 ns | 0.133 ns | fast | 0.387 ns at slow |
 
-The drawn blocks pass their own sign-off in the same run: `signoff run signoff/pa_out.toml` (zero DRC errors, LVS match, saturation current of the output device at a 1.48 V gate, 35.6 to 72.7 mA against at least 28 mA, and the planted layout fault caught) and `signoff run signoff/pa_driver.toml` (zero DRC errors, LVS match, gate swing at 2.44 GHz, 0.458 to 0.593 V against at least 0.36 V), both SIGNOFF PASS on Magic's netlist. The planted circuit fault of signoff/pa.toml (the choke's series resistance) is caught by output_power. The crossings of the ranges are in doc/crossings.md (outside CI, worst P_out 7.59 dBm at ss with bcs passives at 85 C).
+The drawn blocks pass their own sign-off in the same run: `signoff run signoff/pa_out.toml` (zero DRC errors, LVS match, saturation current of the output device at a 1.48 V gate, 35.6 to 72.7 mA against at least 28 mA, and the planted layout fault caught) and `signoff run signoff/pa_driver.toml` (zero DRC errors, LVS match, gate swing at 2.44 GHz, 0.458 to 0.593 V against at least 0.36 V), both SIGNOFF PASS on Magic's netlist. The planted faults of signoff/pa.toml are all caught: the choke's series resistance by output_power, a decimal slip in the reference resistor of pa_bias (which the model reads too) by dc_power, and the kick counter started a cycle early by logic_bench. The model row compares the power model, fed from block simulations on the same netlists at each corner, with the rf bench of that corner, and is the model's figure. The sequencer rows come from Icarus and from the kit's stock OpenROAD flow, whose DRC count leaves out the 15 global density and coverage findings of a 110 um block (see the sequencer reference). The crossings of the ranges are in doc/crossings.md (outside CI, worst P_out 7.59 dBm at ss with bcs passives at 85 C).
 
 ![Output power per carrier cycle after enable](doc/plots/enable.png)
 
@@ -52,11 +56,11 @@ The plot shows the output power of each carrier cycle after en rises, for both b
 
 The drawn core, pa_driver (378 x 218 um) on the left and pa_out (153 x 17 um) on the right, generated by `make layout-plot` (scripts/plot_layout.py) from the GDS of the same commit.
 
-Rows that are not met, and parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
+In that run all three configurations end in SIGNOFF PASS. signoff/pending, which CI prints, holds one row of the project's own: the extraction's missing gate overlap, a limit of the sign-off's extraction, for which the overlap bound rows stand in. The datasheet (doc/datasheet.md) gives every row at every corner, the curves against input drive, the enable transient and the model against the transistors.
 
 ## Running it
 
-The machine needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, KLayout with its Python module in $PYTHON_EXE (gdstk is installed into a venv under build/ by the build), Magic and Netgen, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` is a sign-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The machine needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, KLayout with its Python module in $PYTHON_EXE (gdstk is installed into a venv under build/ by the build), Magic and Netgen, the OpenROAD flow scripts with the ihp-sg13g2 platform in $FLOW_HOME, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` is a sign-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Set up, build, and run the whole amplifier with its sequencer at the typical corner:
 
@@ -66,7 +70,7 @@ Run the tests, which are the model and script tests and the whole sign-off at ev
 
     make test
 
-Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges and writes doc/crossings.md, and `make layout-plot` draws doc/plots/core.png from the GDS.
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges and writes doc/crossings.md, `make drive-sweep` runs the rf bench against available input power at tt, ss_hot and ff_cold and writes doc/drive_sweep.csv and doc/plots/drive_sweep.png, `make plots` draws the enable and model plots from the last sign-off run in build/, and `make layout-plot` draws doc/plots/core.png from the GDS.
 
 `bash .ci/run` does both on a fresh clone.
 
@@ -77,9 +81,10 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings o
 | circuits/ | one SPICE subcircuit a block: pa_out, pa_driver, pa_bias, pa_startup, pa_match, the analog top pa_core and the top ginger_burst, and the d_cosim view of pa_ctrl |
 | layout/ | one gdstk script a drawn block (pa_out, pa_driver), and the helper that draws one kit PCell in its own process |
 | rtl/ | pa_ctrl in SystemVerilog |
-| benches/ | ngspice benches rf, enable, powerdown, idle, startup and supply_lead, the block benches pa_out_dc and pa_driver_swing, and the settling script of the enable bench |
+| benches/ | ngspice benches rf, enable, powerdown, idle, startup and supply_lead, the block benches pa_out_dc and pa_driver_swing, the settling script of the enable bench, the model bench (power_model.py with its block decks in benches/model/), the overlap bound, the sequencer's testbench and reset test (logic.py, benches/logic/) and the flow script (flow.py) |
+| flow/pa_ctrl/ | design configuration, constraints and timing script of the stock OpenROAD flow on the sequencer |
 | model/ | the power model |
-| scripts/ | device tables, output sizing, sequencer synthesis and its netlist converter, the finger merge of the extraction, the layout plot and the crossing runs |
+| scripts/ | device tables, output sizing, sequencer synthesis and its SPICE netlist (Yosys write_spice and the wire loads), the finger merge of the extraction, the plots, the drive sweep and the crossing runs |
 | signoff/ | the configurations (pa for the amplifier, pa_out and pa_driver for the drawn blocks), the locked limits and the pending list |
 | crossings/ | the crossing corners and the configurations that `make crossings` runs, outside CI |
 | tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
@@ -91,8 +96,10 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings o
 |---|---|
 | doc/rf_path.md | input network, driver and output network |
 | doc/bias.md | reference, replica servo, kick and start-up |
-| doc/sequencer.md | pa_ctrl, its timing, synthesis and the two SPICE views |
+| doc/sequencer.md | pa_ctrl, its timing, synthesis, testbench, stock flow and the two SPICE views |
+| doc/datasheet.md | the IP's pins, operating conditions, every row at every corner, and its main curves |
 | doc/sizing.md | output device sizing with the model, beside the zero-on-resistance textbook result |
+| doc/model.md | the power model fed from block simulations and compared with the transistors at every corner |
 | doc/layout.md | floorplans, finger order, metal and current densities of pa_out and pa_driver |
 | doc/extraction.md | device form, time step, the merged extraction against Magic's netlist, supply decoupling |
 | doc/crossings.md | each block's shortest bench at the crossings of the ranges, written by `make crossings` |
