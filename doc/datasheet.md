@@ -33,7 +33,7 @@ The corners of sign-off are tt (1.20 V, 27 C), ss_cold and ss_hot (ss devices, w
 
 ## Electrical characteristics
 
-Every figure comes from `signoff run signoff/pa.toml` in `bash .ci/run` on a fresh clone of commit 80e511f. pa_out and pa_driver are simulated from their extracted layout (Magic's netlist with parallel fingers merged), and pa_match, pa_bias, pa_startup and the kit's logic cells from their schematics. signoff labels these rows "on the schematic" because some cells stay schematic. The model row comes from the power model fed by block simulations on the same netlists. The sequencer rows come from Icarus and from the stock OpenROAD flow.
+Every figure comes from `signoff run signoff/pa.toml` in `bash .ci/run` on a fresh clone of commit 3616ecc. pa_out and pa_driver are simulated from their extracted layout (Magic's netlist with parallel fingers merged), and pa_match, pa_bias, pa_startup and the kit's logic cells from their schematics. signoff labels these rows "on the schematic" because some cells stay schematic. The model row comes from the power model fed by block simulations on the same netlists. The sequencer rows come from Icarus and from the stock OpenROAD flow.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ Magic writes pre_layout=0 on every device of the extraction, so the kit's device
 
 ![P_out and drain efficiency against available input power](plots/drive_sweep.png)
 
-P_out and drain efficiency from the rf bench at -12 to 0 dBm of available input power, at tt and the two extreme corners for output power (ss_hot and ff_cold), on the extracted core. The curves were recorded by `make drive-sweep` (scripts/sweep_drive.py) on the circuits, layout and benches of commit 80e511f, outside CI, and the figures are in doc/drive_sweep.csv. At tt and ff_cold the output stays within 0.5 dB of its -4 dBm value down to -12 dBm. At ss_hot it is 7.71 dBm at -4 dBm, 6.58 dBm at -8 dBm and 4.97 dBm at -10 dBm, so there the 6 dBm limit is met with 4 dB less drive than specified but not with 6 dB less.
+P_out and drain efficiency from the rf bench at -12 to 0 dBm of available input power, at tt and the two extreme corners for output power (ss_hot and ff_cold), on the extracted core. The curves were recorded by `make drive-sweep` (scripts/sweep_drive.py) on the circuits, layout and benches of commit 3616ecc, outside CI, and the figures are in doc/drive_sweep.csv. At tt and ff_cold the output stays within 0.5 dB of its -4 dBm value down to -12 dBm. At ss_hot it is 7.71 dBm at -4 dBm, 6.58 dBm at -8 dBm and 4.97 dBm at -10 dBm, so there the 6 dBm limit is met with 4 dB less drive than specified but not with 6 dB less.
 
 ## Enable
 

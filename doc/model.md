@@ -17,13 +17,13 @@ Each input comes from a block simulation on the netlists of the run, so pa_out a
 | drain load (r_load) | benches/model/network.sp | real part of the drain impedance at 2.44 GHz, with pa_out at its bias point |
 | network loss | benches/model/network.sp | power into 50 ohm over the power into the drain, both at 2.44 GHz |
 
-The gate swing is measured with the drain held at the supply, so the driver sees no Miller feedback through the gate-drain capacitance. At tt the gate spans 1.086 V peak to peak in the drive deck and 1.031 V in the rf bench, so the drive deck reads about 5% high.
+The gate swing is measured with the drain held at the supply, so the driver sees no Miller feedback through the gate-drain capacitance. In the model bench at tt the gate spans 1.086 V peak to peak in the drive deck and 1.031 V in its rf run, so the drive deck reads about 5% high.
 
 The model's drain current (equation 1) is linear in the gate voltage and its harmonics are shorted at the drain. The network deck gives the drain's real impedance at the second and third harmonics as well (model.zr_h2, model.zr_h3, about 23 and 14 ohm at tt), so neither is a short.
 
 ## Agreement
 
-The figures come from the model bench of `bash .ci/run` in a fresh clone of commit 80e511f (`signoff run signoff/pa.toml`), with pa_out and pa_driver as their merged extraction and the other blocks as schematics. P_out is in the 50 ohm load, after the network loss.
+The figures come from the model bench of `bash .ci/run` in a fresh clone of commit 3616ecc (`signoff run signoff/pa.toml`), with pa_out and pa_driver as their merged extraction and the other blocks as schematics. P_out is in the 50 ohm load, after the network loss.
 
 | Corner | v_gb (V) | Gate swing (V) | Threshold (V) | Ron (ohm) | Saturation current (mA) | Quiescent current (mA) | Drain load (ohm) | Network loss (dB) | Transistors (dBm) | Model (dBm) | Error (dB) | Textbook (dBm) | Textbook error (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
