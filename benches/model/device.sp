@@ -5,7 +5,7 @@ ginger-burst output device, gate sweep at the supply and at a 50 mV drain
 vsat dsat 0 {vdd_pa}
 von don 0 {ron_drain}
 vgate g 0 0
-vrep rep 0 0.5
+vrep rep 0 0.5                                      ; replica drains where the servo holds them; their current is not read
 
 xsat dsat g rep rep g 0 pa_out
 xon don g rep rep g 0 pa_out

@@ -19,7 +19,7 @@ rrfin rfin 0 50
 xmatch rfin in drain rfout vdd_pa 0 pa_match
 rload rfout 0 50
 xout drain gate rep kick_rep vgb 0 pa_out
-xcc gate 0 cap_cmim w=57u l=57u m=3
+xcc gate 0 cap_cmim w=57u l=57u m=3                ; the driver's 14.7 pF coupling, three mims, its last stage taken as ac ground
 xbias rep kick_rep vgb nb pb kick vdd 0 pa_bias
 xstart bias_on nb pb vgb vdd 0 pa_startup
 xw2 gate 0 cparasitic c=40f
