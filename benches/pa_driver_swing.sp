@@ -29,7 +29,7 @@ vkick kick_rep 0 0.5
 xwin in 0 cparasitic c=20f
 xwgate gate 0 cparasitic c=40f
 
-xmatch rfin in drain rfout vdd_pa 0 pa_match
+xmatch rfin in gate drain rfout vdd_pa 0 pa_match
 xdut in gate drv_on vdd 0 pa_driver
 xout drain gate rep kick_rep vgb 0 pa_out
 

@@ -16,12 +16,14 @@ xbias_a rep_bias_a krep_a vgb_a nb_a pb_a kick_a blk_a 0 pa_bias
 vrep_a rep_bias_a rep_a 0
 xout_a drain_a gate_a rep_a krep_a vgb_a 0 pa_out
 
-* the 15 pF coupling capacitor stands in for the driver, whose output is low impedance
-xcc1_a gate_a 0 cap_cmim w=57u l=57u
-xcc2_a gate_a 0 cap_cmim w=57u l=57u
-xcc3_a gate_a 0 cap_cmim w=57u l=57u
-* choke at dc
-rchoke_a pa_a drain_a 2
+* the gate loaded as built: the coupling capacitor to the driver's low-impedance output, and
+* pa_match with the interstage inductor and its dc block, the choke and the output network
+xcc1_a gate_a 0 cap_cmim w=40u l=40u
+xcc2_a gate_a 0 cap_cmim w=40u l=40u
+xcc3_a gate_a 0 cap_cmim w=40u l=40u
+xmatch_a rfin_a in_a gate_a drain_a rfout_a pa_a 0 pa_match
+rsrc_a rfin_a 0 50
+rload_a rfout_a 0 50
 
 * case b: 1 us supply ramp from 0 V with bias_on tied high and kick low
 vsup_b sup_b 0 pwl(0 0 1u {vdd})
@@ -35,10 +37,12 @@ xstart_b on_b nb_b pb_b vgb_b sup_b 0 pa_startup
 xbias_b rep_b krep_b vgb_b nb_b pb_b kick_b sup_b 0 pa_bias
 xout_b drain_b gate_b rep_b krep_b vgb_b 0 pa_out
 
-xcc1_b gate_b 0 cap_cmim w=57u l=57u
-xcc2_b gate_b 0 cap_cmim w=57u l=57u
-xcc3_b gate_b 0 cap_cmim w=57u l=57u
-rchoke_b pa_b drain_b 2
+xcc1_b gate_b 0 cap_cmim w=40u l=40u
+xcc2_b gate_b 0 cap_cmim w=40u l=40u
+xcc3_b gate_b 0 cap_cmim w=40u l=40u
+xmatch_b rfin_b in_b gate_b drain_b rfout_b pa_b 0 pa_match
+rsrc_b rfin_b 0 50
+rload_b rfout_b 0 50
 
 * case c: enabled from the operating point with kick low, 4 uA step into rep at 300 ns
 vblk_c blk_c 0 {vdd}
@@ -53,10 +57,12 @@ xstart_c on_c nb_c pb_c vgb_c blk_c 0 pa_startup
 xbias_c rep_c krep_c vgb_c nb_c pb_c kick_c blk_c 0 pa_bias
 xout_c drain_c gate_c rep_c krep_c vgb_c 0 pa_out
 
-xcc1_c gate_c 0 cap_cmim w=57u l=57u
-xcc2_c gate_c 0 cap_cmim w=57u l=57u
-xcc3_c gate_c 0 cap_cmim w=57u l=57u
-rchoke_c pa_c drain_c 2
+xcc1_c gate_c 0 cap_cmim w=40u l=40u
+xcc2_c gate_c 0 cap_cmim w=40u l=40u
+xcc3_c gate_c 0 cap_cmim w=40u l=40u
+xmatch_c rfin_c in_c gate_c drain_c rfout_c pa_c 0 pa_match
+rsrc_c rfin_c 0 50
+rload_c rfout_c 0 50
 vstep_c step_c 0 pulse(0.5 0.9 300n 1n 1n 10u 20u)
 rstep_c step_c rep_c 100k
 
@@ -68,10 +74,12 @@ xstart_d on_c nb_d pb_d vgb_d blk_c 0 pa_startup
 xbias_d rep_d krep_d vgb_d nb_d pb_d kick_d blk_c 0 pa_bias
 xout_d drain_d gate_d rep_d krep_d vgb_d 0 pa_out
 
-xcc1_d gate_d 0 cap_cmim w=57u l=57u
-xcc2_d gate_d 0 cap_cmim w=57u l=57u
-xcc3_d gate_d 0 cap_cmim w=57u l=57u
-rchoke_d pa_c drain_d 2
+xcc1_d gate_d 0 cap_cmim w=40u l=40u
+xcc2_d gate_d 0 cap_cmim w=40u l=40u
+xcc3_d gate_d 0 cap_cmim w=40u l=40u
+xmatch_d rfin_d in_d gate_d drain_d rfout_d pa_c 0 pa_match
+rsrc_d rfin_d 0 50
+rload_d rfout_d 0 50
 vstep_d step_d 0 pulse(0.5 0.9 300n 1n 1n 10u 20u)
 rstep_d step_d rep_d 100k
 

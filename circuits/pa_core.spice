@@ -1,7 +1,7 @@
 .subckt pa_core rfin rfout bias_on drv_on kick vdd vdd_pa vss
 
 * rf path
-xmatch rfin in drain rfout vdd_pa vss pa_match
+xmatch rfin in gate drain rfout vdd_pa vss pa_match
 xdrv in gate drv_on vdd vss pa_driver
 xout drain gate rep kick_rep vgb vss pa_out
 

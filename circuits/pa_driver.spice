@@ -33,19 +33,22 @@ xrf x1 in vss rppd w=0.5u l=37u       ; about 20 kohm, keeps the input pole far 
 * with a dc-coupled middle stage the idle chain rests on a trip point, and the crowbar
 * current through vdrv then closes a slow relaxation loop
 xc12 x1 x1b cap_cmim w=26u l=26u                       ; 1 pF, about three times the stage input
-xm2n x2 x1b vss vss sg13_lv_nmos w=5.6u l=0.13u ng=1 m=6 ad=1.06p as=1.27p pd=5.98u ps=7.46u
-xm2p x2 x1b vfront vdd sg13_lv_pmos w=5.44u l=0.13u ng=1 m=14 ad=1.03p as=1.13p pd=5.82u ps=6.46u
+xm2n x2 x1b vss vss sg13_lv_nmos w=5.6u l=0.13u ng=1 m=4 ad=1.06p as=1.27p pd=5.98u ps=7.46u
+xm2p x2 x1b vfront vdd sg13_lv_pmos w=5.44u l=0.13u ng=1 m=9 ad=1.03p as=1.13p pd=5.82u ps=6.46u
 xrf2 x2 x1b vss rppd w=0.5u l=37u
 
 * last inverter, about 3 above the middle one
-* 105/230 um and a 34/76 um middle stage hold the gate swing at ss_hot for 1.1 mW less at tt than 130/286 and 45/98 um
-xm3n x3 x2 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=21 ad=0.95p as=1.01p pd=5.38u ps=5.79u
-xm3p x3 x2 vdrv vdd sg13_lv_pmos w=5.1u l=0.13u ng=1 m=45 ad=0.97p as=1.0p pd=5.49u ps=5.68u
+* with the gate resonated it supplies only the tank's loss, so 70/148 um and a 22/49 um middle
+* stage hold the overlap bound at ss_hot for about 1.2 mW less at tt than 105/230 and 34/76 um
+xm3n x3 x2 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=14 ad=0.95p as=1.01p pd=5.38u ps=5.79u
+xm3p x3 x2 vdrv vdd sg13_lv_pmos w=5.1u l=0.13u ng=1 m=29 ad=0.97p as=1.0p pd=5.49u ps=5.68u
 
-* coupling to the output gate, 14.7 pF, large against the gate's capacitance with miller
+* coupling to the output gate, 7.3 pF
+* the interstage inductor carries the gate's current, so cc only has to be large against the
+* tank's impedance. It charges through rb at enable, with the gate and the inductor's dc block
 * top plate on the gate, so the bottom plate's substrate capacitance loads the last inverter
-xcc1 out x3 cap_cmim w=57u l=57u
-xcc2 out x3 cap_cmim w=57u l=57u
-xcc3 out x3 cap_cmim w=57u l=57u
+xcc1 out x3 cap_cmim w=40u l=40u
+xcc2 out x3 cap_cmim w=40u l=40u
+xcc3 out x3 cap_cmim w=40u l=40u
 
 .ends

@@ -1,10 +1,18 @@
-.subckt pa_match rfin in drain rfout vdd_pa vss
+.subckt pa_match rfin in gate drain rfout vdd_pa vss
 
 * input network, 50 ohm up to the driver input
 xcblk rfin nin1 cap_cmim w=40u l=40u          ; dc block, about 2.4 pF
 lin nin1 nin2 5n                             ; series element of the low-pass step-up
 rin nin2 in 6.39                             ; q = 12 at 2.44 GHz
 xcin in vss cap_cmim w=12u l=12u              ; shunt element with the inverter input
+
+* interstage shunt inductor, resonates the output gate
+* tuned with the gate's capacitance on the extraction and on the overlap bound, it leaves the
+* last inverter only the tank's loss to supply. The block returns to vss: returned to vgb it
+* would sit in series with vgb's filter and turn the branch capacitive
+lg gate ng1 2.0n
+rg ng1 nblk 2.56                             ; q = 12 at 2.44 GHz
+xcblk_gate nblk vss cap_cmim w=82u l=82u       ; dc block, 10 pF, charges through rb at enable
 
 * choke, shunt element of the output match
 * 70 ohm at 2.44 GHz balances its rf loss against its dc drop at about 12 mA

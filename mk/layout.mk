@@ -1,7 +1,4 @@
-.PHONY: layout gds gds-pa_out gds-pa_driver extract merge layout-venv
-
-LAYOUT_VENV := $(BUILD)/venv
-LAYOUT_PYTHON := $(LAYOUT_VENV)/bin/python
+.PHONY: layout gds gds-pa_out gds-pa_driver extract merge
 LAYOUT_GDS := $(BUILD)/layout/pa_out.gds $(BUILD)/layout/pa_driver.gds
 MERGED := $(BUILD)/merged/pa_out.spice $(BUILD)/merged/pa_driver.spice
 
@@ -14,16 +11,10 @@ gds: $(LAYOUT_GDS)
 gds-pa_out: $(BUILD)/layout/pa_out.gds
 gds-pa_driver: $(BUILD)/layout/pa_driver.gds
 
-# the kit's klayout module comes from $(PYTHON_EXE), gdstk from the venv
-$(LAYOUT_PYTHON):
-	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set" >&2; exit 1; }
-	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_VENV)
-	$(LAYOUT_VENV)/bin/pip install -q gdstk==1.0.2
-	$(LAYOUT_PYTHON) -c "import gdstk, klayout.db"
-
-$(BUILD)/layout/%.gds: layout/%.py layout/pcell.py | $(LAYOUT_PYTHON)
+# the kit's klayout module comes from $(PYTHON_EXE) through the venv, gdstk from the venv
+$(BUILD)/layout/%.gds: layout/%.py layout/pcell.py | $(VENV_READY)
 	mkdir -p $(BUILD)/layout
-	$(LAYOUT_PYTHON) layout/$*.py --out $@
+	$(PYTHON) layout/$*.py --out $@
 
 # signoff writes magic's netlist to build/extracted/CELL.spice
 $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds circuits/%.spice signoff/%.toml
@@ -34,6 +25,6 @@ extract: $(BUILD)/extracted/pa_out.spice $(BUILD)/extracted/pa_driver.spice
 
 merge: $(MERGED)
 
-$(BUILD)/merged/%.spice: $(BUILD)/extracted/%.spice scripts/merge_fingers.py
+$(BUILD)/merged/%.spice: $(BUILD)/extracted/%.spice scripts/merge_fingers.py | $(VENV_READY)
 	mkdir -p $(BUILD)/merged
 	$(PYTHON) scripts/merge_fingers.py $< -o $@

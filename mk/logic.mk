@@ -24,7 +24,7 @@ $(LOGIC_BUILD)/pa_ctrl_cells.spice: $(LOGIC_BUILD)/pa_ctrl_synth.v scripts/veril
 	NETLIST=$< CELL_SPICE=$(LOGIC_SPICE) OUTPUT_BUFFERS="sg13g2_buf_4 ready=sg13g2_buf_2" SPICE_NETLIST=$@ \
 	  yosys -q -l $(LOGIC_BUILD)/spice.log -c scripts/verilog_to_spice.tcl
 
-$(LOGIC_BUILD)/pa_ctrl.spice: $(LOGIC_BUILD)/pa_ctrl_cells.spice scripts/spice_wire_loads.py
+$(LOGIC_BUILD)/pa_ctrl.spice: $(LOGIC_BUILD)/pa_ctrl_cells.spice scripts/spice_wire_loads.py | $(VENV_READY)
 	$(PYTHON) scripts/spice_wire_loads.py $< --wire-cap 3f -o $@
 
 # d_cosim runs the first root module it finds, so the root is named here
@@ -32,5 +32,5 @@ $(LOGIC_BUILD)/pa_ctrl.vvp: $(LOGIC_RTL)
 	mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -s pa_ctrl -o $@ $(LOGIC_RTL)
 
-test-logic:
+test-logic: | $(VENV_READY)
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests/test_verilog_to_spice.py

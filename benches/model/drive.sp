@@ -24,7 +24,7 @@ vsrc src 0 dc 0 sin(0 {vsig} {f0} 0.2n)
 rsrc src rfin 50
 
 * the input network of pa_match, its output side idle into 50 ohm
-xmatch rfin in match_drain rfout vdd_pa 0 pa_match
+xmatch rfin in gate match_drain rfout vdd_pa 0 pa_match
 vmatch match_drain 0 {vdd_pa}
 rload rfout 0 50
 

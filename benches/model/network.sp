@@ -16,10 +16,10 @@ xbufk kick kick_in vdd 0 sg13g2_buf_2
 
 * the output stage at its bias point, its gate behind rb and cc as in the amplifier
 rrfin rfin 0 50
-xmatch rfin in drain rfout vdd_pa 0 pa_match
+xmatch rfin in gate drain rfout vdd_pa 0 pa_match
 rload rfout 0 50
 xout drain gate rep kick_rep vgb 0 pa_out
-xcc gate 0 cap_cmim w=57u l=57u m=3                ; the driver's 14.7 pF coupling, three mims, its last stage taken as ac ground
+xcc gate 0 cap_cmim w=40u l=40u m=3                ; the driver's 7.3 pF coupling, three mims, its last stage taken as ac ground
 xbias rep kick_rep vgb nb pb kick vdd 0 pa_bias
 xstart bias_on nb pb vgb vdd 0 pa_startup
 xw2 gate 0 cparasitic c=40f

@@ -85,7 +85,7 @@ The mean channel current agrees with the supply current of vdd_pa within 0.5% in
 
 ## pa_driver
 
-pa_driver is drawn as one signal row of inverters along the bottom of the block, with the two supply headers above the row, their decoupling MIMs above the headers and the coupling capacitor Cc as a column at the right-hand edge. The input enters at the left, and the port out is the top plate of Cc on the right-hand edge, which faces pa_out. The block is 377.6 um wide and 217.5 um tall (82,128 um2). layout/pa_driver.py writes it (`make gds-pa_driver`). Every device is the kit's PCell, and the script draws the gate contacts, wiring, ties and port labels in the top cell.
+pa_driver is drawn as one signal row of inverters along the bottom of the block, with the two supply headers above the row, their decoupling MIMs above the headers and the coupling capacitor Cc as a column at the right-hand edge. The input enters at the left, and the port out is the top plate of Cc on the right-hand edge, which faces pa_out. The block is 360.6 um wide and 182.9 um tall (65,954 um2). layout/pa_driver.py writes it (`make gds-pa_driver`). Every device is the kit's PCell, and the script draws the gate contacts, wiring, ties and port labels in the top cell.
 
 ### Floorplan
 
@@ -106,7 +106,7 @@ The rows are listed from the bottom up. The resistors and the AC coupling capaci
 | supply bus | 34 to 37.6 | Metal2 to TopMetal1 stack, one for vfront and one for vdrv |
 | decoupling | 38.6 to 142 | vfront array (2 x 1) on the left, vdrv array (4 x 2) on the right |
 
-In the signal row the devices are placed from left to right in signal order: the enable inverter at x = 3 um, the input inverter at 9 um, the middle inverter at 47.5 um and the last inverter at the right-hand end of the row, under the end of the vdrv header and next to Cc. x2 runs on Metal2 along the gate channel height from the middle inverter to the last one, about 230 um. xrf lies below the input inverter, xc12 between the two resistors and xrf2 below the middle inverter.
+In the signal row the devices are placed from left to right in signal order: the enable inverter at x = 3 um, the input inverter at 9 um, the middle inverter at 47.5 um and the last inverter at 298.8 um, at the right-hand end of the row, under the end of the vdrv header and next to Cc. x2 runs on Metal2 along the gate channel height from the middle inverter to the last one, about 245 um. xrf lies below the input inverter, xc12 between the two resistors and xrf2 below the middle inverter.
 
 ### Devices
 
@@ -116,14 +116,14 @@ Each multi-finger device is one PCell of the schematic's finger width, with w th
 |---|---|---|---|
 | xmen_n, xmen_p | nmos, pmos | 1 x 4.0, 2 x 4.0 | 0.13 |
 | xm1n, xm1p | nmos, pmos | 2 x 4.5, 4 x 4.5 | 0.13 |
-| xm2n, xm2p | nmos, pmos | 6 x 5.6, 14 x 5.44 | 0.13 |
-| xm3n, xm3p | nmos, pmos | 21 x 5.0, 45 x 5.1 | 0.13 |
+| xm2n, xm2p | nmos, pmos | 4 x 5.6, 9 x 5.44 | 0.13 |
+| xm3n, xm3p | nmos, pmos | 14 x 5.0, 29 x 5.1 | 0.13 |
 | xmhdr2 | pmos, two rows | 36 + 36 x 5.0 | 0.2 |
 | xmhdr | pmos, two rows | 120 + 120 x 5.0 | 0.2 |
 | xrf, xrf2 | rppd, straight (b = 0) | w = 0.5 | 37 |
 | xc12 | cmim | 26 x 26 | |
 | xcdec1 to xcdec8, xcfront1, xcfront2 | cmim | 50 x 50 | |
-| xcc1 to xcc3 | cmim | 57 x 57 | |
+| xcc1 to xcc3 | cmim | 40 x 40 | |
 
 The MOS PCells draw no gate contacts. Each device gets a poly bar along the Activ edge that faces its partner, one contact per finger and the Metal1 channel over the contacts. The source and drain strips are widened to 0.21 um for Via1. Sources are the even strips, counted from the left, and drains the odd ones. The pmos PCell draws some strips twice, so the strips are merged before they are counted. The resistors are drawn straight, so the PCell's l equals the schematic's 37 um and Magic extracts the same l.
 
@@ -135,7 +135,7 @@ Each decoupling array has its bottom plates joined into one Metal5 sheet and its
 
 ### Coupling capacitor
 
-Cc is a column of three 57 um MIMs with the plate order of the schematic: the top plates (TopMetal1, reached through the PCell's own vias) are out, and the bottom plates (Metal5) are x3. Both plates are joined into sheets in the same way as the decoupling arrays. x3 carries the whole gate drive current, so it leaves the last inverter's drain plate on a stack of Metal2 to Metal5 that is 7 um wide and runs straight into the Metal5 sheet of Cc.
+Cc is a column of three 40 um MIMs from x = 320 to 361.2 um and from y = 0 to 125.6 um, with the plate order of the schematic: the top plates (TopMetal1, reached through the PCell's own vias) are out, and the bottom plates (Metal5) are x3. Both plates are joined into sheets in the same way as the decoupling arrays. x3 carries the drive current of the output gate, so it leaves the last inverter's drain plate on a stack of Metal2 to Metal5 that is 7 um wide and runs about 21 um straight into the Metal5 sheet of Cc. Because the interstage inductor of pa_match resonates the gate, this current is only the loss of the tank. In the sign-off run below (Magic's netlist), the fundamental across Cc is at most 0.092 V (ff_hot), which is about 10 mA peak through 7.3 pF against 14 mA for each 7 um Metal level.
 
 ### Ties
 
@@ -153,23 +153,23 @@ A ptap1 strip 1 um wide runs under every NMOS, and the NMOS sources reach it on 
 
 ### Extraction
 
-`signoff extract` lists 423 devices: 30 NMOS and 377 PMOS fingers, 14 MIMs and the two resistors, plus one floating net for each resistor body. The extracted capacitance on the main nets is listed below (Magic, coupling to every other net included).
+`signoff extract signoff/pa_driver.toml pa_driver` lists 393 devices: 21 NMOS and 356 PMOS fingers, 14 MIMs and the two resistors, plus one floating net for each resistor body. The extracted capacitance on the main nets is listed below (Magic's netlist of this layout, coupling to every other net included).
 
 | Net | Total (fF) | Largest parts |
 |---|---|---|
-| out | 37.7 | x3 19.6, vss 13.5, vdrv 4.5 |
-| x3 | 172.1 | vss 107.2, vdrv 34.5, out 19.6, x2 9.9 |
-| vdrv | 346.3 | vdd 169.9, vss 99.1, drv_off 34.6, x3 34.5 |
-| vfront | 133.8 | vdd 67.8, vss 36.5, drv_off 14.7, x2 10.8 |
+| out | 25.4 | x3 12.7, vss 9.1, vdrv 3.5 |
+| x3 | 103.6 | vss 61.1, vdrv 22.4, out 12.7, x2 6.6 |
+| vdrv | 333.3 | vdd 170.3, vss 99.7, drv_off 34.6, x3 22.4 |
+| vfront | 126.9 | vdd 66.2, vss 35.7, drv_off 14.3, x2 7.0 |
 
-The block testbench drives pa_driver from the input network with -4 dBm available from 50 ohm and loads it with the output stage, its gate biased at 1.05 V through 1 kohm. It prints the fundamental at the output gate over the last ten carrier cycles of a 50 ns transient. The row asks for at least 0.36 V at every corner. The values below are from `signoff run signoff/pa_driver.toml -j 2` (Magic's netlist) and `signoff sim signoff/pa_driver.toml swing --schematic` at each corner.
+The block testbench drives pa_driver from the input network with -4 dBm available from 50 ohm and loads it with the output stage, its gate biased at 1.05 V through 1 kohm. It prints the fundamental at the output gate over the last ten carrier cycles of a 50 ns transient. The row asks for at least 0.36 V at every corner. The values below come from one run of `signoff run signoff/pa_driver.toml -j 2` on this layout, which simulates Magic's netlist of the extracted layout and ends in SIGNOFF PASS with zero DRC errors and an LVS match, and from `signoff sim signoff/pa_driver.toml swing --schematic` at the same five corners on the schematic.
 
 | Corner | Gate fundamental, Magic's netlist (V) | Gate fundamental, schematic (V) |
 |---|---|---|
-| tt | 0.544 | 0.541 |
-| ss_cold | 0.469 | 0.442 |
-| ss_hot | 0.458 | 0.439 |
-| ff_cold | 0.593 | 0.593 |
-| ff_hot | 0.581 | 0.579 |
+| tt | 0.651 | 0.647 |
+| ss_cold | 0.590 | 0.581 |
+| ss_hot | 0.580 | 0.571 |
+| ff_cold | 0.710 | 0.708 |
+| ff_hot | 0.699 | 0.697 |
 
-Magic's netlist reads higher than the schematic at the slow corners because it carries pre_layout=0 on every device, which removes part of the gate overlap capacitance from the card, and Magic does not extract that capacitance back. With pre_layout=1 on the same netlist, the ss_hot figure was 0.369 V after 100 ns, in a development run that is not kept.
+Magic's netlist reads higher than the schematic at the slow corners because it carries pre_layout=0 on every device, which removes part of the gate overlap capacitance from the card, and Magic does not extract that capacitance back. The overlap bound rows of the amplifier's sign-off put it back.
