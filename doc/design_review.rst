@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of ginger-burst was reviewed before any circuit was designed, and a second set of cases (C1 and C2) was raised later against the same plan. Each row below is a fault that was shown with a concrete failing case, the fix taken in the design, and the bench or test that now covers it. Rows D1 to D4 are faults that only simulations of the whole amplifier showed. Their notes are in doc/failures. Rows S1 to S4 come from a review of the design as built on the schematic, and rows R1 to R5 from a review of the plan for the drawn core.
+The plan of ginger-burst was reviewed before any circuit was designed, and a second set of cases (C1 and C2) was raised later against the same plan. Each row below is a fault that was shown with a concrete failing case, the fix taken in the design, and the bench or test that now covers it. Rows D1 to D4 are faults that only simulations of the whole amplifier showed. Their notes are in doc/failures. Rows S1 to S4 come from a review of the design as built on the schematic, rows R1 to R5 from a review of the plan for the drawn core, and rows F1 to F4 from a review of the resonated output gate. Row D5 is the miss on the overlap bound that led to it.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,28 @@ The plan of ginger-burst was reviewed before any circuit was designed, and a sec
      - moderate
      - Drain and source metal sized for 20 mA mean and the 50.7 mA peak at ff_cold, against the current densities of the SG13G2 process specification (section 2.15).
      - the current table of the layout reference, from rf runs at ff_cold, tt and ss_hot with a drain current probe
+   * - D5
+     - On the overlap bound (the extraction with the cards' gate overlap put back) the amplifier gave 5.77 dBm and 24.2% at the crossing ss_bcs_hot and 6.10 dBm at ss_hot, because the slow corners were drive-limited and every femtofarad on the output gate cost power there.
+     - serious
+     - The output gate is resonated by 2.0 nH (Q = 12) to a 10 pF MIM in pa_match. The driver's last stage went to 70/148 um and Cc to 7.3 pF.
+     - overlap_bound at every corner in CI (overlap_bound_power, overlap_bound_efficiency, overlap_bound_dc_power), overlap_bound at every crossing in the crossings record
+   * - F1
+     - A DC block whose cold end is vgb's filter puts vgb's 2 pF (-32.6 ohm at 2.44 GHz) in series with the inductor (+27.6 ohm at 1.8 nH) and a 20 pF block, so the branch is -8.3 ohm, about 8 pF more on the gate, and the tank's current runs through vgb.
+     - fatal if chosen
+     - The block returns to vss.
+     - rf and overlap_bound at every corner with the network as built
+   * - F2
+     - Lg is a short at enable, so Cc, the block and the gate all charge through Rb. With a 20 pF block the time constant is about 37 ns at tt and 42 ns at ss_hot, and a trial settled in 99 ns at ss_hot, near the 100 ns budget with the MIM's wcs spread still to come.
+     - serious
+     - A 10 pF kit MIM block and Cc halved to 7.3 pF, which the tank allows, give about 19 ns. Enable runs with the kit MIM.
+     - enable at every corner on the extraction (enable_time, and the 100 ns budget in the simulation reference of the drawn core)
+   * - F3
+     - The start-up bench, the evidence for the servo's stability and vgb settling, loaded the gate with Cc alone, a load that no longer exists with the branch.
+     - serious
+     - Every case of the start-up bench loads the gate with the new Cc and pa_match as built, so the interstage inductor with its Q = 12 resistance and the kit MIM, and the choke and output network on the drain.
+     - startup at every corner (bias_startup, and the step overshoot and vgb settling in the bias reference)
+   * - F4
+     - At 1.8 nH the DC power at tt was 25.6 mW on the extraction and 27.3 mW on the bound, over the revision's 25 and 27 mW, and the driver shrink that closes the gap also lowers the bound at ss_hot.
+     - minor
+     - The shrink was sized with both DC figures and the bound at ss_hot and at the crossing ss_bcs_hot side by side (table in the RF path reference, Interstage network).
+     - rf at tt (dc_power), overlap_bound at tt and ss_hot

@@ -27,10 +27,20 @@ $(LOGIC_BUILD)/pa_ctrl_cells.spice: $(LOGIC_BUILD)/pa_ctrl_synth.v scripts/veril
 $(LOGIC_BUILD)/pa_ctrl.spice: $(LOGIC_BUILD)/pa_ctrl_cells.spice scripts/spice_wire_loads.py | $(VENV_READY)
 	$(PYTHON) scripts/spice_wire_loads.py $< --wire-cap 3f -o $@
 
+# d_cosim runs the vvp file in the libvvp of ngspice's own install, which refuses a file from
+# another icarus version, so the file is compiled by the iverilog beside ngspice and checked
+NGSPICE_BIN = $(shell command -v ngspice)
+COSIM_LIBVVP = $(dir $(NGSPICE_BIN))../lib/ngspice/libvvp.so
+COSIM_IVERILOG = $(firstword $(wildcard $(dir $(NGSPICE_BIN))iverilog) iverilog)
+
 # d_cosim runs the first root module it finds, so the root is named here
 $(LOGIC_BUILD)/pa_ctrl.vvp: $(LOGIC_RTL)
+	@test -f "$(COSIM_LIBVVP)" || { echo "no libvvp.so for d_cosim beside ngspice ($(COSIM_LIBVVP))" >&2; exit 1; }
 	mkdir -p $(LOGIC_BUILD)
-	iverilog -g2012 -s pa_ctrl -o $@ $(LOGIC_RTL)
+	$(COSIM_IVERILOG) -g2012 -s pa_ctrl -o $@ $(LOGIC_RTL)
+	@version=$$(sed -n 's/^:ivl_version "\([^"]*\)".*/\1/p' $@); \
+	  test -n "$$version" && grep -aqF "$$version" "$(COSIM_LIBVVP)" || \
+	  { rm -f $@; echo "$@: icarus $$version does not match the libvvp of d_cosim ($(COSIM_LIBVVP))" >&2; exit 1; }
 
 test-logic: | $(VENV_READY)
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests/test_verilog_to_spice.py

@@ -1,6 +1,6 @@
 # RF path
 
-The RF path runs from the 50 ohm input through the input network and the inverter driver to the gate of the output device, and from its drain through the choke and the output network to the 50 ohm load. The output device and its replicas are described with the bias. The amplifier's figures come from `signoff run signoff/pa.toml` and are listed in the results table of the README.
+The RF path runs from the 50 ohm input through the input network and the inverter driver to the gate of the output device, which an interstage inductor resonates, and from its drain through the choke and the output network to the 50 ohm load. The output device and its replicas are described with the bias. The amplifier's figures come from `signoff run signoff/pa.toml` and are listed in the results table of the README.
 
 ## Input network
 
@@ -11,14 +11,50 @@ A 2.4 pF MIM blocks DC at rfin. A 5 nH inductor (Q = 12 at 2.44 GHz, 6.39 ohm se
 | Stage | n / p width (um), L 0.13 um | Bias | Load |
 |---|---|---|---|
 | input inverter | 9 / 18 | self-biased through 20 kohm rppd | middle stage through 1 pF |
-| middle inverter | 34 / 76 | AC-coupled, self-biased through its own 20 kohm rppd | last inverter |
-| last inverter | 105 / 230 | DC-coupled | Cc, 14.7 pF MIM, to the output gate |
+| middle inverter | 22 / 49 | AC-coupled, self-biased through its own 20 kohm rppd | last inverter |
+| last inverter | 70 / 148 | DC-coupled | Cc, 7.3 pF MIM, to the output gate |
 
 The first two stages are fed from vfront and the last from vdrv. Each has its own thin-oxide PMOS header to vdd (360 um and 1200 um, L = 0.2 um), on while drv_on is high, and its own MIM decoupling (7.5 pF and 30 pF) for the carrier-frequency current peaks. The longer header channel keeps the power-down leakage at ff_hot near a quarter of what L = 0.13 um would give. In power-down the headers are off and the stages discharge toward ground.
 
 The middle stage is AC-coupled because a DC-coupled chain has no defined idle state. With the input idle it rests on a trip point, and the last stage's crowbar current through a shared supply closes a slow relaxation loop. The separate vfront keeps that current away from the first two stages (see the failure notes on the idle driver and on the driver supply loop).
 
-The inverter drive gives a trapezoid of about 0.45 V amplitude at the output gate, less than the 0.55 V sine that the first sizing assumed. The output stage therefore runs at about 13 mA of quiescent current at tt, which lifts the whole gate waveform (see the failure note on the gate swing).
+The inverter drive gave a trapezoid of about 0.45 V amplitude at the output gate before the gate was resonated, less than the 0.55 V sine that the first sizing assumed. The output stage therefore runs at about 13 mA of quiescent current at tt, which lifts the whole gate waveform (see the failure note on the gate swing).
+
+## Interstage network
+
+```
+[pa_driver]--Cc--+--gate--[pa_out]
+                 |
+                 Rb---vgb
+                 |
+                 Lg 2.0 nH, 2.56 ohm (Q = 12, pa_match)
+                 |
+                 Cblk 10 pF MIM (pa_match)
+                 |
+                vss
+```
+
+A shunt inductor from the output gate to an RF ground resonates the gate's capacitance at 2.44 GHz, so the last inverter supplies only the tank's loss instead of the gate's charge. The inductor is a lumped model with Q = 12 in pa_match, outside the drawn core like the other inductors, and pa_match has the port gate for it. Its RF ground is a 82 x 82 um MIM (10 pF) to vss that blocks DC, so the gate still sits at vgb through Rb and the replica still sets the quiescent current. The block returns to vss. Returned to vgb it would sit in series with vgb's 2 pF filter (-33 ohm at 2.44 GHz), and the branch would turn capacitive and add about 8 pF to the gate.
+
+With the tank the driver was made smaller and Cc was halved. The slow corners were drive-limited before, because the last inverter could not swing the gate's capacitance, and the extraction's missing gate overlap (see the simulation reference of the drawn core) fell almost entirely on them. The values were chosen from rf runs at tt, ss_hot and the crossing ss_bcs_hot (ss devices, bcs passives, 1.14 V, 85 C), each on the merged extraction as signed off and on the overlap bound. The runs used the decks that `signoff sim signoff/pa.toml rf` wrote at each corner before the change, with the branch added and the driver's finger counts or Cc changed in the merged netlist, in development runs that are not kept.
+
+| Lg, block, driver, Cc | tt P_out (dBm), extraction / bound | tt DC power (mW), extraction / bound | ss_hot P_out on the bound (dBm) | ss_bcs_hot on the bound (dBm, %) |
+|---|---|---|---|---|
+| none, 105/230 um, 14.7 pF | 9.32 / 8.87 | 29.20 / 30.67 | 6.10 | 5.77, 24.2 |
+| 1.6 nH, 10 pF, 105/230 um, 14.7 pF | 9.64 / 9.46 | 26.51 / 27.71 | 7.89 | 7.66, 36.9 |
+| 2.0 nH, 10 pF, 105/230 um, 14.7 pF | 9.69 / 9.45 | 25.67 / 27.27 | 7.92 | 7.77, 37.4 |
+| 2.4 nH, 10 pF, 105/230 um, 14.7 pF | 9.69 / 9.41 | 25.82 / 27.59 | 7.84 | 7.67, 36.6 |
+| 1.8 nH, 20 pF, 105/230 um, 14.7 pF | 9.71 / 9.46 | 25.56 / 27.20 | 7.95 | 7.80, 37.5 |
+| 2.0 nH, 10 pF, 85/184 um, 14.7 pF | 9.64 / 9.40 | 24.94 / 26.44 | 7.87 | 7.73, 37.1 |
+| 2.0 nH, 10 pF, 70/148 um, 14.7 pF | 9.57 / 9.32 | 24.25 / 25.61 | 7.77 | 7.63, 36.4 |
+| 2.0 nH, 10 pF, 50/112 um, 14.7 pF | 9.44 / 9.17 | 23.53 / 24.61 | 7.53 | 7.37, 34.5 |
+| 2.0 nH, 10 pF, 70/148 um, 7.3 pF | 9.60 / 9.32 | 24.51 / 25.71 | 7.79 | 7.64, 36.4 |
+| 2.0 nH, 10 pF, 70/148 um, 5.2 pF | 9.63 / 9.32 | 24.73 / 25.78 | 7.79 | 7.64, 36.4 |
+| 2.6 nH, 6.5 pF, 70/148 um, 9.6 pF | 9.57 / 9.25 | 24.41 / 25.89 | 7.64 | 7.50, 35.3 |
+
+The tank is broad, so P_out moves by less than 0.1 dB between 1.6 and 2.4 nH at every corner and on both netlists, and the inductor sits at 2.0 nH, near the peak on the bound. A 20 pF block gains nothing on 10 pF but doubles the charge at enable. The driver's last stage went from 105/230 to 70/148 um and the middle stage in proportion, the smallest pair that keeps drain efficiency at the crossing above 35% on the bound. Halving Cc costs nothing at 2.44 GHz, because the inductor now carries the gate's current, and it shortens the enable time.
+
+At enable and at the servo's frequencies the inductor is a short and the last inverter holds Cc's far end, so Cc, the block and the gate all charge through Rb, about 19 ns a time constant with 7.3 pF and 10 pF. The enable bench on the design before the driver change, with 14.7 pF and the 10 pF block, settled in 79.1 ns at ss_hot (`signoff sim signoff/pa.toml enable --corner ss_hot`), and 70.5 ns with 7.3 pF and the smaller driver in a development run. A smaller block with a larger inductor (6.5 pF and 2.6 nH) would have shortened the charge further, but lost 0.15 dB at the slow corners on the bound, which the enable time did not need.
 
 ## Output network
 
