@@ -8,45 +8,47 @@ ginger-burst is a 2.44 GHz class-AB power amplifier driver on IHP SG13G2 for a d
 rfin --[input network]--[pa_driver]--Cc--+--gate--[pa_out]    [choke]
         DC block, L,    three inverters  |        700 um HV      |
         shunt C         (pa_match)      Rb        NMOS CS        +--drain--Cs--rfout (50 ohm)
-                                         |                       |
-                                        vgb                     Cd
-                                         |
+                                         |   |                   |
+                                        vgb  Lg, Cblk to vss    Cd
+                                         |   (pa_match)
  clk, en, rst_n --[pa_ctrl]-- bias_on, drv_on, kick --[pa_startup]--[pa_bias: reference, replica servo]
                       |
                     ready
 ```
-
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 3616ecc, whose `signoff run signoff/pa.toml` writes the same figures to build/signoff/pa/spec/table.md. pa_out and pa_driver are simulated from their extracted layout (Magic's netlist with parallel fingers merged, see the simulation reference of the drawn core), and pa_match, pa_bias, pa_startup and the kit's logic cells from their schematics. signoff labels every row "on the schematic" because some cells stay schematic; the header of each run's cells.spice names pa_out and pa_driver as "extracted by the project". The corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C) and ff_cold and ff_hot (1.26 V, -40 and 85 C).
+Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit ef90b93, with /usr/bin (the distribution's python3) first on PATH and an empty HOME. Its `signoff run signoff/pa.toml` writes the same figures to build/signoff/pa/spec/table.md. pa_out and pa_driver are simulated from their extracted layout (Magic's netlist with parallel fingers merged, see the simulation reference of the drawn core), and pa_match, pa_bias, pa_startup and the kit's logic cells from their schematics. signoff labels every row "on the schematic" because some cells stay schematic; the header of each run's cells.spice names pa_out and pa_driver as "extracted by the project". The corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C) and ff_cold and ff_hot (1.26 V, -40 and 85 C).
 
 | Figure | Limit | Worst | Corner | Range over the corners |
 |---|---|---|---|---|
-| P_out at 2.44 GHz, -4 dBm available from 50 ohm (rf.pout_dbm) | at least 6 dBm | 7.71 dBm | ss_hot | 7.71 to 10.33 dBm |
-| power gain (rf.gain_db) | at least 8 dB | 11.71 dB | ss_hot | 11.71 to 14.33 dB |
-| drain efficiency, inductor losses included (rf.de_pct) | at least 25% | 39.2% | ss_hot | 39.2 to 50.7% |
-| drain efficiency, stretch (rf.de_pct) | at least 35% at tt | 46.9% | tt | |
-| DC power while transmitting (rf.pdc_mw) | at most 32 mW at tt | 29.2 mW | tt | |
-| device stress over rating (rf.stress_ratio) | at most 1 | 0.77 | ff_cold | 0.68 to 0.77 |
-| enable to within 1 dB of final P_out (enable.settle_ns) | at most 200 ns | 61.1 ns | ss_hot | 32.8 to 61.1 ns |
-| final P_out after enable by the sequencer (enable.pout_dbm) | at least 6 dBm | 7.72 dBm | ss_hot | 7.72 to 10.31 dBm, 9.31 dBm at tt |
-| power-down current, clock running (powerdown.idd_ua) | at most 3 uA at ff_hot | 1.94 uA | ff_hot | |
-| load power with the input idle (idle.out_dbm) | at most -40 dBm | -112.9 dBm | ss_cold | -129.0 to -112.9 dBm |
-| growth of the idle load power (idle.growth_db) | at most 1 dB | 0.00 dB | tt | -0.40 to 0.00 dB |
+| P_out at 2.44 GHz, -4 dBm available from 50 ohm (rf.pout_dbm) | at least 6 dBm | 8.39 dBm | ss_hot | 8.39 to 10.50 dBm |
+| power gain (rf.gain_db) | at least 8 dB | 12.39 dB | ss_hot | 12.39 to 14.50 dB |
+| drain efficiency, inductor losses included (rf.de_pct) | at least 25% | 44.4% | ss_hot | 44.4 to 52.7% |
+| drain efficiency, stretch (rf.de_pct) | at least 35% at tt | 49.6% | tt | |
+| DC power while transmitting (rf.pdc_mw) | at most 32 mW at tt | 24.5 mW | tt | |
+| device stress over rating (rf.stress_ratio) | at most 1 | 0.81 | ff_hot | 0.72 to 0.81 |
+| enable to within 1 dB of final P_out (enable.settle_ns) | at most 200 ns | 70.5 ns | ss_hot | 32.8 to 70.5 ns |
+| final P_out after enable by the sequencer (enable.pout_dbm) | at least 6 dBm | 8.39 dBm | ss_hot | 8.39 to 10.48 dBm, 9.60 dBm at tt |
+| power-down current, clock running (powerdown.idd_ua) | at most 3 uA at ff_hot | 1.93 uA | ff_hot | |
+| load power with the input idle (idle.out_dbm) | at most -40 dBm | -113.0 dBm | ss_cold | -130.0 to -113.0 dBm |
+| growth of the idle load power (idle.growth_db) | at most 1 dB | 0.00 dB | tt | -0.19 to 0.00 dB |
 | reference start-up (startup.start_ns) | at most 50 ns | 16.0 ns | ss_hot | 6.7 to 16.0 ns |
-| P_out, ten mismatch samples at tt | at least 6 dBm | 9.28 dBm | tt | 9.28 to 9.34 dBm |
-| drain efficiency, ten mismatch samples at tt | at least 25% | 46.7% | tt | 46.7 to 47.2% |
-| P_out moved by 1 nH and 0.2 ohm in the vdd_pa lead (supply_lead.shift_db) | at most 0.3 dB at tt | 0.002 dB | tt | |
-| P_out, low bound with the cards' gate overlap put back (overlap_bound.pout_dbm) | at least 6 dBm | 6.10 dBm | ss_hot | 6.10 to 10.08 dBm |
-| DC power, high bound with the cards' gate overlap put back (overlap_bound.pdc_mw) | at most 32 mW at tt | 30.7 mW | tt | |
-| model P_out against the transistors (model.pout_error_db) | at most 1.5 dB | 0.39 dB | ff_cold | 0.12 to 0.39 dB |
-| zero-Ron textbook model against the transistors (model.textbook_error_db), printed only | | 2.41 dB | ss_hot | 0.61 to 2.41 dB |
+| P_out, ten mismatch samples at tt | at least 6 dBm | 9.58 dBm | tt | 9.58 to 9.64 dBm |
+| drain efficiency, ten mismatch samples at tt | at least 25% | 49.4% | tt | 49.4 to 49.8% |
+| P_out moved by 1 nH and 0.2 ohm in the vdd_pa lead (supply_lead.shift_db) | at most 0.3 dB at tt | 0.012 dB | tt | |
+| P_out, low bound with the cards' gate overlap put back (overlap_bound.pout_dbm) | at least 6 dBm | 7.84 dBm | ss_hot | 7.84 to 10.33 dBm |
+| drain efficiency, low bound with the gate overlap put back (overlap_bound.de_pct) | at least 25% | 38.8% | ss_hot | 38.8 to 49.0% |
+| DC power, high bound with the cards' gate overlap put back (overlap_bound.pdc_mw) | at most 32 mW at tt | 25.7 mW | tt | |
+| model P_out against the transistors (model.pout_error_db) | at most 1.5 dB | 0.48 dB | ff_cold | 0.03 to 0.48 dB |
+| zero-Ron textbook model against the transistors (model.textbook_error_db), printed only | | 2.06 dB | ss_hot | 0.43 to 2.06 dB |
 | sequencer testbench failures against its reference model (logic.failures) | at most 0 | 0 | | run once |
 | sequencer outputs unknown after reset, Icarus (logic.unknown_outputs) | at most 0 | 0 | | run once |
 | sequencer routing and DRC violations after the stock flow (flow.violations) | at most 0 | 0 | | run once |
 | sequencer worst setup or hold slack, 5% derate (flow.slack_slow_ns, flow.slack_fast_ns) | at least 0 ns | 0.133 ns | fast | 0.387 ns at slow |
 
-The drawn blocks pass their own sign-off in the same run: `signoff run signoff/pa_out.toml` (zero DRC errors, LVS match, saturation current of the output device at a 1.48 V gate, 35.6 to 72.7 mA against at least 28 mA, and the planted layout fault caught) and `signoff run signoff/pa_driver.toml` (zero DRC errors, LVS match, gate swing at 2.44 GHz, 0.458 to 0.593 V against at least 0.36 V), both SIGNOFF PASS on Magic's netlist. The planted faults of signoff/pa.toml are all caught: the choke's series resistance by output_power, a decimal slip in the reference resistor of pa_bias (which the model reads too) by dc_power, and the kick counter started a cycle early by logic_bench. The model row compares the power model, fed from block simulations on the same netlists at each corner, with the rf bench of that corner, and is the model's figure. The sequencer rows come from Icarus and from the kit's stock OpenROAD flow, whose DRC count leaves out the 15 global density and coverage findings of a 110 um block (see the sequencer reference). The crossings of the ranges are in doc/crossings.md (outside CI, worst P_out 7.59 dBm at ss with bcs passives at 85 C).
+The output gate is resonated by an interstage inductor (2.0 nH, Q = 12) to a 10 pF MIM in pa_match, so the driver supplies only the tank's loss (see the RF path reference, Interstage network). The design targets of that change, which are the project's own and ease no limit, are met in the same run: on the overlap bound P_out is at least 7.84 dBm and drain efficiency at least 38.8% at every corner, and DC power at tt is 25.7 mW (targets 7.0 dBm, 35% and 27 mW); on the extraction as signed off DC power at tt is 24.5 mW (target 25 mW); enable takes at most 70.5 ns (target 100 ns). At the crossings of the ranges (doc/crossings.md, `make crossings` on a fresh clone of the same commit, outside CI) the bound gives at least 7.70 dBm and 36.9% (targets 6.5 dBm and 35%), and the extraction as signed off at least 8.29 dBm, both at ss devices, bcs passives, 1.14 V and 85 C.
+
+The drawn blocks pass their own sign-off in the same run: `signoff run signoff/pa_out.toml` (zero DRC errors, LVS match, saturation current of the output device at a 1.48 V gate, 35.6 to 72.7 mA against at least 28 mA, and the planted layout fault caught) and `signoff run signoff/pa_driver.toml` (zero DRC errors, LVS match, gate swing at 2.44 GHz, 0.580 to 0.710 V against at least 0.36 V), both SIGNOFF PASS on Magic's netlist. The planted faults of signoff/pa.toml are all caught: the choke's series resistance by output_power (2.37 dBm at ss_hot), a decimal slip in the reference resistor of pa_bias by model_agreement (2.95 dB at ff_hot, because the bias point leaves the model's range), and the kick counter started a cycle early by logic_bench (1413 failures). The model row compares the power model, fed from block simulations on the same netlists at each corner, with the rf bench of that corner, and is the model's figure. The sequencer rows come from Icarus and from the kit's stock OpenROAD flow, whose DRC count leaves out the 15 global density and coverage findings of a 110 um block (see the sequencer reference).
 
 ![Output power per carrier cycle after enable](doc/plots/enable.png)
 
@@ -54,15 +56,15 @@ The plot shows the output power of each carrier cycle after en rises, for both b
 
 ![Drawn core, pa_driver left and pa_out right](doc/plots/core.png)
 
-The drawn core, pa_driver (378 x 218 um) on the left and pa_out (153 x 17 um) on the right, generated by `make layout-plot` (scripts/plot_layout.py) from the GDS of the same commit.
+The drawn core, pa_driver (361 x 183 um) on the left and pa_out (153 x 17 um) on the right, generated by `make layout-plot` (scripts/plot_layout.py) from the GDS of the same commit.
 
-In that run all three configurations end in SIGNOFF PASS. signoff/pending, which CI prints, holds one row of the project's own: the extraction's missing gate overlap, a limit of the sign-off's extraction, for which the overlap bound rows stand in. The datasheet (doc/datasheet.md) gives every row at every corner, the curves against input drive, the enable transient and the model against the transistors.
+In that run all three configurations end in SIGNOFF PASS. signoff/pending, which CI prints, holds two rows of the project's own: the extraction's missing gate overlap, a limit of the sign-off's extraction, for which the overlap bound rows stand in, and the current density of the driver's last-stage Metal1 drain strips, which no check has computed yet. The datasheet (doc/datasheet.md) gives every row at every corner, the curves against input drive, the band edges, a 2:1 load and the harmonics, the enable transient and the model against the transistors.
 
 ## Running it
 
-The machine needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, KLayout with its Python module in $PYTHON_EXE (gdstk is installed into a venv under build/ by the build), Magic and Netgen, the OpenROAD flow scripts with the ihp-sg13g2 platform in $FLOW_HOME, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` is a sign-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The machine needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with d_cosim and the Icarus Verilog of its own install (the sequencer's vvp file is compiled by the iverilog beside ngspice), Yosys with read_slang, KLayout with its Python module in $PYTHON_EXE, Magic and Netgen, the OpenROAD flow scripts with the ihp-sg13g2 platform in $FLOW_HOME, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` is a sign-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Set up, build, and run the whole amplifier with its sequencer at the typical corner:
+`make setup` makes one venv, build/venv, from $PYTHON_EXE and installs requirements.txt (NumPy, pytest, Matplotlib, gdstk) into it, so it works where the first python3 on PATH is a distribution's own, which refuses pip outside a venv. Every make target, test and command bench of the sign-off runs that venv's python. Set up, build, and run the whole amplifier with its sequencer at the typical corner:
 
     make setup all typical
 
@@ -70,7 +72,7 @@ Run the tests, which are the model and script tests and the whole sign-off at ev
 
     make test
 
-Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges and writes doc/crossings.md, `make drive-sweep` runs the rf bench against available input power at tt, ss_hot and ff_cold and writes doc/drive_sweep.csv and doc/plots/drive_sweep.png, `make plots` draws the enable and model plots from the last sign-off run in build/, and `make layout-plot` draws doc/plots/core.png from the GDS.
+Outside CI, `make crossings` runs each block's shortest bench and the overlap bound at the crossings of the ranges and writes doc/crossings.md, `make datasheet-rf` runs the rf bench at the band edges, into a 2:1 load at four phases and for the harmonics at tt, ss_hot and ff_cold and writes doc/datasheet_rf.csv, `make drive-sweep` runs the rf bench against available input power at tt, ss_hot and ff_cold and writes doc/drive_sweep.csv and doc/plots/drive_sweep.png, `make plots` draws the enable and model plots from the last sign-off run in build/, and `make layout-plot` draws doc/plots/core.png from the GDS.
 
 `bash .ci/run` does both on a fresh clone.
 
@@ -84,7 +86,7 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings o
 | benches/ | ngspice benches rf, enable, powerdown, idle, startup and supply_lead, the block benches pa_out_dc and pa_driver_swing, the settling script of the enable bench, the model bench (power_model.py with its block decks in benches/model/), the overlap bound, the sequencer's testbench and reset test (logic.py, benches/logic/) and the flow script (flow.py) |
 | flow/pa_ctrl/ | design configuration, constraints and timing script of the stock OpenROAD flow on the sequencer |
 | model/ | the power model |
-| scripts/ | device tables, output sizing, sequencer synthesis and its SPICE netlist (Yosys write_spice and the wire loads), the finger merge of the extraction, the plots, the drive sweep and the crossing runs |
+| scripts/ | device tables, output sizing, sequencer synthesis and its SPICE netlist (Yosys write_spice and the wire loads), the finger merge of the extraction, the plots, the drive sweep, the datasheet rf figures and the crossing runs |
 | signoff/ | the configurations (pa for the amplifier, pa_out and pa_driver for the drawn blocks), the locked limits and the pending list |
 | crossings/ | the crossing corners and the configurations that `make crossings` runs, outside CI |
 | tests/faults/ | the planted faults, each a patch that signoff applies to a copy |

@@ -54,7 +54,7 @@ The output device has 140 fingers of 5 um (700 um, L = 0.6 um). The replica has 
 
 ## Testbench
 
-The startup testbench holds four copies of pa_bias, pa_startup and pa_out. The output gate is loaded with 15 pF of MIM to vss in place of Cc and the driver, and the drain is fed from vdd_pa through 2 ohm. bias_on and kick reach the blocks through sg13g2_buf_2 cells driven through 1 kohm with 200 ps edges.
+The startup testbench holds four copies of pa_bias, pa_startup and pa_out. Each output gate is loaded as built: Cc (three 40 um MIMs, 7.3 pF) to vss in place of the driver's low-impedance output, and a copy of pa_match, whose interstage inductor with its Q = 12 resistance and 10 pF MIM block hangs on the gate and whose choke and output network feed the drain, with rfin and rfout on 50 ohm. The servo therefore drives Rb into Cc, the block and the gate, the load that it has in the amplifier. bias_on and kick reach the blocks through sg13g2_buf_2 cells driven through 1 kohm with 200 ps edges.
 
 In case a the supply is steady, and bias_on and kick rise together, kick staying high for 100 ns. The time origin is bias_on at the block crossing 0.6 V. In case b both supplies ramp from 0 V over 1 us with bias_on tied high and kick low, and the time origin is the end of the ramp. The reference current is read as the voltage across its resistor. A time that falls before the end of the ramp is printed as 0, and a reference whose resistor voltage stays below 0.1 V makes start_ns 10000. Cases c and d start enabled from the operating point, with kick low and high, and take a 4 uA step into rep through 100 kohm at 300 ns.
 
@@ -74,17 +74,17 @@ In case a the supply is steady, and bias_on and kick rise together, kick staying
 
 ## Results
 
-All figures are from the schematic, each from `signoff sim CONFIG startup --corner X` with the cells pa_out, pa_bias and pa_startup.
+All figures come from the startup bench of the CI run named in the README, with pa_out from its merged extraction and pa_bias, pa_startup and pa_match from their schematics.
 
 | Corner | start_ns | vgb_settle_ns | iq_rep_ua | iq_out_ma | vgb_v | headroom_mv | ibias_ua | ipd_ua |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12.8 | 22.0 | 84.8 | 13.07 | 1.060 | 141 | 190 | 0.005 |
-| ss_cold | 6.7 | 47.8 | 84.6 | 12.70 | 1.104 | 36 | 168 | 0.0002 |
-| ss_hot | 16.1 | 54.6 | 75.8 | 11.39 | 1.105 | 35 | 161 | 0.012 |
-| ff_cold | 8.2 | 11.2 | 92.8 | 14.49 | 0.998 | 262 | 212 | 0.004 |
-| ff_hot | 8.9 | 10.5 | 78.2 | 12.34 | 0.992 | 268 | 185 | 0.167 |
+| tt | 12.7 | 23.2 | 84.8 | 13.01 | 1.059 | 141 | 190 | 0.005 |
+| ss_cold | 6.7 | 52.9 | 84.6 | 12.64 | 1.104 | 36 | 168 | 0.0002 |
+| ss_hot | 16.0 | 60.7 | 75.8 | 11.34 | 1.105 | 35 | 161 | 0.012 |
+| ff_cold | 8.1 | 11.3 | 92.8 | 14.41 | 0.998 | 262 | 212 | 0.004 |
+| ff_hot | 8.8 | 10.7 | 78.2 | 12.29 | 0.992 | 268 | 185 | 0.167 |
 
-start_ns meets 50 ns at every corner, and in case b the reference reaches 90% before the supply ramp ends. vgb settles within the 70 ns of the enable timeline, the quiescent current stays between 11.4 and 14.5 mA, and the power-down current meets its 0.3 uA budget at ff_hot.
+start_ns meets 50 ns at every corner, and in case b the reference reaches 90% before the supply ramp ends. With the interstage branch on the gate vgb settles 1 to 6 ns later than with Cc alone, and still within the 70 ns of the enable timeline, the quiescent current stays between 11.4 and 14.5 mA, and the power-down current meets its 0.3 uA budget at ff_hot.
 
 ## Replica headroom
 
@@ -92,23 +92,16 @@ At 85 uA a finger the replica needs vgb = 1.10 V at ss_cold and ss_hot, so a dio
 
 ## Servo stability
 
-The step responses of cases c and d show one overshoot and no undershoot after it. Waveforms of vgb_c and vgb_d from the same deck show the peak 65 to 100 ns after the step and no crossing of the final value after the peak at tt and ss_cold.
+The step responses of cases c and d show one overshoot and no undershoot after it. With the interstage branch on the gate the overshoot is smaller than with Cc alone at every corner (2.9 to 6.7% before). Waveforms of vgb_c and vgb_d were last plotted and read for the load with Cc alone, where they showed the peak 65 to 100 ns after the step and no crossing of the final value after the peak at tt and ss_cold; with the branch only the printed figures below were read.
 
 | Corner | step_mv | overshoot_pct | step_kick_mv | overshoot_kick_pct |
 |---|---|---|---|---|
-| tt | 8.94 | 5.6 | 0.88 | 0.23 |
-| ss_cold | 7.13 | 2.9 | 0.88 | 0 |
-| ss_hot | 10.3 | 3.9 | 1.14 | 0.09 |
-| ff_cold | 7.25 | 4.4 | 0.69 | 0 |
-| ff_hot | 11.1 | 6.7 | 1.06 | 0.21 |
+| tt | 8.94 | 3.8 | 0.88 | 0 |
+| ss_cold | 7.13 | 1.9 | 0.88 | 0 |
+| ss_hot | 10.3 | 2.7 | 1.14 | 0 |
+| ff_cold | 7.25 | 2.8 | 0.69 | 0 |
+| ff_hot | 11.1 | 4.2 | 1.06 | 0 |
 
 ## Whole amplifier
 
-The rf bench (`signoff sim CONFIG rf --corner X --samples 0` with the cells pa_out, pa_driver, pa_bias, pa_startup and pa_match) gives the figures below with these blocks.
-
-| Corner | pout_dbm | de_pct | pdc_mw |
-|---|---|---|---|
-| tt | 7.62 | 35.0 | 24.8 |
-| ss_hot | 2.60 | 13.6 | 17.9 |
-
-At ss_hot the gate swing amplitude is 0.29 V, which the driver sets. With the driver's middle stage at its earlier symmetric sizing (30/65 um), the same deck gives a 0.44 V amplitude, 6.09 dBm and 27.9% at ss_hot. In the rf bench the driver pulls vgb up to 53 mV above its final value when it starts, and the servo brings it back within 2% by about 50 ns.
+The amplifier's figures with these blocks are in the results table of the README. The gate's DC level settles behind Rb into Cc, the interstage block and the gate's own capacitance, about 19 ns a time constant, and the enable bench settles within 70.5 ns at every corner in the same run.

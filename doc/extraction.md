@@ -1,6 +1,6 @@
 # Simulation of the drawn core
 
-pa_out and pa_driver are drawn (see the layout reference) and every bench of the amplifier simulates them from their extraction. `signoff extract` on signoff/pa_out.toml and signoff/pa_driver.toml writes Magic's netlist, one device a finger (154 devices for pa_out, 423 for pa_driver). scripts/merge_fingers.py then merges parallel fingers with equal nets and parameters into one instance of the same form (ng = 1, the finger's w and l, the kit's m), keeps every extracted capacitor and resistor line as it is, and keeps the junction totals. This leaves 6 and 26 devices. signoff/pa.toml names the merged netlists as the cells' extracted keys, so the header of each run's cells.spice reads "pa_out, extracted by the project". The blocks' own configurations carry no extracted key, so their DRC, LVS and block bench run on Magic's netlist.
+pa_out and pa_driver are drawn (see the layout reference) and every bench of the amplifier simulates them from their extraction. `signoff extract` on signoff/pa_out.toml and signoff/pa_driver.toml writes Magic's netlist, one device a finger (154 devices for pa_out, 393 for pa_driver). scripts/merge_fingers.py then merges parallel fingers with equal nets and parameters into one instance of the same form (ng = 1, the finger's w and l, the kit's m), keeps every extracted capacitor and resistor line as it is, and keeps the junction totals. This leaves 6 and 26 devices. signoff/pa.toml names the merged netlists as the cells' extracted keys, so the header of each run's cells.spice reads "pa_out, extracted by the project". The blocks' own configurations carry no extracted key, so their DRC, LVS and block bench run on Magic's netlist.
 
 | Make target | Output |
 |---|---|
@@ -45,7 +45,7 @@ The enable bench is not faster at 10 ps, because its steps are set by the clock 
 
 ## Merged against Magic's netlist
 
-The rf bench at tt was run once on Magic's netlists of both blocks and once on the merged ones, with every other block on its schematic (`signoff sim` with a configuration that names build/extracted/CELL.spice as the extracted key, and `signoff sim signoff/pa.toml rf --corner tt`).
+The rf bench at tt was run once on Magic's netlists of both blocks and once on the merged ones, on the design before the output gate was resonated, with every other block on its schematic (`signoff sim` with a configuration that names build/extracted/CELL.spice as the extracted key, and `signoff sim signoff/pa.toml rf --corner tt`).
 
 | Netlist | P_out (dBm) | drain efficiency (%) | DC power (mW) | run time (s) |
 |---|---|---|---|---|
@@ -58,15 +58,28 @@ They agree within 0.001 dB and 0.012 mW. One enable run on the merged extraction
 
 Magic writes pre_layout=0 on every device. The kit's cards then drop their own fringe capacitance and shorten the gate overlap (lov) by 9 nm on thin-oxide devices and 10 nm on thick-oxide ones, on the assumption that the extraction puts that capacitance back between the gate and the contacts. Magic extracts wiring capacitance, but not the overlap under the gate edge. On the output device the 10 nm come to about 120 fF from gate to drain (an estimate from the card's overlap oxide, toxovdo = 2 nm, and the 700 um width, not a simulation), against the 33 fF that Magic lists between the two nets, so the extracted amplifier can read optimistic. This is a limit of the sign-off's extraction, and it stands in signoff/pending.
 
-The command bench overlap_bound stands in for it. It takes the netlist that signoff gives the rf bench, sets pre_layout=1 on every extracted device, and runs the rf bench on it. The cards' own overlap and fringe then come on top of Magic's capacitance, part of which is counted twice, so the bench reads low on power and high on DC power. Its rows hold the bound to the specification's limits (P_out at least 6 dBm at every corner, DC power at most 32 mW at tt). The table compares it with the extraction as signed off and with the schematic with estimated wire loads, at tt and ss_hot (`signoff sim` runs, the same figures as the CI run named in the README).
+The command bench overlap_bound stands in for it. It takes the netlist that signoff gives the rf bench, sets pre_layout=1 on every extracted device, and runs the rf bench on it. The cards' own overlap and fringe then come on top of Magic's capacitance, part of which is counted twice, so the bench reads low on power and high on DC power. Its rows hold the bound to the specification's limits (P_out at least 6 dBm and drain efficiency at least 25% at every corner, DC power at most 32 mW at tt).
 
-| Corner | Extraction as signed off | Low bound, pre_layout=1 | Schematic with estimated wire loads |
+Before the output gate was resonated, the bound met those limits at the five corners but not at every crossing. At ss devices, bcs passives, 1.14 V and 85 C it gave 5.77 dBm and 24.2% (see the failure note on the overlap bound at a crossing). The gate is now resonated by an interstage inductor in pa_match (see the RF path reference, Interstage network), and the table compares the two netlists in the CI run named in the README.
+
+| Corner | P_out (dBm), extraction as signed off | P_out (dBm), bound | drain efficiency (%), extraction | drain efficiency (%), bound | DC power (mW), extraction | DC power (mW), bound |
+|---|---|---|---|---|---|---|
+| tt | 9.61 | 9.35 | 49.6 | 45.4 | 24.5 | 25.7 |
+| ss_cold | 9.44 | 8.99 | 49.7 | 43.9 | 22.2 | 22.7 |
+| ss_hot | 8.39 | 7.84 | 44.4 | 38.8 | 20.1 | 20.4 |
+| ff_cold | 10.50 | 10.33 | 52.7 | 49.0 | 29.2 | 31.0 |
+| ff_hot | 9.72 | 9.48 | 49.5 | 45.9 | 26.8 | 28.2 |
+
+The revision set its own design targets, which ease no limit of the specification. Each is met in that run and in the crossing record.
+
+| Target | Value | Figure | Source |
 |---|---|---|---|
-| tt, P_out (dBm) | 9.32 | 8.87 | 9.16 |
-| tt, DC power (mW) | 29.2 | 30.7 | 29.9 |
-| ss_hot, P_out (dBm) | 7.71 | 6.10 | 7.11 |
-
-The bound meets the specification's limits but not the drawn core's margin budgets (6.5 dBm and 30 mW). The signed-off figures are those of the extraction as signoff reads it.
+| P_out on the bound, every corner | at least 7.0 dBm | 7.84 dBm (ss_hot) | CI run |
+| P_out on the bound, every crossing | at least 6.5 dBm | 7.70 dBm (ss devices, bcs passives, 1.14 V, 85 C) | crossing record |
+| drain efficiency on the bound, every corner and crossing | at least 35% | 38.8% (ss_hot), 36.9% at the same crossing | CI run, crossing record |
+| DC power at tt, extraction as signed off | at most 25 mW | 24.5 mW | CI run |
+| DC power at tt, bound | at most 27 mW | 25.7 mW | CI run |
+| enable, every corner, extraction | at most 100 ns | 70.5 ns (ss_hot) | CI run |
 
 ## Supply decoupling
 

@@ -95,7 +95,7 @@ Both views have the same ports: `.subckt pa_ctrl clk rst_n en bias_on drv_on kic
 | RTL in d_cosim | circuits/pa_ctrl_cosim.spice | benches with RF (enable) |
 | kit cells at transistor level | build/pa_ctrl/pa_ctrl.spice | powerdown, where the clock pin current counts |
 
-In the d_cosim view each input passes a kit buffer (sg13g2_buf_1), so it loads its source like a gate, and then an adc_bridge with its threshold at vdd/2. Icarus runs build/pa_ctrl/pa_ctrl.vvp, and dac_bridge outputs at vdd levels drive the same kit output buffers as in the synthesised netlist. Bridge and d_cosim delays are 100 ps instead of the 1 ns default, to keep bias_on and drv_on within 2 ns of en. The d_cosim vectors follow the port order of module pa_ctrl, and the .vvp must be rebuilt with `make logic` after an RTL change.
+In the d_cosim view each input passes a kit buffer (sg13g2_buf_1), so it loads its source like a gate, and then an adc_bridge with its threshold at vdd/2. Icarus runs build/pa_ctrl/pa_ctrl.vvp, and dac_bridge outputs at vdd levels drive the same kit output buffers as in the synthesised netlist. Bridge and d_cosim delays are 100 ps instead of the 1 ns default, to keep bias_on and drv_on within 2 ns of en. The d_cosim vectors follow the port order of module pa_ctrl, and the .vvp must be rebuilt with `make logic` after an RTL change. d_cosim runs it in the libvvp.so of ngspice's own install, which refuses a file from another Icarus version, so the build compiles it with the iverilog beside ngspice and fails when the versions differ.
 
 ## Results
 
