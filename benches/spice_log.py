@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import subprocess
 from pathlib import Path
 
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
@@ -51,3 +52,17 @@ def signoff_paths(environment=None):
     if missing:
         raise SpiceLogError(f"{', '.join(missing)} not set")
     return tuple(Path(environment[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+
+
+def signoff_corner_deck(config, bench, corner, out):
+    """The deck and cells that `signoff sim` writes for one bench at one corner, in out/corner."""
+    folder = Path(out) / corner
+    run = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(folder)],
+                         capture_output=True, text=True)
+    # signoff sim exits non-zero on a missed row too, so only a missing deck stops the caller
+    deck = folder / "spec" / bench / corner / "run.sp"
+    if not deck.is_file() or not (deck.parent / "cells.spice").is_file():
+        raise SpiceLogError(f"{corner}: signoff sim failed: {run.stdout[-400:]}{run.stderr[-400:]}")
+    if not (folder / "spice" / ".spiceinit").is_file():
+        raise SpiceLogError(f"{corner}: signoff sim left no spice/.spiceinit, which loads the kit's compact models")
+    return deck.parent, deck.read_text()

@@ -14,7 +14,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
-from spice_log import SpiceLogError, read_figures  # noqa: E402
+from spice_log import SpiceLogError, read_figures, signoff_corner_deck  # noqa: E402
 
 CARRIER = 2.44e9
 CARRIER_TEXT = "2.44e9"
@@ -237,16 +237,10 @@ def simulate(folder, name, text, home):
 
 
 def corner_deck(config, corner, out):
-    folder = out / corner
-    run = subprocess.run(["signoff", "sim", config, "rf", "--corner", corner, "--samples", "0", "--out", str(folder)],
-                         capture_output=True, text=True)
-    # signoff sim exits non-zero on a missed row too, so only a missing deck stops the run here
-    deck = folder / "spec" / "rf" / corner / "run.sp"
-    if not deck.is_file() or not (deck.parent / "cells.spice").is_file():
-        raise DeckError(f"{corner}: signoff sim failed: {run.stdout[-400:]}{run.stderr[-400:]}")
-    if not (folder / "spice" / ".spiceinit").is_file():
-        raise DeckError(f"{corner}: signoff sim left no spice/.spiceinit, which loads the kit's compact models")
-    return deck.parent, deck.read_text()
+    try:
+        return signoff_corner_deck(config, "rf", corner, out)
+    except SpiceLogError as error:
+        raise DeckError(str(error)) from error
 
 
 def run_point(folder, text, corner, point):

@@ -13,7 +13,7 @@ import sys
 import matplotlib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
-from spice_log import SpiceLogError, read_figures  # noqa: E402
+from spice_log import SpiceLogError, read_figures, signoff_corner_deck  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -28,19 +28,10 @@ class SweepError(RuntimeError):
 
 def corner_deck(config, corner, out):
     """signoff writes the corner's rf deck with its header and cells; the sweep reuses it."""
-    folder = out / corner
-    run = subprocess.run(["signoff", "sim", config, "rf", "--corner", corner, "--samples", "0", "--out", str(folder)],
-                         capture_output=True, text=True)
-    # signoff sim exits non-zero on a missed row too, so only a missing deck stops the sweep here
-    deck = folder / "spec" / "rf" / corner / "run.sp"
-    if not deck.is_file() or not (deck.parent / "cells.spice").is_file():
-        raise SweepError(f"{corner}: signoff sim failed: {run.stdout[-400:]}{run.stderr[-400:]}")
-    if not (folder / "spice" / ".spiceinit").is_file():
-        raise SweepError(f"{corner}: signoff sim left no spice/.spiceinit, which loads the kit's compact models")
-    text = deck.read_text()
+    folder, text = signoff_corner_deck(config, "rf", corner, out)
     if len(POWER_LINE.findall(text)) != 1:
         raise SweepError(f"{corner}: the rf deck has no single '.param f0=2.44e9 pav_dbm=-4' line")
-    return deck.parent, text
+    return folder, text
 
 
 def run_point(folder, text, corner, power):
