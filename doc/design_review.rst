@@ -95,12 +95,12 @@ The plan of ginger-burst was reviewed before any circuit was designed, and a sec
    * - S2
      - A per-finger listing gave 9.13 dBm and 31.5 mW at tt against 8.26 dBm and 27.7 mW, with the same DC drain current.
      - minor
-     - The cause is the card's gate resistance per instance (R1). Budget of 30 mW at tt on extraction, met with 29.2 mW.
+     - The cause is the card's gate resistance per instance (R1). Budget of 30 mW at tt on extraction, met with 29.2 mW, and with 24.5 mW once the output gate was resonated (D5).
      - rf at tt on the extraction (dc_power, output_power)
    * - S3
      - P_out at ss_hot was 6.62 dBm on the schematic, and with the MIM corner at bcs and estimated wiring about 6.2 dBm, so the drawn core could miss the row.
      - serious
-     - The finger form (R1) and the smaller driver (D4) leave 7.71 dBm at ss_hot on the extraction, and 6.97 dBm on the schematic at ss with bcs passives. Cc's top plate is on the gate and its bottom plate on the driver output, in the schematic and in the drawing.
+     - The finger form (R1) and the smaller driver (D4) leave 7.71 dBm at ss_hot on the extraction, and 6.97 dBm on the schematic at ss with bcs passives. With the resonated gate (D5) the extraction gives 8.39 dBm at ss_hot and 8.29 dBm at ss with bcs passives and 85 C. Cc's top plate is on the gate and its bottom plate on the driver output, in the schematic and in the drawing.
      - rf at every corner on the extraction (output_power), `make crossings` (doc/crossings.md)
    * - S4
      - The choke's supply end was the only AC ground of the output match, so a 1 nH supply lead (15 ohm at 2.44 GHz) moved the drain load, and no bench could see it.
