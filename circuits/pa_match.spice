@@ -10,9 +10,9 @@ xcin in vss cap_cmim w=12u l=12u              ; shunt element with the inverter 
 * tuned with the gate's capacitance on the extraction and on the overlap bound, it leaves the
 * last inverter only the tank's loss to supply. The block returns to vss: returned to vgb it
 * would sit in series with vgb's filter and turn the branch capacitive
-lg gate ng1 2.0n
+lg gate ng1 2.0n                             ; peak of the bound at ss_hot, p_out within 0.11 dB from 1.6 to 2.4 nH
 rg ng1 nblk 2.56                             ; q = 12 at 2.44 GHz
-xcblk_gate nblk vss cap_cmim w=82u l=82u       ; dc block, 10 pF, charges through rb at enable
+xcblk_gate nblk vss cap_cmim w=82u l=82u       ; 10 pF, -6.5 ohm at 2.44 GHz; 20 pF gained nothing and doubled the charge through rb at enable
 
 * choke, shunt element of the output match
 * 70 ohm at 2.44 GHz balances its rf loss against its dc drop at about 12 mA

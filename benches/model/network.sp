@@ -14,7 +14,7 @@ vkick kick_src 0 0
 rkick kick_src kick_in 1k
 xbufk kick kick_in vdd 0 sg13g2_buf_2
 
-* the output stage at its bias point, its gate behind rb and cc as in the amplifier
+* the output stage at its bias point, its gate behind rb and cc and on the interstage branch as in the amplifier
 rrfin rfin 0 50
 xmatch rfin in gate drain rfout vdd_pa 0 pa_match
 rload rfout 0 50

@@ -84,7 +84,7 @@ All figures come from the startup bench of the CI run named in the README, with 
 | ff_cold | 8.1 | 11.3 | 92.8 | 14.41 | 0.998 | 262 | 212 | 0.004 |
 | ff_hot | 8.8 | 10.7 | 78.2 | 12.29 | 0.992 | 268 | 185 | 0.167 |
 
-start_ns meets 50 ns at every corner, and in case b the reference reaches 90% before the supply ramp ends. With the interstage branch on the gate vgb settles 1 to 6 ns later than with Cc alone, and still within the 70 ns of the enable timeline, the quiescent current stays between 11.4 and 14.5 mA, and the power-down current meets its 0.3 uA budget at ff_hot.
+start_ns meets 50 ns at every corner, and in case b the reference reaches 90% before the supply ramp ends. With the interstage branch on the gate vgb settles 0.1 to 6.1 ns later than with the 15 pF load of the earlier bench (schematic figures in this reference before the change), and still within the 70 ns of the enable timeline, the quiescent current stays between 11.4 and 14.5 mA, and the power-down current meets its 0.3 uA budget at ff_hot.
 
 ## Replica headroom
 
@@ -92,7 +92,7 @@ At 85 uA a finger the replica needs vgb = 1.10 V at ss_cold and ss_hot, so a dio
 
 ## Servo stability
 
-The step responses of cases c and d show one overshoot and no undershoot after it. With the interstage branch on the gate the overshoot is smaller than with Cc alone at every corner (2.9 to 6.7% before). Waveforms of vgb_c and vgb_d were last plotted and read for the load with Cc alone, where they showed the peak 65 to 100 ns after the step and no crossing of the final value after the peak at tt and ss_cold; with the branch only the printed figures below were read.
+The step responses of cases c and d show one overshoot and no undershoot after it. With the interstage branch on the gate the overshoot is smaller than with the 15 pF load of the earlier bench at every corner (2.9 to 6.7% there). Waveforms of vgb_c and vgb_d were last plotted and read for the load with Cc alone, where they showed the peak 65 to 100 ns after the step and no crossing of the final value after the peak at tt and ss_cold; with the branch only the printed figures below were read.
 
 | Corner | step_mv | overshoot_pct | step_kick_mv | overshoot_kick_pct |
 |---|---|---|---|---|
@@ -104,4 +104,4 @@ The step responses of cases c and d show one overshoot and no undershoot after i
 
 ## Whole amplifier
 
-The amplifier's figures with these blocks are in the results table of the README. The gate's DC level settles behind Rb into Cc, the interstage block and the gate's own capacitance, about 19 ns a time constant, and the enable bench settles within 70.5 ns at every corner in the same run.
+The amplifier's figures with these blocks are in the results table of the README. The gate's DC level settles behind Rb into Cc, the interstage block and the gate's own capacitance, about 19 ns a time constant by estimate, and the enable bench settles within 70.5 ns at every corner in the same run.

@@ -52,9 +52,9 @@ With the tank the driver was made smaller and Cc was halved. The slow corners we
 | 2.0 nH, 10 pF, 70/148 um, 5.2 pF | 9.63 / 9.32 | 24.73 / 25.78 | 7.79 | 7.64, 36.4 |
 | 2.6 nH, 6.5 pF, 70/148 um, 9.6 pF | 9.57 / 9.25 | 24.41 / 25.89 | 7.64 | 7.50, 35.3 |
 
-The tank is broad, so P_out moves by less than 0.1 dB between 1.6 and 2.4 nH at every corner and on both netlists, and the inductor sits at 2.0 nH, near the peak on the bound. A 20 pF block gains nothing on 10 pF but doubles the charge at enable. The driver's last stage went from 105/230 to 70/148 um and the middle stage in proportion, the smallest pair that keeps drain efficiency at the crossing above 35% on the bound. Halving Cc costs nothing at 2.44 GHz, because the inductor now carries the gate's current, and it shortens the enable time.
+The tank is broad, so P_out moves by at most 0.11 dB between 1.6 and 2.4 nH at the three corners swept and on both netlists, and the inductor sits at 2.0 nH, the peak on the bound at ss_hot. A 20 pF block gains nothing on 10 pF but doubles the charge at enable. The driver's last stage went from 105/230 to 70/148 um and the middle stage in proportion, the smallest of the sizes tried that keeps drain efficiency at the crossing above 35% on the bound. Halving Cc costs nothing at 2.44 GHz, because the inductor now carries the gate's current, and it shortens the enable time.
 
-At enable and at the servo's frequencies the inductor is a short and the last inverter holds Cc's far end, so Cc, the block and the gate all charge through Rb, about 19 ns a time constant with 7.3 pF and 10 pF. The enable bench on the design before the driver change, with 14.7 pF and the 10 pF block, settled in 79.1 ns at ss_hot (`signoff sim signoff/pa.toml enable --corner ss_hot`), and 70.5 ns with 7.3 pF and the smaller driver in a development run. A smaller block with a larger inductor (6.5 pF and 2.6 nH) would have shortened the charge further, but lost 0.15 dB at the slow corners on the bound, which the enable time did not need.
+At enable and at the servo's frequencies the inductor is a short and the last inverter holds Cc's far end, so Cc, the block and the gate all charge through Rb, about 19 ns a time constant with 7.3 pF and 10 pF (an estimate from Rb of about 1 kohm and the gate's 2 pF, not a simulation). The enable bench on the design before the driver change, with 14.7 pF and the 10 pF block, settled in 79.1 ns at ss_hot (`signoff sim signoff/pa.toml enable --corner ss_hot`), and 70.5 ns with 7.3 pF and the smaller driver in a development run. A smaller block with a larger inductor (6.5 pF and 2.6 nH) would have shortened the charge further, but lost about 0.14 dB at ss_hot and at the crossing on the bound (against the same driver with a 9.6 pF Cc), which the enable time did not need.
 
 ## Output network
 
