@@ -1,6 +1,6 @@
 ginger-burst enable from power-down, two bursts, en before and after a clock edge
 .include $ROOT/circuits/pa_ctrl_cosim.spice
-.include $ROOT/circuits/pa_core.spice
+.include $ROOT/circuits/pa_analog.spice
 .include $ROOT/circuits/ginger_burst.spice
 
 .param f0=2.44e9 pav_dbm=-4

@@ -1,5 +1,5 @@
 ginger-burst enabled with the rf input idle, excited by the enable edge and a load current pulse
-.include $ROOT/circuits/pa_core.spice
+.include $ROOT/circuits/pa_analog.spice
 
 * supplies
 vsup vdd 0 {vdd}
@@ -22,7 +22,7 @@ rsrc src rfin 50
 rload rfout 0 50
 ikick 0 rfout pulse(0 2m 150n 50p 50p 100p 1)
 
-xpa rfin rfout bias_on drv_on kick vdd vdd_pa 0 pa_core
+xpa rfin rfout bias_on drv_on kick vdd vdd_pa 0 pa_analog
 
 .control
 save v(rfout)

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from spice_log import SpiceLogError, bench_deck, read_figures, signoff_paths
+from spice_log import SpiceLogError, bench_deck, extracted_cells, flat_probes, read_figures, signoff_paths
 
 FIGURES = ("pout_dbm", "gain_db", "de_pct", "pdc_mw")
 BoundError = SpiceLogError
@@ -29,6 +29,8 @@ def restore_overlap(netlist):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck", help="the rf bench, a plain deck with a title line")
+    parser.add_argument("--flat", action="append", default=[], metavar="CELL",
+                        help="a cell simulated from its flat extraction, whose inner nodes the deck probes")
     args = parser.parse_args()
     try:
         header, netlist, run_dir = signoff_paths()
@@ -38,7 +40,9 @@ def main():
     try:
         cells, count = restore_overlap(netlist.read_text())
         (run_dir / "cells_bound.spice").write_text(cells)
-        deck = bench_deck(Path(args.deck).read_text(), header, run_dir / "cells_bound.spice", Path.cwd())
+        flat = extracted_cells(netlist.read_text(), args.flat)
+        deck = flat_probes(Path(args.deck).read_text(), flat)
+        deck = bench_deck(deck, header, run_dir / "cells_bound.spice", Path.cwd())
         (run_dir / "bound.sp").write_text(deck)
         run = subprocess.run(["ngspice", "-b", "bound.sp"], cwd=run_dir, capture_output=True, text=True)
         (run_dir / "bound.log").write_text(run.stdout + run.stderr)

@@ -25,9 +25,11 @@ rgbias vgb_src vgb 1k
 vrep rep 0 0.5
 vkick kick_rep 0 0.5
 
-* wire loads of the core around the driver, as estimated in pa_core
-xwin in 0 cparasitic c=20f
-xwgate gate 0 cparasitic c=40f
+* wiring around the driver in the drawn core, from the core's extraction less the driver's own:
+* 188 fF on the gate, which holds pa_out's gate bus and the band from cc to both of its ends,
+* and 6 fF on in
+xwin in 0 cparasitic c=1f
+xwgate gate 0 cparasitic c=163f
 
 xmatch rfin in gate drain rfout vdd_pa 0 pa_match
 xdut in gate drv_on vdd 0 pa_driver

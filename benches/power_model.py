@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import pa_model  # noqa: E402
-from spice_log import SpiceLogError, bench_deck, read_figures, signoff_paths  # noqa: E402
+from spice_log import SpiceLogError, bench_deck, extracted_cells, flat_probes, read_figures, signoff_paths  # noqa: E402
 
 RON_DRAIN = 0.05
 
@@ -113,8 +113,8 @@ def compare(inputs, efficiency, rf_pout_dbm):
     }
 
 
-def run_deck(name, path, header, cells, run_dir, root):
-    deck = bench_deck((root / path).read_text(), header, cells, root)
+def run_deck(name, path, header, cells, run_dir, root, flat=()):
+    deck = bench_deck(flat_probes((root / path).read_text(), flat), header, cells, root)
     (run_dir / f"{name}.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True, text=True,
                          timeout=1800)
@@ -126,14 +126,18 @@ def run_deck(name, path, header, cells, run_dir, root):
 
 
 def main():
-    argparse.ArgumentParser(description=__doc__).parse_args()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--flat", action="append", default=[], metavar="CELL",
+                        help="a cell simulated from its flat extraction, whose inner nodes the decks probe")
+    args = parser.parse_args()
     try:
         header, cells, run_dir = signoff_paths()
     except SpiceLogError as error:
         raise SystemExit(f"model: {error}")
 
     try:
-        logs = {name: run_deck(name, path, header, cells, run_dir, ROOT) for name, (path, _) in DECKS.items()}
+        flat = extracted_cells(cells.read_text(), args.flat)
+        logs = {name: run_deck(name, path, header, cells, run_dir, ROOT, flat) for name, (path, _) in DECKS.items()}
         figures = {name: read_figures(logs[name], names) for name, (_, names) in DECKS.items()}
         sweep = read_sweep((run_dir / "device.txt").read_text())
         inputs, efficiency = model_inputs(sweep, figures["drive"], figures["network"])

@@ -1,6 +1,6 @@
 ginger-burst power-down current with the clock running and the sequencer at transistor level
 .include $ROOT/build/pa_ctrl/pa_ctrl.spice
-.include $ROOT/circuits/pa_core.spice
+.include $ROOT/circuits/pa_analog.spice
 .include $ROOT/circuits/ginger_burst.spice
 
 * supplies

@@ -1,5 +1,4 @@
 ginger-burst output power, gain, efficiency and device stress at 2.44 GHz
-.include $ROOT/circuits/pa_core.spice
 
 .param f0=2.44e9 pav_dbm=-4
 .param vsig={2*sqrt(2*50*1e-3*10**(pav_dbm/10))}
@@ -22,14 +21,17 @@ vsrc src 0 dc 0 sin(0 {vsig} {f0} 0.2n)
 rsrc src rfin 50
 rload rfout 0 50
 
-xpa rfin rfout bias_on drv_on kick vdd vdd_pa 0 pa_core
+* the drawn core and its passive networks, as pa_analog joins them, written out so that
+* the driver's inner nodes can be probed on the core's extraction
+xmatch rfin in gate drain rfout vdd_pa 0 pa_match
+xcore in gate drain bias_on drv_on kick vdd 0 pa_core
 
 .control
-save v(rfout) v(xpa.drain) v(xpa.gate) v(xpa.in) v(xpa.xdrv.x1) v(xpa.xdrv.x2) v(xpa.xdrv.x3) v(xpa.vgb) i(vsup) i(vsuppa) v(vdd) v(vdd_pa)
+save v(rfout) v(drain) v(gate) v(in) v(xcore.xdrv.x1) v(xcore.xdrv.x2) v(xcore.xdrv.x3) v(xcore.vgb) i(vsup) i(vsuppa) v(vdd) v(vdd_pa)
 tran 10p 150n 0 10p
 
 * window: the last 20 carrier cycles, from 141.803 ns
-linearize v(rfout) v(xpa.drain) v(xpa.gate) v(xpa.in) v(xpa.xdrv.x1) v(xpa.xdrv.x2) v(xpa.xdrv.x3) i(vsup) i(vsuppa) v(vdd) v(vdd_pa)
+linearize v(rfout) v(drain) v(gate) v(in) v(xcore.xdrv.x1) v(xcore.xdrv.x2) v(xcore.xdrv.x3) i(vsup) i(vsuppa) v(vdd) v(vdd_pa)
 let t1 = 150n - 20/2.44e9
 let t2 = 150n
 
@@ -53,18 +55,18 @@ let pdc_mw = 1e3*(ppa_w + pcore_w)
 
 * stress: thick-oxide output device rated 3.3 V, thin-oxide devices 1.65 V
 * ngspice max() takes one vector, so pairs use (a + b + |a - b|)/2
-let vdg = v(xpa.drain) - v(xpa.gate)
-meas tran drain_max max v(xpa.drain) from=141.803n to=150n
+let vdg = v(drain) - v(gate)
+meas tran drain_max max v(drain) from=141.803n to=150n
 meas tran vdg_max max vdg from=141.803n to=150n
-meas tran gate_max max v(xpa.gate) from=141.803n to=150n
-meas tran gate_min min v(xpa.gate) from=141.803n to=150n
+meas tran gate_max max v(gate) from=141.803n to=150n
+meas tran gate_min min v(gate) from=141.803n to=150n
 let hv_a = (drain_max + vdg_max + abs(drain_max - vdg_max))/2
 let hv_b = (gate_max - gate_min + abs(gate_max + gate_min))/2
 let stress_hv = (hv_a + hv_b + abs(hv_a - hv_b))/2/3.3
 
 * every thin-oxide node of the driver against both rails
 let lv_span = 0*time
-foreach node v(xpa.in) v(xpa.xdrv.x1) v(xpa.xdrv.x2) v(xpa.xdrv.x3)
+foreach node v(in) v(xcore.xdrv.x1) v(xcore.xdrv.x2) v(xcore.xdrv.x3)
   let above = $node
   let below = v(vdd) - $node
   let lv_span = (lv_span + above + abs(lv_span - above))/2

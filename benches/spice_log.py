@@ -22,6 +22,42 @@ def bench_deck(deck, header, cells, root):
     return "\n".join([lines[0], f".include {header}", f".include {cells}"] + body) + "\n"
 
 
+def extracted_cells(netlist, cells):
+    """The cells whose subcircuit in the netlist instantiates no other subcircuit of it, as an extraction is."""
+    bodies, name = {}, None
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            name = words[1].lower()
+            bodies[name] = []
+        elif keyword == ".ends":
+            name = None
+        elif name is not None and keyword.startswith("x"):
+            models = [word.lower() for word in words[1:] if "=" not in word]
+            if models:
+                bodies[name].append(models[-1])
+    missing = [cell for cell in cells if cell.lower() not in bodies]
+    if missing:
+        raise SpiceLogError(f"the netlist defines no {', '.join(missing)}")
+    return [cell for cell in cells if not any(model in bodies for model in bodies[cell.lower()])]
+
+
+def flat_probes(deck, cells):
+    """Nodes such as xcore.xdrv.x1 become xcore.xdrv_x1 for every instance of a cell that is a flat extraction."""
+    for cell in cells:
+        pattern = rf"(?im)^(x\S*)[ \t].*[ \t]{re.escape(cell)}[ \t]*$"
+        instances = re.findall(pattern, deck)
+        if not instances:
+            raise SpiceLogError(f"the bench has no instance of {cell}")
+        for instance in instances:
+            deck = re.sub(rf"(?i)(?<![\w.])({re.escape(instance)}\.)((?:x[\w\[\]]*\.)+)",
+                          lambda match: match[1] + match[2].replace(".", "_"), deck)
+    return deck
+
+
 def read_figures(log, names):
     """The first value printed as 'name = value' for each name; an error line or a missing name fails."""
     for line in log.splitlines():

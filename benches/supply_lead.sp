@@ -1,5 +1,5 @@
 ginger-burst output power with a 1 nH supply lead on vdd_pa against an ideal supply
-.include $ROOT/circuits/pa_core.spice
+.include $ROOT/circuits/pa_analog.spice
 
 .param f0=2.44e9 pav_dbm=-4
 .param vsig={2*sqrt(2*50*1e-3*10**(pav_dbm/10))}
@@ -26,8 +26,8 @@ rsrc_lead src rfin_lead 50
 rload_ideal out_ideal 0 50
 rload_lead out_lead 0 50
 
-xideal rfin_ideal out_ideal bias_on drv_on kick vdd vdd_pa 0 pa_core
-xlead rfin_lead out_lead bias_on drv_on kick vdd vdd_pa_lead 0 pa_core
+xideal rfin_ideal out_ideal bias_on drv_on kick vdd vdd_pa 0 pa_analog
+xlead rfin_lead out_lead bias_on drv_on kick vdd vdd_pa_lead 0 pa_analog
 
 .control
 save v(out_ideal) v(out_lead)

@@ -1,6 +1,6 @@
 .subckt ginger_burst rfin rfout en clk rst_n ready vdd vdd_pa vss
 xctrl clk rst_n en bias_on drv_on kick ready vdd vss pa_ctrl
-xcore rfin rfout bias_on drv_on kick vdd vdd_pa vss pa_core
+xanalog rfin rfout bias_on drv_on kick vdd vdd_pa vss pa_analog
 
 * control wiring, estimated
 xw1 bias_on vss cparasitic c=20f

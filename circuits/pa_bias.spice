@@ -5,13 +5,13 @@
 * constant-gm current, which followed mobility from 17 to 45 uA
 xmn1 nb nr vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u          ; 40 uA near threshold
 xmn2 pb nb nr vss sg13_lv_nmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u           ; holds the full supply in power-down, so w/l stays low
-xmp1 pb pb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u        ; two 5/0.5 um units of 20 uA
-xmp2 nb pb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+xmp1 pb pb vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=2 ad=0.95p as=0.95p pd=5.38u ps=5.38u      ; two 5/0.5 um units of 20 uA
+xmp2 nb pb vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=2 ad=0.95p as=0.95p pd=5.38u ps=5.38u
 xr nr vss vss rppd w=1u l=34u                                                                 ; about 9 kohm
 
 * replica feed and servo
-xmp3 rep pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u       ; four units, 85 uA into one finger
-xmpu vgb pb vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u        ; follower bias, one unit
+xmp3 rep pb vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=4 ad=0.95p as=0.95p pd=5.38u ps=5.38u     ; four units, 85 uA into one finger
+xmpu vgb pb vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u         ; follower bias, one unit
 xmf vss rep vgb vgb sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u        ; own well, holds rep about 0.5 V below vgb
 xrz rep comp vss rppd w=1u l=7.5u                                                             ; about 2 kohm
 xcc comp vss cap_cmim w=25.8u l=25.8u                                                         ; 1 pF
@@ -20,8 +20,8 @@ xcc comp vss cap_cmim w=25.8u l=25.8u                                           
 * rep rises toward vdd while vgb is low, so xmg conducts during the charge and carries
 * under 2 uA once the loop has settled
 xmg pull rep vss vss sg13_hv_nmos w=40u l=0.6u ng=2 ad=7.6p as=13.6p pd=40.76u ps=81.36u     ; thick oxide, so its threshold tracks the replica
-xmd pull pull vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-xmo vgb pull vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u      ; 1:4 mirror
+xmd pull pull vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=2 ad=0.95p as=0.95p pd=5.38u ps=5.38u
+xmo vgb pull vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=8 ad=0.95p as=0.95p pd=5.38u ps=5.38u    ; 1:4 mirror
 
 * rep held low in power-down
 * a floating rep would turn on xmg and fight the vgb clamp
@@ -37,17 +37,10 @@ xmtp pkick kickb pb vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68
 xmoff pkick kick vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u    ; stops the kick feed as fast as xmsw opens
 
 * kick feed and replica join rep
-xmk1 kick_rep pkick vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u  ; forty units for ten fingers
+xmk1 kick_rep pkick vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=40 ad=0.95p as=0.95p pd=5.38u ps=5.38u  ; forty units for ten fingers
 xmsw rep kick kick_rep vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 
 * rf filter on vgb, about 2 pF
 xcf vgb vss cap_cmim w=36.5u l=36.5u
 
-* wire loads, estimated
-xw1 nb vss cparasitic c=10f
-xw2 pb vss cparasitic c=40f
-xw3 rep vss cparasitic c=20f
-xw4 vgb vss cparasitic c=30f
-xw5 kick_rep vss cparasitic c=20f
-xw6 pkick vss cparasitic c=40f
 .ends

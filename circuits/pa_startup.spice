@@ -18,7 +18,4 @@ xmsd sense onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 * start injection into pb
 xmst pb sense vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* wire loads, estimated
-xw1 onb vss cparasitic c=5f
-xw2 sense vss cparasitic c=5f
 .ends

@@ -98,34 +98,15 @@ class Block:
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=texttype))
 
 
-class Kit:
+class Kit(pcell.Cache):
     def __init__(self, out_dir, library):
-        self.out_dir = out_dir
-        self.library = library
-        self.cells = {}
-
-    def get(self, name, kind, **params):
-        if name not in self.cells:
-            cell = pcell.make(kind, name, self.out_dir, **params)
-            self.library.add(cell)
-            self.cells[name] = cell
-        return self.cells[name]
-
-    def mos(self, kind, finger_w, fingers, length):
-        name = f"pa_driver_{kind}_{finger_w:g}x{fingers}_l{length:g}".replace(".", "p")
-        return self.get(name, kind, w=f"{round(finger_w * fingers, 4)}e-6",
-                        l=f"{length}e-6", ng=str(fingers))
+        super().__init__(out_dir, library, "pa_driver")
 
     def tap(self, kind, length):
-        name = f"pa_driver_{kind}_{length:g}".replace(".", "p")
-        return self.get(name, kind, w=f"{length}e-6", l="1e-6")
-
-    def mim(self, side):
-        return self.get(f"pa_driver_cmim_{side:g}".replace(".", "p"), "cmim",
-                        w=f"{side}e-6", l=f"{side}e-6")
+        return self.get(f"{kind}_{length:g}", kind, w=f"{length}e-6", l="1e-6")
 
     def rppd(self):
-        return self.get("pa_driver_rppd", "rppd", w=f"{RF_W}e-6", l=f"{RF_L}e-6", b="0")
+        return self.get("rppd", "rppd", w=f"{RF_W}e-6", l=f"{RF_L}e-6", b="0")
 
 
 def activ_box(cell):

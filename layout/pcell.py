@@ -57,6 +57,31 @@ def make(pcell, name, out_dir, **params):
     return cells[name]
 
 
+class Cache:
+    """Each kit PCell drawn once, named after its block, and added to the block's library."""
+
+    def __init__(self, out_dir, library, prefix):
+        self.out_dir = out_dir
+        self.library = library
+        self.prefix = prefix
+        self.cells = {}
+
+    def get(self, name, kind, **params):
+        name = f"{self.prefix}_{name}".replace(".", "p")
+        if name not in self.cells:
+            cell = make(kind, name, self.out_dir, **params)
+            self.library.add(cell)
+            self.cells[name] = cell
+        return self.cells[name]
+
+    def mos(self, kind, finger_w, fingers, length):
+        return self.get(f"{kind}_{finger_w:g}x{fingers}_l{length:g}", kind,
+                        w=f"{round(finger_w * fingers, 4)}e-6", l=f"{length}e-6", ng=str(fingers))
+
+    def mim(self, side):
+        return self.get(f"cmim_{side:g}", "cmim", w=f"{side}e-6", l=f"{side}e-6")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("pcell")

@@ -15,8 +15,8 @@ test-python: | $(VENV_READY)
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # only SIGNOFF PASS is a sign-off; OPEN means every failure is on signoff/pending
-# the drawn blocks on magic's netlist first, then the amplifier on their merged extraction
-SIGNOFF_CONFIGS := pa_out pa_driver pa
+# the drawn blocks and the core on magic's netlist first, then the amplifier on the merged extraction of the core
+SIGNOFF_CONFIGS := pa_out pa_driver pa_bias pa_startup pa_core pa
 
 signoff: all
 	@echo "open items (signoff/pending):"

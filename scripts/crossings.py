@@ -13,14 +13,17 @@ PLAN = [
     ("crossings/pa_crossings.toml", "rf", "pa_match and the whole rf path"),
     ("crossings/pa_crossings.toml", "overlap_bound", "the whole rf path on the overlap bound"),
     ("crossings/pa_crossings.toml", "idle", "the enabled amplifier, stability"),
-    ("crossings/pa_crossings.toml", "startup", "pa_bias and pa_startup"),
+    ("crossings/pa_crossings.toml", "startup", "the core's bias and start-up"),
     ("crossings/pa_out_crossings.toml", "pa_out_dc", "pa_out"),
     ("crossings/pa_driver_crossings.toml", "swing", "pa_driver"),
+    ("crossings/pa_bias_crossings.toml", "pa_bias_feed", "pa_bias"),
+    ("crossings/pa_startup_crossings.toml", "pa_startup_clamp", "pa_startup"),
+    ("crossings/pa_core_crossings.toml", "pa_core_bias", "the assembled core"),
 ]
 
 HEADER = """# Crossings of the ranges
 
-The five signed-off corners pair slow devices with the low supply and fast devices with the high supply, with the passives following the devices. Each block's shortest bench was also run once at the crossings that the specification's ranges allow: slow devices at the high supply, fast devices at the low supply, and passives against transistors (resistors and capacitors at bcs with ss devices, and at wcs with ff devices), each at -40 and 85 C. The drawn blocks are simulated as the configuration names them (the merged extraction of pa_out and pa_driver in the amplifier's benches, Magic's netlist in the block benches). The rf path is also run on the overlap bound (the rf bench on the merged extraction with the cards' gate overlap put back, a low bound on P_out and drain efficiency), so every crossing has both the signed-off extraction and the bound.
+The five signed-off corners pair slow devices with the low supply and fast devices with the high supply, with the passives following the devices. Each block's shortest bench was also run once at the crossings that the specification's ranges allow: slow devices at the high supply, fast devices at the low supply, and passives against transistors (resistors and capacitors at bcs with ss devices, and at wcs with ff devices), each at -40 and 85 C. The drawn blocks are simulated as the configuration names them (the merged extraction of the core in the amplifier's benches, Magic's netlist in the block and core benches). The rf path is also run on the overlap bound (the rf bench on the merged extraction with the cards' gate overlap put back, a low bound on P_out and drain efficiency), so every crossing has both the signed-off extraction and the bound.
 
 This file is written by `make crossings` (scripts/crossings.py). It is not part of CI. Every run is listed, failures too. The status column is signoff's own, and a row that the specification sets at one corner only is marked where it does not bind.
 

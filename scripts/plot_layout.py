@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the drawn core's blocks side by side into a PNG, with the kit's layer colours."""
+"""Draw drawn blocks side by side into a PNG, with the kit's layer colours."""
 
 import argparse
 import os

@@ -74,3 +74,54 @@ def test_missing_signoff_variable_fails():
         overlap_bound.signoff_paths({"SIGNOFF_HEADER": "h", "SIGNOFF_DIR": "d"})
     assert overlap_bound.signoff_paths({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": "d"}) == \
         (Path("h"), Path("n"), Path("d"))
+
+
+def test_probes_into_a_flat_core():
+    deck = ("rf\nxcore in gate drain on on kick vdd 0 pa_core\nxmatch rfin in gate drain rfout vdd_pa 0 pa_match\n"
+            "save v(gate) v(xcore.xdrv.x1) v(xcore.vgb) v(xmatch.nch)\n"
+            "meas tran lv max v(xcore.xdrv.x3) from=1n to=2n\n")
+    text = overlap_bound.flat_probes(deck, ["pa_core"])
+    assert "v(xcore.xdrv_x1)" in text
+    assert "v(xcore.xdrv_x3)" in text
+    assert "v(xcore.vgb)" in text
+    assert "v(xmatch.nch)" in text
+    assert "v(gate)" in text
+
+
+def test_probes_of_two_instances_and_deeper_nodes():
+    deck = ("rf\nxcore_a a b c d e f g 0 pa_core\nxcore_b a b c d e f g 0 pa_core\n"
+            "save v(xcore_a.xbias.nr) v(xcore_b.xbias.x1.n) v(xcore_ab.xbias.nr)\n")
+    text = overlap_bound.flat_probes(deck, ["pa_core"])
+    assert "v(xcore_a.xbias_nr)" in text
+    assert "v(xcore_b.xbias_x1_n)" in text
+    assert "v(xcore_ab.xbias.nr)" in text
+
+
+def test_flat_cell_missing_from_the_deck_fails():
+    with pytest.raises(overlap_bound.BoundError, match="pa_core"):
+        overlap_bound.flat_probes("rf\nxout d g r k v 0 pa_out\nsave v(xout.x1.n)\n", ["pa_core"])
+
+
+FLAT_AND_HIERARCHICAL = """* cells
+.subckt pa_core in gate drain bias_on drv_on kick vdd vss
+X0 vss gate drain vss sg13_hv_nmos w=5u l=0.6u pre_layout=0 m=140
+Cw0 drain gate 3.2e-14
+.ends pa_core
+.subckt pa_match rfin in gate drain rfout vdd_pa vss
+xcd drain vss cap_cmim w=14u l=14u
+.ends
+.subckt pa_top rfin rfout vss
+xcore in gate drain on on kick vdd vss pa_core
+xmatch rfin in gate drain rfout vdd_pa vss pa_match
+.ends
+"""
+
+
+def test_extracted_cell_is_told_from_a_hierarchy():
+    assert overlap_bound.extracted_cells(FLAT_AND_HIERARCHICAL, ["pa_core", "pa_top"]) == ["pa_core"]
+    assert overlap_bound.extracted_cells(FLAT_AND_HIERARCHICAL, ["pa_top", "pa_match"]) == ["pa_match"]
+
+
+def test_cell_missing_from_the_netlist_fails():
+    with pytest.raises(overlap_bound.BoundError, match="pa_bias"):
+        overlap_bound.extracted_cells(FLAT_AND_HIERARCHICAL, ["pa_bias"])

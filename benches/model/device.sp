@@ -1,14 +1,21 @@
 ginger-burst output device, gate sweep at the supply and at a 50 mV drain
-* gate and vgb tied, so rb carries no current; the replicas sit on their own source
+* the core in power-down, so the clamp holds vgb low and the replicas and the driver are off;
+* the gate port is swept directly and only the output device conducts into the drain port
 .param ron_drain=0.05
 
+vsup vdd 0 {vdd}
 vsat dsat 0 {vdd_pa}
 von don 0 {ron_drain}
 vgate g 0 0
-vrep rep 0 0.5                                      ; replica drains where the servo holds them; their current is not read
+voff off_src 0 0
+roff off_src off 1k
 
-xsat dsat g rep rep g 0 pa_out
-xon don g rep rep g 0 pa_out
+* driver inputs idle behind 50 ohm
+rin_sat in_sat 0 50
+rin_on in_on 0 50
+
+xsat in_sat g dsat off off off vdd 0 pa_core
+xon in_on g don off off off vdd 0 pa_core
 
 .control
 set num_threads=1

@@ -1,6 +1,5 @@
 ginger-burst gate drive of the output stage, drain held at the supply
 * pa_driver into the pa_out gate with the bias blocks, the output network left unloaded
-.include $ROOT/circuits/pa_core.spice
 
 .param f0=2.44e9 pav_dbm=-4
 .param vsig={2*sqrt(2*50*1e-3*10**(pav_dbm/10))}
@@ -28,23 +27,18 @@ xmatch rfin in gate match_drain rfout vdd_pa 0 pa_match
 vmatch match_drain 0 {vdd_pa}
 rload rfout 0 50
 
-xdrv in gate drv_on vdd 0 pa_driver
-xout drain gate rep kick_rep vgb 0 pa_out
-xbias rep kick_rep vgb nb pb kick vdd 0 pa_bias
-xstart bias_on nb pb vgb vdd 0 pa_startup
-xw1 in 0 cparasitic c=20f
-xw2 gate 0 cparasitic c=40f
+xcore in gate drain bias_on drv_on kick vdd 0 pa_core
 
 .control
 set num_threads=1
 op
-let vgb_op = v(vgb)
+let vgb_op = v(xcore.vgb)
 let iq_op = -i(vdrain)
 print vgb_op iq_op
 
-save v(gate) v(vgb)
+save v(gate) v(xcore.vgb)
 tran 10p 100n 0 10p
-linearize v(gate) v(vgb)
+linearize v(gate) v(xcore.vgb)
 
 * fundamental and mean of the gate over the last 20 carrier cycles
 let gcos = v(gate)*cos(2*pi*2.44e9*time)
@@ -54,7 +48,7 @@ meas tran qsin integ gsin from=91.803n to=100n
 meas tran gate_dc avg v(gate) from=91.803n to=100n
 meas tran gate_max max v(gate) from=91.803n to=100n
 meas tran gate_min min v(gate) from=91.803n to=100n
-meas tran vgb_rf avg v(vgb) from=91.803n to=100n
+meas tran vgb_rf avg v(xcore.vgb) from=91.803n to=100n
 let gate_swing = 2*sqrt(qcos^2 + qsin^2)/(20/2.44e9)
 print gate_swing gate_dc gate_max gate_min vgb_rf
 .endc

@@ -1,6 +1,5 @@
 ginger-burst drain load and network loss at the quiescent point
 * 1 A into the drain: v(drain) is the drain impedance, v(rfout) gives the power into 50 ohm
-.include $ROOT/circuits/pa_core.spice
 
 .param f0=2.44e9
 
@@ -10,19 +9,21 @@ vsuppa vdd_pa 0 {vdd_pa}
 venable en_src 0 {vdd}
 renable en_src en_in 1k
 xbufb bias_on en_in vdd 0 sg13g2_buf_2
+xbufd drv_on en_in vdd 0 sg13g2_buf_2
 vkick kick_src 0 0
 rkick kick_src kick_in 1k
 xbufk kick kick_in vdd 0 sg13g2_buf_2
 
-* the output stage at its bias point, its gate behind rb and cc and on the interstage branch as in the amplifier
+* the core enabled at its bias point with the rf input idle behind 50 ohm
 rrfin rfin 0 50
 xmatch rfin in gate drain rfout vdd_pa 0 pa_match
 rload rfout 0 50
-xout drain gate rep kick_rep vgb 0 pa_out
-xcc gate 0 cap_cmim w=40u l=40u m=3                ; the driver's 7.3 pF coupling, three mims, its last stage taken as ac ground
-xbias rep kick_rep vgb nb pb kick vdd 0 pa_bias
-xstart bias_on nb pb vgb vdd 0 pa_startup
-xw2 gate 0 cparasitic c=40f
+xcore in gate drain bias_on drv_on kick vdd 0 pa_core
+
+* gate held at ac ground, about 96 pF, -j0.7 ohm at 2.44 GHz
+* the idle driver is a linear amplifier whose output is far from the low impedance of its
+* switching last stage, so with the gate free its gain turns the drain impedance active
+xcgate gate 0 cap_cmim w=80u l=80u m=10
 itest 0 drain dc 0 ac 1
 
 .control

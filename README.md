@@ -3,18 +3,22 @@
 ginger-burst is a 2.44 GHz class-AB power amplifier driver on IHP SG13G2 for a duty-cycled short-range transceiver. It delivers at least 6 dBm into 50 ohm from a 1.14 to 1.26 V supply over -40 to 85 C, and it is back within 1 dB of full power 200 ns after enable. The output device and its load line are sized with an on-resistance-aware Fourier model of the drain waveforms (Gogineni, del Alamo and Valdes-Garcia, "Analytical Model for RF Power Performance of Deeply Scaled CMOS Devices", IEEE RFIC 2011, section II), because at 1.2 V the on-resistance, not the supply, sets the knee.
 
 ```
-        vdd                                                   vdd_pa
-         |                                                       |
-rfin --[input network]--[pa_driver]--Cc--+--gate--[pa_out]    [choke]
-        DC block, L,    three inverters  |        700 um HV      |
-        shunt C         (pa_match)      Rb        NMOS CS        +--drain--Cs--rfout (50 ohm)
-                                         |   |                   |
-                                        vgb  Lg, Cblk to vss    Cd
-                                         |   (pa_match)
- clk, en, rst_n --[pa_ctrl]-- bias_on, drv_on, kick --[pa_startup]--[pa_bias: reference, replica servo]
-                      |
-                    ready
+                      +------------------ pa_core, drawn and extracted -------------------+
+        vdd           |                                                                   |   vdd_pa
+         |            |                                                                   |      |
+rfin --[input   ]-- in --[pa_driver]--Cc--+-- gate --[pa_out]-- drain ------------------------+--[choke]
+        [network]     | three inverters   |          700 um HV NMOS CS                    |      |
+                      |                   Rb---vgb                                        |      +--Cs--rfout (50 ohm)
+                      |                   |         [pa_bias: reference, replica servo]   |      |
+                      |                   |         [pa_startup: start-up, clamps]        |      Cd
+                      +-------------------|------------------^----------------------------+
+                                       gate port             | bias_on, drv_on, kick
+                               Lg, Cblk to vss               |
+ clk, en, rst_n --------------------------------------[pa_ctrl]-- ready
 ```
+
+The passive networks (input network, interstage inductor Lg and its block, choke, Cd and Cs) are pa_match, outside the drawn core, and pa_analog joins the two.
+
 ## Results
 
 Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit ef90b93, with /usr/bin (the distribution's python3) first on PATH and an empty HOME. Its `signoff run signoff/pa.toml` writes the same figures to build/signoff/pa/spec/table.md. A second run of the same kind on commit 1c27299, which changed only documents and a helper shared by two scripts outside CI, wrote the same values.csv. pa_out and pa_driver are simulated from their extracted layout (Magic's netlist with parallel fingers merged, see the simulation reference of the drawn core), and pa_match, pa_bias, pa_startup and the kit's logic cells from their schematics. signoff labels every row "on the schematic" because some cells stay schematic; the header of each run's cells.spice names pa_out and pa_driver as "extracted by the project". The corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C) and ff_cold and ff_hot (1.26 V, -40 and 85 C).
@@ -68,7 +72,7 @@ The machine needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with d_cosim an
 
     make setup all typical
 
-Run the tests, which are the model and script tests and the whole sign-off at every corner (signoff/pa_out.toml and signoff/pa_driver.toml on Magic's netlist, then signoff/pa.toml on the merged extraction):
+Run the tests, which are the model and script tests and the whole sign-off at every corner (signoff/pa_out.toml, pa_driver.toml, pa_bias.toml, pa_startup.toml and pa_core.toml on Magic's netlist, then signoff/pa.toml on the merged extraction of the core):
 
     make test
 
@@ -80,14 +84,14 @@ Outside CI, `make crossings` runs each block's shortest bench and the overlap bo
 
 | Path | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block: pa_out, pa_driver, pa_bias, pa_startup, pa_match, the analog top pa_core and the top ginger_burst, and the d_cosim view of pa_ctrl |
-| layout/ | one gdstk script a drawn block (pa_out, pa_driver), and the helper that draws one kit PCell in its own process |
+| circuits/ | one SPICE subcircuit a block: pa_out, pa_driver, pa_bias, pa_startup, pa_match, the drawn core pa_core, the analog top pa_analog that joins the core to pa_match, the top ginger_burst, and the d_cosim view of pa_ctrl |
+| layout/ | one gdstk script a drawn block (pa_out, pa_driver, pa_bias, pa_startup), the assembly of the core (pa_core), and the helper that draws one kit PCell in its own process |
 | rtl/ | pa_ctrl in SystemVerilog |
-| benches/ | ngspice benches rf, enable, powerdown, idle, startup and supply_lead, the block benches pa_out_dc and pa_driver_swing, the settling script of the enable bench, the model bench (power_model.py with its block decks in benches/model/), the overlap bound, the sequencer's testbench and reset test (logic.py, benches/logic/) and the flow script (flow.py) |
+| benches/ | ngspice benches rf, enable, powerdown, idle, startup and supply_lead, the block benches pa_out_dc, pa_driver_swing, pa_bias_feed and pa_startup_clamp, the core bench pa_core_bias, the settling script of the enable bench, the model bench (power_model.py with its block decks in benches/model/), the overlap bound, the sequencer's testbench and reset test (logic.py, benches/logic/) and the flow script (flow.py) |
 | flow/pa_ctrl/ | design configuration, constraints and timing script of the stock OpenROAD flow on the sequencer |
 | model/ | the power model |
 | scripts/ | device tables, output sizing, sequencer synthesis and its SPICE netlist (Yosys write_spice and the wire loads), the finger merge of the extraction, the plots, the drive sweep, the datasheet rf figures and the crossing runs |
-| signoff/ | the configurations (pa for the amplifier, pa_out and pa_driver for the drawn blocks), the locked limits and the pending list |
+| signoff/ | the configurations (pa for the amplifier, pa_out, pa_driver, pa_bias and pa_startup for the drawn blocks, pa_core for the assembled core), the locked limits and the pending list |
 | crossings/ | the crossing corners and the configurations that `make crossings` runs, outside CI |
 | tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
 | doc/ | reference text for the blocks, the sizing, the design review and the design failures |
@@ -102,8 +106,8 @@ Outside CI, `make crossings` runs each block's shortest bench and the overlap bo
 | doc/datasheet.md | the IP's pins, operating conditions, every row at every corner, and its main curves |
 | doc/sizing.md | output device sizing with the model, beside the zero-on-resistance textbook result |
 | doc/model.md | the power model fed from block simulations and compared with the transistors at every corner |
-| doc/layout.md | floorplans, finger order, metal and current densities of pa_out and pa_driver |
-| doc/extraction.md | device form, time step, the merged extraction against Magic's netlist, supply decoupling |
+| doc/layout.md | floorplans, finger order, matching, metal and current densities of the four blocks, and the core's floorplan, wires and supply straps |
+| doc/extraction.md | the core's extraction, device form, time step, the merged extraction against Magic's netlist, supply decoupling |
 | doc/crossings.md | each block's shortest bench at the crossings of the ranges, written by `make crossings` |
 | doc/design_review.rst | faults found in the plan and in the first simulations, with their fixes and runs |
 | doc/failures/ | one note for each design failure met, with cause and fix |

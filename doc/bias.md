@@ -54,37 +54,39 @@ The output device has 140 fingers of 5 um (700 um, L = 0.6 um). The replica has 
 
 ## Testbench
 
-The startup testbench holds four copies of pa_bias, pa_startup and pa_out. Each output gate is loaded as built: Cc (three 40 um MIMs, 7.3 pF) to vss in place of the driver's low-impedance output, and a copy of pa_match, whose interstage inductor with its Q = 12 resistance and 10 pF MIM block hangs on the gate and whose choke and output network feed the drain, with rfin and rfout on 50 ohm. The servo therefore drives Rb into Cc, the block and the gate, the load that it has in the amplifier. bias_on and kick reach the blocks through sg13g2_buf_2 cells driven through 1 kohm with 200 ps edges.
+The startup testbench holds four copies of the drawn core, each with a copy of pa_match on its in, gate and drain ports and with rfin and rfout on 50 ohm. The servo therefore drives Rb into Cc, the interstage inductor with its Q = 12 resistance and 10 pF MIM block, and the gate, and the far end of Cc is the driver's own last stage, as in the amplifier. bias_on, drv_on and kick reach the core through sg13g2_buf_2 cells driven through 1 kohm with 200 ps edges. The core's vdd carries the driver, pa_bias and pa_startup, and vdd_pa only the output device.
 
-In case a the supply is steady, and bias_on and kick rise together, kick staying high for 100 ns. The time origin is bias_on at the block crossing 0.6 V. In case b both supplies ramp from 0 V over 1 us with bias_on tied high and kick low, and the time origin is the end of the ramp. The reference current is read as the voltage across its resistor. A time that falls before the end of the ramp is printed as 0, and a reference whose resistor voltage stays below 0.1 V makes start_ns 10000. Cases c and d start enabled from the operating point, with kick low and high, and take a 4 uA step into rep through 100 kohm at 300 ns.
+In case a the supply is steady, and bias_on, drv_on and kick rise together, kick staying high for 100 ns. The time origin is bias_on at the core crossing half the supply. In case b both supplies ramp from 0 V over 1 us with bias_on and drv_on tied high and kick low, and the time origin is the end of the ramp. The reference current is read as the voltage across its resistor. A time that falls before the end of the ramp is printed as 0, and a reference whose resistor voltage stays below 0.1 V makes start_ns 10000. Cases c and d start enabled from the operating point, with kick low and high, and take a load step of about 4 uA at 300 ns, from a source stepping from 1.05 to 1.45 V through 100 kohm into the gate port. The replica node rep is inside the drawn core, so the step enters at the gate, and it reaches vgb through Rb.
 
 | Figure | Meaning |
 |---|---|
 | start_ns | worse of the two times to the reference current reaching 90% of its final value |
 | vgb_settle_ns | last time vgb is outside 2% of its final value, case a |
-| iq_rep_ua | replica current in steady state |
 | iq_out_ma | output device current in steady state |
+| icore_ma | vdd current of the core in steady state, enabled with the RF input idle (driver, bias and start-up) |
 | vgb_v | vgb in steady state |
 | headroom_mv | supply minus vgb, what a diode-connected replica would leave its feed |
-| ibias_ua | supply current of pa_bias and pa_startup, enabled |
-| ipd_ua | supply current of pa_bias, pa_startup and pa_out with bias_on low |
+| ipd_ua | current of both supplies with bias_on and drv_on low |
 | op_error_pct | vgb at the operating point of case c against the final vgb of case a |
-| step_mv, overshoot_pct | vgb step and its overshoot above the final value, case c |
-| step_kick_mv, overshoot_kick_pct | the same with kick high, case d |
+| step_peak_mv, step_final_mv | largest excursion of vgb after the load step, and its final change, case c |
+| step_settle_ns | last time after the step that vgb is more than 10% of its excursion from its final value, case c |
+| kick_peak_mv, kick_final_mv, kick_settle_ns | the same with kick high, case d |
 
 ## Results
 
-All figures come from the startup bench of the CI run named in the README, with pa_out from its merged extraction and pa_bias, pa_startup and pa_match from their schematics.
+All figures come from the startup bench at each corner, on the merged extraction of the core (see the simulation reference of the drawn core) and the schematic of pa_match, in the CI run named in the README. The replica feed current is measured on pa_bias alone by its own testbench (see the layout reference, pa_bias), 76.3 to 92.2 uA over the corners on Magic's netlist.
 
-| Corner | start_ns | vgb_settle_ns | iq_rep_ua | iq_out_ma | vgb_v | headroom_mv | ibias_ua | ipd_ua |
-|---|---|---|---|---|---|---|---|---|
-| tt | 12.7 | 23.2 | 84.8 | 13.01 | 1.059 | 141 | 190 | 0.005 |
-| ss_cold | 6.7 | 52.9 | 84.6 | 12.64 | 1.104 | 36 | 168 | 0.0002 |
-| ss_hot | 16.0 | 60.7 | 75.8 | 11.34 | 1.105 | 35 | 161 | 0.012 |
-| ff_cold | 8.1 | 11.3 | 92.8 | 14.41 | 0.998 | 262 | 212 | 0.004 |
-| ff_hot | 8.8 | 10.7 | 78.2 | 12.29 | 0.992 | 268 | 185 | 0.167 |
+| Corner | start_ns | vgb_settle_ns | iq_out_ma | icore_ma | vgb_v | headroom_mv | ipd_ua |
+|---|---|---|---|---|---|---|---|
+| tt | 9.7 | 81.5 | 13.01 | 2.83 | 1.059 | 141 | 0.020 |
+| ss_cold | 6.1 | 110.3 | 12.64 | 0.69 | 1.104 | 36 | 0.0003 |
+| ss_hot | 13.1 | 104.2 | 11.34 | 1.51 | 1.105 | 35 | 0.068 |
+| ff_cold | 3.6 | 54.8 | 14.41 | 4.85 | 0.998 | 262 | 0.006 |
+| ff_hot | 5.2 | 57.6 | 12.29 | 6.71 | 0.992 | 268 | 1.258 |
 
-start_ns meets 50 ns at every corner, and in case b the reference reaches 90% before the supply ramp ends. With the interstage branch on the gate vgb settles 0.1 to 6.1 ns later than with the 15 pF load of the earlier bench (schematic figures in this reference before the change), and still within the 70 ns of the enable timeline, the quiescent current stays between 11.4 and 14.5 mA, and the power-down current meets its 0.3 uA budget at ff_hot.
+start_ns meets 50 ns at every corner, and in case b the reference reaches 90% before the supply ramp ends. The quiescent current stays between 11.3 and 14.4 mA. ipd_ua now counts the driver too, whose headers leak most of the 1.26 uA at ff_hot.
+
+With the driver in the bench, vgb settles later than the 70 ns of the enable timeline at tt, ss_cold and ss_hot. After power-down the driver's self-biased input starts from 0 V, and while it settles the idle last stage moves the far end of Cc, so charge reaches the gate and, through Rb, vgb. At ss_cold vgb is still 4% above its final value 80 ns after enable, and when kick falls at 100 ns it dips by 9% for about 10 ns (a waveform of case a at ss_cold, read from a rerun of the CI run's deck with its vgb written out). The kick feed and the kick replica leave together in balance only when vgb is at its final value, which is the likely cause. It was not separated by a further run. The amplifier's output is not disturbed by this: the enable bench, in which the driver carries RF, is within 1 dB of final power after 32 to 69 ns at every corner and stays there through kick fall.
 
 ## Replica headroom
 
@@ -92,16 +94,18 @@ At 85 uA a finger the replica needs vgb = 1.10 V at ss_cold and ss_hot, so a dio
 
 ## Servo stability
 
-The step responses of cases c and d show one overshoot and no undershoot after it. With the interstage branch on the gate the overshoot is smaller than with the 15 pF load of the earlier bench at every corner (2.9 to 6.7% there). Waveforms of vgb_c and vgb_d were last plotted and read for the load with Cc alone, where they showed the peak 65 to 100 ns after the step and no crossing of the final value after the peak at tt and ss_cold; with the branch only the printed figures below were read.
+The load steps of cases c and d show one excursion of vgb, which the servo brings back without ringing. The load on the gate stays, and vgb ends 1.5 to 2.0 mV above its value before the step. Only the printed figures below were read, and no waveform of this bench was plotted.
 
-| Corner | step_mv | overshoot_pct | step_kick_mv | overshoot_kick_pct |
-|---|---|---|---|---|
-| tt | 8.94 | 3.8 | 0.88 | 0 |
-| ss_cold | 7.13 | 1.9 | 0.88 | 0 |
-| ss_hot | 10.3 | 2.7 | 1.14 | 0 |
-| ff_cold | 7.25 | 2.8 | 0.69 | 0 |
-| ff_hot | 11.1 | 4.2 | 1.06 | 0 |
+| Corner | step_peak_mv | step_final_mv | step_settle_ns | kick_peak_mv | kick_final_mv | kick_settle_ns |
+|---|---|---|---|---|---|---|
+| tt | 2.44 | 1.96 | 74.6 | 1.97 | 1.96 | 39.9 |
+| ss_cold | 2.49 | 1.96 | 82.3 | 1.96 | 1.95 | 43.7 |
+| ss_hot | 2.30 | 1.74 | 89.2 | 1.74 | 1.74 | 48.8 |
+| ff_cold | 1.84 | 1.48 | 53.5 | 1.48 | 1.48 | 31.8 |
+| ff_hot | 2.23 | 1.76 | 57.0 | 1.76 | 1.76 | 33.1 |
+
+With kick high the kick replica adds ten times the replica's transconductance to the loop, and vgb reaches its final value without an excursion past it.
 
 ## Whole amplifier
 
-The amplifier's figures with these blocks are in the results table of the README. The gate's DC level settles behind Rb into Cc, the interstage block and the gate's own capacitance, about 19 ns a time constant by estimate, and the enable bench settles within 70.5 ns at every corner in the same run.
+The amplifier's figures with these blocks are in the results table of the README. The gate's DC level settles behind Rb into Cc, the interstage block and the gate's own capacitance, about 19 ns a time constant by estimate, and the enable bench settles within 69.3 ns at every corner in the same run.

@@ -1,12 +1,14 @@
 # Simulation of the drawn core
 
-pa_out and pa_driver are drawn (see the layout reference) and every bench of the amplifier simulates them from their extraction. `signoff extract` on signoff/pa_out.toml and signoff/pa_driver.toml writes Magic's netlist, one device a finger (154 devices for pa_out, 393 for pa_driver). scripts/merge_fingers.py then merges parallel fingers with equal nets and parameters into one instance of the same form (ng = 1, the finger's w and l, the kit's m), keeps every extracted capacitor and resistor line as it is, and keeps the junction totals. This leaves 6 and 26 devices. signoff/pa.toml names the merged netlists as the cells' extracted keys, so the header of each run's cells.spice reads "pa_out, extracted by the project". The blocks' own configurations carry no extracted key, so their DRC, LVS and block bench run on Magic's netlist.
+The core is drawn (see the layout reference): pa_out, pa_driver, pa_bias and pa_startup, each signed off on its own, placed and wired by layout/pa_core.py. Every bench of the amplifier simulates the whole core from its extraction, so no wire inside the IP is an estimate. `signoff extract` on signoff/pa_core.toml writes Magic's netlist of the flattened core, one device a finger (647 devices). scripts/merge_fingers.py then merges parallel fingers with equal nets and parameters into one instance of the same form (ng = 1, the finger's w and l, the kit's m), keeps every extracted capacitor and resistor line as it is, and keeps the junction totals. This leaves 69 devices. signoff/pa.toml names the merged netlist as the core's extracted key, so the header of each run's cells.spice reads "pa_core, extracted by the project". The blocks' and the core's own configurations carry no extracted key, so their DRC, LVS and benches run on Magic's netlist.
+
+The core's extraction is flat, so a node inside a block is xcore.xdrv_x1 on it and xcore.xdrv.x1 on the schematic. signoff rewrites such probes in a plain deck for every instance of a listed cell that the deck itself holds, so the rf and startup benches instantiate pa_core and pa_match directly instead of through pa_analog. The command benches (model and overlap_bound) make their decks themselves and apply the same rewrite (benches/spice_log.py) to a cell whose subcircuit in the netlist holds no other subcircuit.
 
 | Make target | Output |
 |---|---|
-| `make gds` | build/layout/pa_out.gds, build/layout/pa_driver.gds |
-| `make extract` | build/extracted/CELL.spice, Magic's netlist through `signoff extract` |
-| `make merge` | build/merged/CELL.spice, the netlist that the amplifier's benches simulate |
+| `make gds` | build/layout/CELL.gds for the four blocks and pa_core |
+| `make extract` | build/extracted/pa_core.spice, Magic's netlist through `signoff extract` |
+| `make merge` | build/merged/pa_core.spice, the netlist that the amplifier's benches simulate |
 | `make layout-plot` | doc/plots/core.png |
 
 ## Device form
@@ -45,14 +47,14 @@ The enable bench is not faster at 10 ps, because its steps are set by the clock 
 
 ## Merged against Magic's netlist
 
-The rf bench at tt was run once on Magic's netlists of both blocks and once on the merged ones, on the design before the output gate was resonated, with every other block on its schematic (`signoff sim` with a configuration that names build/extracted/CELL.spice as the extracted key, and `signoff sim signoff/pa.toml rf --corner tt`).
+The rf bench at tt was run once on Magic's netlist of the whole core and once on the merged one, with pa_match on its schematic (`signoff sim` with a copy of signoff/pa.toml that names build/extracted/pa_core.spice as the core's extracted key, and `signoff sim signoff/pa.toml rf --corner tt`), on the working tree that became the commit named in the README.
 
 | Netlist | P_out (dBm) | drain efficiency (%) | DC power (mW) | run time (s) |
 |---|---|---|---|---|
-| Magic, one device a finger | 9.3147 | 46.851 | 29.211 | 296 |
-| merged | 9.3157 | 46.886 | 29.199 | 32 |
+| Magic, one device a finger (647 devices) | 9.6107 | 49.560 | 24.491 | 384 |
+| merged (69 devices) | 9.6118 | 49.598 | 24.479 | 40 |
 
-They agree within 0.001 dB and 0.012 mW. One enable run on the merged extraction took 320 s at tt and 247 s at ss_hot.
+They agree within 0.002 dB and 0.012 mW, inside the 0.05 dB and 0.2 mW that the merge is held to. The same comparison on the design before the output gate was resonated, with only pa_out and pa_driver drawn, gave 9.3147 and 9.3157 dBm and 29.211 and 29.199 mW (296 and 32 s).
 
 ## Gate overlap after extraction
 

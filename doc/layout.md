@@ -1,6 +1,6 @@
 # Layout
 
-The drawn core is made by one gdstk script for each block in layout/. Every device is the kit's PCell, flattened into a cell of its own name, and the script draws the gate contacts, wiring, vias, ties and port labels in the top cell. Dimensions below are in um.
+The core is drawn as four blocks and one assembly. layout/ holds one gdstk script for each block (pa_out, pa_driver, pa_bias and pa_startup) and layout/pa_core.py, which places the four blocks' GDS and draws the wires between them. Every device is the kit's PCell, flattened into a cell of its own name, and each block script draws the gate contacts, wiring, vias, ties and port labels in its top cell. Only the passive networks of pa_match stay outside the drawing. Dimensions below are in um.
 
 ## pa_out
 
@@ -173,3 +173,322 @@ The block testbench drives pa_driver from the input network with -4 dBm availabl
 | ff_hot | 0.699 | 0.697 |
 
 Magic's netlist reads higher than the schematic at the slow corners because it carries pre_layout=0 on every device, which removes part of the gate overlap capacitance from the card, and Magic does not extract that capacitance back. The overlap bound rows of the amplifier's sign-off put it back.
+
+## pa_bias
+
+pa_bias is drawn with its PMOS mirror as one row of 5/0.5 um units along the top of the block, the NMOS devices in a row below it, and the two MIMs, the reference resistor and the boost device in the lower part. The block is 90.0 um wide and 71.3 um tall (6,417 um2), with its outline from (0, 0) to (90.0, 71.3), and `make gds-pa_bias` writes it to build/layout/pa_bias.gds. Every device is the kit's PCell, flattened into a cell whose name starts with pa_bias, and layout/pa_bias.py draws the gate contacts, wiring, ties and port labels in the top cell. Dimensions below are in um.
+
+### Floorplan
+
+The rows are listed from the bottom up.
+
+| Row | y | Contents |
+|---|---|---|
+| vss rail | 0 to 2.5 | Metal2 rail over a ptap1 strip |
+| capacitors and resistors | 4.0 to 41.7 | Cf (x 1.0 to 38.7) and Cc (x 40.0 to 67.0), then xr with its dummies, xrz and xmg |
+| substrate tie | 42.2 to 43.2 | ptap1 strip, split at x 69.6 to 70.75 where nr comes up from xr |
+| NMOS row | 44.0 to 49.5 | xmkn, xmtn, xmsw, xmcr, xmnw, xmn1 and xmn2, gates on top |
+| routing channel | 52.0 to 58.7 | ten Metal2 tracks, reached by Metal3 verticals |
+| mirror row | 59.15 to 65.0 | the mirror array with its gate buses below it, xmpw and the kick PMOS to its left, xmf to its right |
+| drain tracks | 65.6 to 68.1 | Metal3 tracks for kick_rep, vgb and rep |
+| well tie and vdd rail | 68.8 to 71.3 | ntap1 strip under the Metal2 rail |
+
+The Metal2 tracks of the channel are, from the bottom up, kick_rep, nr, down, kickb, kick, nb, rep, pull, pkick and pb. Every device pin outside the mirror reaches its channel track on its own Metal3 vertical, so tracks run horizontally on Metal2 and connections vertically on Metal3 throughout the lower part. Above the mirror the drains rise on Metal2 to the Metal3 drain tracks. kick_rep comes down from its drain track to xmsw on Metal4 at x = 30.5, over the array.
+
+### Mirror array
+
+The seven PMOS mirror devices are one diffusion of 61 fingers of 5/0.5 um at a pitch of 0.88 um, from x = 20.0 to 73.98, with a dummy unit at each end. Adjacent fingers share a strip. Every source strip is on vdd, and each drain strip joins two fingers of the same drain net. From left to right:
+
+| Fingers | Device | Drain | Gate |
+|---|---|---|---|
+| 0 | dummy | vdd | vdd |
+| 1, 2 | xmd | pull | pull |
+| 3, 4 | xmo | vgb | pull |
+| 5 to 24 | xmk1 | kick_rep | pkick |
+| 25, 26 | xmp3 | rep | pb |
+| 27, 28 | xmp1 | pb | pb |
+| 29 | xmo | vgb | pull |
+| 30 | xmpu | vgb | pb |
+| 31, 32 | xmp2 | nb | pb |
+| 33, 34 | xmp3 | rep | pb |
+| 35 to 54 | xmk1 | kick_rep | pkick |
+| 55 to 59 | xmo | vgb | pull |
+| 60 | dummy | vgb | vgb |
+
+The follower bias xmpu is the centre finger (30) of the row. The replica feed xmp3 and the kick feed xmk1 are split evenly about it, so both have their centroid at finger 29.5, and the reference pair xmp1 and xmp2 sits on either side of xmpu with its centroid there too. A linear gradient along the row therefore leaves the kick feed in ratio with the replica feed, and moves the follower bias against them by half a finger pitch (0.44 um). A single unit always sits on a whole finger position and a pair of fingers on a half one, so xmpu and xmp3 cannot coincide more closely.
+
+The row holds 59 units, an odd count, and each drain strip serves two of them, so one unit must end the row on a drain strip. That unit is the last finger of xmo, and the right-hand dummy shares its vgb strip. The dummy's other strip and its gate are tied to vgb as well, so it is a shorted dummy and LVS drops it. The left-hand dummy is tied to vdd in the same way.
+
+The gates of each run of adjacent fingers on one net share a poly bar below the row, with a contact on every finger and a Metal1 bus 0.6 high. The runs drop to the pb, pkick and pull tracks of the channel through Via1, three drops on each run of twenty kick feed fingers and one on the others. The diodes xmp1 and xmd join their gate bus by extending their drain strip down into it. The schematic writes each mirror device as the unit with the kit's m and the junction areas of one shared strip (ad = as = 0.95 um2, pd = ps = 5.38 um), which is what Magic extracts.
+
+### Other devices
+
+| Device | PCell | Fingers x width | l | x of the diffusion |
+|---|---|---|---|---|
+| xmpw | pmos | 1 x 0.5 | 8 | 1.5 |
+| xmoff | pmos | 4 x 5 | 0.13 | 11.2 |
+| xmkp | pmos | 1 x 2 | 0.13 | 14.6 |
+| xmtp | pmos | 1 x 4 | 0.13 | 16.6 |
+| xmf | pmos, own n-well on vgb | 1 x 4 | 0.5 | 81.0 |
+| xmkn | nmos | 1 x 1 | 0.13 | 20.0 |
+| xmtn | nmos | 1 x 4 | 0.13 | 22.5 |
+| xmsw | nmos | 4 x 5 | 0.13 | 26.0 |
+| xmcr | nmos | 1 x 1 | 0.13 | 32.0 |
+| xmnw | nmos | 1 x 1 | 0.5 | 34.5 |
+| xmn1 | nmos | 2 x 5 | 1 | 56.0 |
+| xmn2 | nmos | 4 x 2 | 2 | 60.5 |
+| xmg | nmosHV | 2 x 20 | 0.6 | 78.5, y 17 to 37 |
+| xr and two dummies | rppd, straight | w = 1 | 34 | 68.5, 70.5, 72.5 |
+| xrz | rppd, straight | w = 1 | 7.5 | 75.5 |
+| xcf | cmim | 36.5 x 36.5 | | 1.6 |
+| xcc | cmim | 25.8 x 25.8 | | 40.6 |
+
+xmpw and the kick PMOS share the n-well of the mirror. xmn1 and xmn2 sit side by side with the same orientation and their gates on top, and the sources of xmn2 are joined by a Metal1 bar under it. Every gate outside the mirror is one poly bar with a contact on each finger, and all but that of xmpw have a tab on the left, where a Via1 and Via2 stack takes the gate to its Metal3 vertical. The ThickGateOx marker of xmg covers its gate bar and tab and ends 0.36 um beyond the bar, because the PCell's own marker stops short of the contacts.
+
+Both MIMs have the schematic's plate order. Their Metal5 bottom plates drop to the vss rail through via stacks 5 um wide, the top plate of Cf reaches the vgb track by a TopMetal1 strap and a TopVia1 stack at (24.5, 62.5), and the top plate of Cc reaches the foot of xrz by a TopMetal1 strap.
+
+### Reference resistor
+
+xr is anchored at its nr end, the top of its body at y = 40.0, which connects to the last source strip of xmn2 through the split in the substrate tie. A dummy strip of the same width and length lies 1 um from it on each side. Both ends of each dummy are tied to vss, so LVS drops them. The feet of all three are joined by a Metal1 bar, and a Metal1 wire 0.96 um wide runs from that bar to the tie under the vss rail, so its length follows the resistor's. The length is the constant R_LENGTH at the top of layout/pa_bias.py and must equal l of xr in the schematic. With l = 3.4 um in both files the block still passes DRC and LVS, and neither a port label nor the outline moves.
+
+### Ties
+
+An ntap1 strip 1 um wide runs under the vdd rail from x = 1.5 to 73.3, and every source strip of the mirror and the kick PMOS reaches it on Metal1. Every P+ diffusion in that n-well lies within 9 um of it (LU.a). xmf has its own ntap1 of 1 by 4 um beside it, tied to vgb, and its well is 5.1 um from the main one. Each n-well extends 1.3 um past the diffusion of its tie (NBL.a).
+
+The ptap1 strip under the NMOS row is within 6 um of every NMOS diffusion there (LU.b). The middle of xmg would be 20.2 um from both that strip and the tie under the vss rail, so a ptap1 strip of 1 by 20 um runs along its right-hand side, 1.2 um from its diffusion, and joins its sources. The sources also reach the tie under the vss rail on Metal1. Both parts of the upper tie are joined to the vss rail by Metal2 straps 1 um wide at the left- and right-hand edges.
+
+### Ports
+
+| Port | Layer | Shape | Label (x, y) |
+|---|---|---|---|
+| kick_rep | Metal3 | stub x 41.0 to 42.0, y 68.6 to the top edge | 41.5, 70.8 |
+| vgb | Metal3 | stub x 45.0 to 46.0, y 68.6 to the top edge | 45.5, 70.8 |
+| rep | Metal3 | stub x 49.0 to 50.0, y 67.6 to the top edge | 49.5, 70.8 |
+| vgb | Metal3 | stub y 66.35 to 67.35, x 86.0 to the right-hand edge | 89.5, 66.85 |
+| pb | Metal3 | stub y 58.0 to 59.0, x 86.8 to the right-hand edge | 89.5, 58.5 |
+| nb | Metal3 | stub y 55.2 to 56.2, x 86.8 to the right-hand edge | 89.5, 55.7 |
+| kick | Metal3 | stub y 54.5 to 55.5, left-hand edge to x 3.0 | 0.5, 55.0 |
+| vdd | Metal2 | rail y 68.8 to 71.3, full width | 45.0, 70.05 |
+| vss | Metal2 | rail y 0 to 2.5, full width | 45.0, 1.25 |
+
+The three top stubs cross the vdd rail. kick_rep and vgb leave their drain tracks on Metal4, each through four Via3, and return to Metal3 above the rep track. The kick feed is 0.92 mA at ff_cold while kick is high. Half of its units lie on each side of the kick_rep stub, so no part of the 0.5 um kick_rep track carries more than 0.46 mA against its 1 mA, and the four Via3 carry 0.23 mA each against 0.4 mA (SG13G2 Process Specification, section 2.15, Maximum Current Densities).
+
+### Extracted netlist
+
+Magic extracts 85 MOS fingers including the two dummies, the four rppd and the two MIMs. The wiring capacitance of the main nets, coupling to every other net included, replaces the estimated wire loads that the schematic carried before the block was drawn.
+
+| Net | Total (fF) | Estimate before (fF) |
+|---|---|---|
+| pkick | 54.3 | 40 |
+| rep | 38.2 | 20 |
+| kick_rep | 35.3 | 20 |
+| pull | 29.5 | |
+| vgb | 29.0 | 30 |
+| pb | 27.8 | 40 |
+| nb | 20.8 | 10 |
+
+### Replica feed
+
+The testbench pa_bias_feed holds rep and kick_rep at 0.5 V with kick low through 1 kohm and loads vgb with pa_out, its coupling capacitor and pa_match, as the startup testbench does. The reference is held off at the operating point, and a kit NMOS pulls pb low for 20 ns through its gate, driven through 1 kohm with 200 ps edges. The feed is the mean current into rep from 0.9 to 1 us. A reference that has not started (nb below 0.4 V or pb within 0.3 V of the supply) prints 10000, which fails the row. The row asks for 68 to 102 uA at every corner, 20% about the 85 uA design value, because the output device carries 150 to 158 times this current and the amplifier's rows were met with 76 to 93 uA (Bias, replica and start-up, Results). The figures below come from `signoff run signoff/pa_bias.toml -j 2` on this layout, which simulates Magic's netlist and ends in SIGNOFF PASS with zero DRC errors and an LVS match, and from `signoff sim signoff/pa_bias.toml pa_bias_feed --schematic`.
+
+| Corner | Feed, Magic's netlist (uA) | Feed, schematic (uA) |
+|---|---|---|
+| tt | 84.65 | 84.65 |
+| ss_cold | 85.06 | 85.06 |
+| ss_hot | 76.26 | 76.26 |
+| ff_cold | 92.20 | 92.20 |
+| ff_hot | 77.82 | 77.82 |
+
+## pa_startup
+
+pa_startup is drawn as an NMOS row over the vss rail and a PMOS row under the vdd rail, with the Metal3 tracks of its six nets in the channel between them. The block is 15.0 um wide and 18.6 um tall (279 um2), with its outline from (0, 0) to (15.0, 18.6). `make gds-pa_startup` writes it to build/layout/pa_startup.gds. Every device is the kit's PCell with a single finger, flattened into a cell named after its instance (pa_startup_xmcp, for example), and layout/pa_startup.py draws the gate contacts, wiring, ties and port labels in the top cell.
+
+### Floorplan
+
+| Row | y (um) | Contents |
+|---|---|---|
+| vss rail | 0 to 2.4 | Metal2 over a ptap1 strip (0.7 to 1.7) |
+| NMOS | 2.3 to 6.3 | xmin, xmcn, xmcv, xmsd, xmsn, xmst, tops at 6.3 |
+| NMOS gate contacts | 6.5 to 6.8 | poly pads, Metal1 and Via1 |
+| tracks | 7.2 to 13.0 | Metal3, one for each net |
+| PMOS gate contacts | 13.3 to 13.6 | poly pads, Metal1 and Via1 |
+| PMOS | 13.8 to 15.8 | xmip, xmcp, xmsu, bottoms at 13.8 |
+| vdd rail | 16.2 to 18.6 | Metal2 over an ntap1 strip (16.3 to 17.3) |
+
+The NMOS tops and the PMOS bottoms are aligned, so every gate contact sits at the same height in its row whatever the device width.
+
+### Devices
+
+The sizes are those of the schematic. x is the left edge of the device's Activ.
+
+| Device | PCell | w / l (um) | x (um) | Drain | Gate |
+|---|---|---|---|---|---|
+| xmin | nmos | 1 / 0.13 | 2.0 | onb | bias_on |
+| xmcn | nmos | 2 / 0.13 | 4.0 | nb | onb |
+| xmcv | nmos | 4 / 0.13 | 6.0 | vgb | onb |
+| xmsd | nmos | 1 / 0.13 | 8.0 | sense | onb |
+| xmsn | nmos | 2 / 1 | 10.0 | sense | nb |
+| xmst | nmos | 4 / 0.13 | 12.5 | pb | sense |
+| xmip | pmos | 2 / 0.13 | 2.5 | onb | bias_on |
+| xmcp | pmos | 2 / 0.13 | 4.5 | pb | bias_on |
+| xmsu | pmos | 0.5 / 4 | 8.5 | sense | onb |
+
+### Wiring
+
+The left strip of each device is its source and the right strip its drain, both widened to 0.21 um. The NMOS sources run down on Metal1 into the ptap1 strip and the PMOS sources up into the ntap1 strip, so no source needs a via. Each gate is contacted on a poly pad beside its finger, on the channel side and over the source strip, and the pad's Metal1 carries the gate 0.3 um left of the Activ to a Via1. Each drain takes one Via1, centred 0.2 um inside the channel end of its strip. Every gate and drain then runs on a Metal2 strip 0.21 um wide to the track of its net and lands on it through one Via2.
+
+The PMOS devices are placed 0.5 um to the right of the NMOS columns, so the Metal2 strips of the two rows interleave. The script stops with an error if Metal2 strips of two nets come closer than 0.21 um.
+
+| Track | y (um) | x (um) |
+|---|---|---|
+| vgb | 7.2 to 8.2 | 0 to 6.96 |
+| nb | 8.5 to 9.5 | 0 to 10.0 |
+| pb | 9.8 to 10.8 | 0 to 13.46 |
+| onb | 11.1 to 11.5 | 2.36 to 8.5 |
+| sense | 11.8 to 12.2 | 8.36 to 13.33 |
+| bias_on | 12.5 to 13.0 | 1.4 to 15.0 |
+
+### Ties
+
+A ptap1 strip of 14 by 1 um runs under the NMOS row and an ntap1 strip of 11.6 by 1 um over the PMOS row. Each is tied to its rail by a row of Via1. Every NMOS Activ lies within 4.6 um of the ptap1 and the ntap1 Activ within 14.6 um (LU.b), and every P+ Activ in the well lies within 2.5 um of the ntap1 (LU.a). Both rules allow 20 um. The n-well covers the PMOS row and the ntap1 from x = 0.4 to 14.6 um and from y = 13.4 to 18.6 um, so it extends 1.3 um past the tap's Activ on the left, the right and the top (NBL.a).
+
+### Ports
+
+The core places pa_startup to the right of pa_bias, so nb, pb and vgb end on the left-hand edge, facing pa_bias's right-hand edge. The two blocks stack the three nets in different orders, so the core crosses them on Metal4 in the gap. bias_on ends on the right-hand edge. The rails run across the full width.
+
+| Port | Layer | Shape | Label (um) |
+|---|---|---|---|
+| vgb | Metal3 | track 1.0 um wide, y = 7.2 to 8.2, from the left-hand edge | (0.5, 7.7) |
+| nb | Metal3 | track 1.0 um wide, y = 8.5 to 9.5, from the left-hand edge | (0.5, 9.0) |
+| pb | Metal3 | track 1.0 um wide, y = 9.8 to 10.8, from the left-hand edge | (0.5, 10.3) |
+| bias_on | Metal3 | track 0.5 um wide, y = 12.5 to 13.0, to the right-hand edge | (14.5, 12.75) |
+| vss | Metal2 | rail 2.4 um wide, y = 0 to 2.4 | (0.5, 1.2) |
+| vdd | Metal2 | rail 2.4 um wide, y = 16.2 to 18.6 | (0.5, 17.4) |
+
+### Extraction
+
+Magic's netlist in the sign-off run below lists the nine devices of the schematic with its sizes and junction values, and 20.1 fF of wiring capacitance. The totals below count the coupling to every other net.
+
+| Net | Total (fF) |
+|---|---|
+| vss | 9.2 |
+| onb | 7.0 |
+| pb | 5.6 |
+| nb | 4.9 |
+| bias_on | 3.7 |
+| sense | 3.7 |
+| vdd | 3.4 |
+| vgb | 2.6 |
+
+### Clamp testbench
+
+The bench pa_startup_clamp checks that the power-down clamps hold pb at vdd and nb and vgb at vss with bias_on low. bias_on reaches the block through an sg13g2_buf_2 driven through 1 kohm with 200 ps edges, and falls at 100 ns. Each clamped node carries the pa_bias devices that connect to it, with their other nodes where power-down holds them, and vgb carries Cf. Each node is also pulled toward the other rail through a 120 kohm rppd (106 to 132 kohm over the corners). Even the smallest pull, 8.7 uA, is fifty times the power-down current of pa_bias, pa_startup and pa_out together at ff_hot, so a weak or open clamp shows. The node voltages are averaged from 500 to 600 ns, after bias_on has been low for 400 ns. The bench reports a failure (10000 mV) if bias_on did not fall or if, before the edge, a pull left its node within 200 mV of the clamp rail.
+
+The figure clamp_mv is the largest of vdd - pb, nb and vgb. Keeping nb and vgb below 50 mV keeps the reference and the output device off. Keeping pb within 50 mV of vdd keeps every mirror off, which is what the power-down current of the specification requires. The values below come from `signoff run signoff/pa_startup.toml -j 2`, which ends in SIGNOFF PASS with zero DRC errors and an LVS match and simulates Magic's netlist. The schematic gives the same values to every printed digit.
+
+| Corner | clamp_mv (mV) | pb (V) | nb (mV) | vgb (mV) |
+|---|---|---|---|---|
+| tt | 9.94 | 1.1901 | 3.35 | 1.60 |
+| ss_cold | 9.95 | 1.1300 | 3.08 | 1.44 |
+| ss_hot | 11.21 | 1.1288 | 3.64 | 1.72 |
+| ff_cold | 8.20 | 1.2518 | 3.31 | 1.59 |
+| ff_hot | 9.24 | 1.2508 | 4.06 | 1.96 |
+
+pb sets the figure at every corner, because xmcp is the weakest clamp. On the schematic at ss_hot, xmcp narrowed from 2 to 0.3 um gave 66.9 mV and xmcn disconnected from nb gave 1140 mV. xmcv narrowed from 4 to 0.3 um gave 28.2 mV, still within the limit, because the NMOS clamps have far more drive than the row asks for. With Rb, Cc and the 10 pF interstage DC block added on vgb at ss_hot on Magic's netlist, as pa_out and pa_match load it in the amplifier, every figure stayed the same and the output gate fell below 50 mV 75 ns after bias_on fell.
+
+## pa_core
+
+pa_core is the drawn core that a transceiver team places. It holds pa_driver, pa_out, pa_bias and pa_startup, each placed as its own GDS cell, and the wires between them, which are straight Metal rectangles and via arrays drawn in the top cell. layout/pa_core.py reads the four block GDS files from build/layout and finds every block port it wires from the block's own labels, so a change inside a block moves the wires with it. The script stops with a message naming the block when a label it needs is missing or a stub does not reach the edge it should. `make gds-pa_core` writes build/layout/pa_core.gds after making the four blocks. The core keeps the driver's coordinates. Its outline runs from (0.6, -40.9) to (531.27, 142.0), 530.7 um wide and 182.9 um tall (97,060 um2). The inductors and matching capacitors stay outside it in pa_match, which joins the ports in, gate and drain.
+
+### Floorplan
+
+pa_out sits to the right of Cc with its top edge level with the driver's, so the drain plate and both ends of the vss bus lie on the core's top edge. A column 12.9 um wide between Cc and pa_out holds the gate port stub and the vss spine. pa_bias is centred under the replica landings of pa_out, and pa_startup sits beside it on the right with its vdd rail level with pa_bias's.
+
+| Block | Origin | Outline |
+|---|---|---|
+| pa_driver | (0, 0) | (0.6, -40.9) to (361.2, 142.0) |
+| pa_out | (374.07, 130.7) | (373.8, 125.5) to (526.54, 142.0) |
+| pa_bias | (402.22, 40.0) | (402.22, 40.0) to (492.22, 111.3) |
+| pa_startup | (504.22, 92.65) | (504.22, 92.65) to (519.22, 111.25) |
+
+### Output gate
+
+The TopMetal1 sheet over Cc's top plates continues as a band 6 um wide, 1 um below pa_out, from Cc to the right end of the output gate bus (170.8 um). At each end of the gate bus a TopMetal1 riser comes up from the band onto a via stack of 5 by 3.5 um, with 70 vias at each level from Via1 to Via4 and 15 TopVia1, over a Metal1 pad that overlaps the bus. The gate is therefore fed from both ends, as the pa_out drawing assumes. The band is TopMetal1 so that the replica wires cross under it on Metal3 without a via near them.
+
+The gate port is a TopMetal1 stub 3.4 um wide that rises from the band to the top edge between Cc and pa_out, where the interstage inductor connects. The tank's reactive current enters there. With 2.0 nH resonating about 2.1 pF at 2.44 GHz and a gate fundamental of 0.65 V it is about 21 mA peak, about half of it to each end. This is an estimate, not a simulated figure, and the band holds 90 mA.
+
+### Replica and bias wires
+
+rep, kick_rep and vgb leave the top edge of pa_bias on Metal3 wires 1 um wide, jog once between pa_bias and the band, and cross under the band to the centre of pa_out. A wire that moves right jogs higher the further left it starts, and a wire that moves left the further right it starts, so no jog meets another wire's leg.
+
+| Net | Landing on pa_out |
+|---|---|
+| kick_rep | the Metal3 kick_rep bar, directly |
+| vgb | the Metal1 drop from the vgb bus to Rb, through a stack of two Via1 and two Via2 whose top stays 0.23 um below the kick_rep bar |
+| rep | a Metal2 foot 1.05 um long under the end of the replica strip, through two Via2 |
+
+nb, pb and vgb run from the right-hand edge of pa_bias to the left-hand edge of pa_startup on Metal3. pa_bias stacks them nb, pb, vgb from the bottom up and pa_startup vgb, nb, pb, so each net turns onto its own Metal4 column in the gap (four Via3 at each turn) and the wires cross without touching. kick leaves the left-hand edge of pa_bias and bias_on the right-hand edge of pa_startup, and both run down on Metal3 to the core's bottom edge.
+
+### Supplies
+
+Every strap is sized for the current-density limits quoted under pa_out (SG13G2 Process Specification, section 2.15). The currents come from these runs:
+
+| Current | Mean (mA) | Peak (mA) | Source |
+|---|---|---|---|
+| vdd port (driver, bias and start-up) | 6.27 | 12.6 | rf bench at ff_cold with probes, extraction of pa_out and pa_driver, schematics of the rest |
+| output device channel, through pa_out's vss bus | 16.6 (design 20 at 85 C) | 50.7 | same run |
+| last inverter NMOS of pa_driver | 4.25 | 19.6 | rf bench at ff_hot with probes |
+| pa_bias and pa_startup | 0.21 enabled, 1.13 during kick | 2.05 | transient of the blocks' schematics at ff_cold, with pa_bias and pa_startup on a supply source of their own, bias_on and kick raised together and kick held for 100 ns |
+
+The driver's vdd reaches its headers only through its two n-well tie strips of 1 um Metal1, which are joined on Metal2 at x = 60 and 236 um. The core lays a Metal2 plate over both strips between those joins, with two rows of Via1 along each strip, and feeds the plate from the vdd port. Its vss leaves through the substrate tie strip, also 1 um Metal1, and the core runs a rail under that strip from clear of the front-end passives to the vss spine. The spine rises between Cc and pa_out and ends in a Metal1 to Metal3 riser on the left end of pa_out's vss bus, and a second riser closes the right end. The vss port is labelled on both, at the top edge, so each end of the bus carries half of the output device's current straight to the port.
+
+| Strap | Layer and width (um) | Vias | Carries, mean / peak (mA) | Limit, metal (mA) | Limit, vias (mA) |
+|---|---|---|---|---|---|
+| vdd port strap, left edge to the driver's plate | Metal3, 13.0 | 648 Via2 onto the plate | 6.27 / 12.6 | 26 | 259 |
+| driver vdd plate over both n-well ties, x 60 to 237.5 | Metal2, 15.9 | 724 Via1 on each tie | 6.27 / 12.6 | 32 | 290 a tie |
+| vdd link, plate to the vdd spine | Metal3, 2.0 | 68 Via2 at the plate | 0.21 / 2.05 | 4 | 27 |
+| vdd spine beside pa_bias | Metal3, 3.0 | 30 Via2 onto the rail extension | 0.21 / 2.05 | 6 | 12 |
+| pa_bias vdd rail extension | Metal2, 2.5 | | 0.21 / 2.05 | 5 | |
+| pa_startup vdd rail to pa_bias's | Metal2, 2.4 | | under 0.21 / 2.05 | 4.8 | |
+| vss rail under the driver's substrate tie, x 50 to 373.8 | Metal1, 4.5, and Metal2 to Metal4, 4.2 | 27 patches of 36 Via1, Via2 and Via3, and 153 of each at the spine | 4.25 / 19.6 (last inverter), 6.27 / 12.6 (whole driver) | 29.7 | 14.4 a patch and level |
+| vss spine, rail to pa_out's vss bus | Metal1 and Metal2, 8.0 | 85 Via1 at pa_bias's rail, 204 Via1 and 204 Via2 in the riser | 6.48 / 14.7 (driver, bias and start-up) | 24 | 82 a level |
+| pa_bias vss rail extension | Metal2, 2.5 | | 0.21 / 2.05 | 5 | 34 |
+| pa_startup vss, down the gap to pa_bias's rail | Metal2, 2.0 | | under 0.21 / 2.05 | 4 | |
+| left vss riser and port, x 365.8 to 375.1 | Metal1 to Metal3, 6.0 high | 204 Via1, 204 Via2 | 8.3 (10 design) / 25.4 from the bus, with the spine's 6.48 / 14.7 | 30 from the bus, 46.5 across the port edge | 82 a level |
+| right vss riser and port, x 525.3 to 531.3 | Metal1 to Metal3, 6.0 high | 120 Via1, 120 Via2 | 8.3 (10 design) / 25.4 | 30 | 48 a level |
+| gate band, Cc to both ends of the gate bus | TopMetal1, 6.0 | 70 of each of Via1 to Via4 and 15 TopVia1 at each end | about 10.5 peak RF to each end (estimate above) | 90 | 28 a level, 21 TopVia1 |
+
+Every strap holds the peak current, and the sum of the peaks where two paths meet at the left vss port. The driver's own strips are not changed. Beyond the plate, each n-well tie strip still carries about half of its header's current along 1 um of Metal1 to the headers, which the core cannot reach because the driver's supply plates cover them on Metal2.
+
+### Ports
+
+| Port | Layer | Place (um) |
+|---|---|---|
+| in | Metal3 | left edge, y = 8.0 to 9.6, through Via2 on the Metal2 under the driver's in label |
+| drv_on | Metal1 | left edge, y = 7.7 to 8.3, the enable inverter's gate channel carried out |
+| vdd | Metal3 | left edge, y = 18.0 to 31.0, the vdd port strap |
+| gate | TopMetal1 | top edge, x = 361.87 to 365.27, the stub from the band |
+| drain | TopMetal1 | top edge, on pa_out's drain plate, label at x = 450.17 |
+| vss | Metal3 | top edge, on the left riser (x = 365.77 to 375.07) and the right riser (x = 525.27 to 531.27) |
+| kick | Metal3 | bottom edge, x = 398.22 to 399.22 |
+| bias_on | Metal3 | bottom edge, x = 522.22 to 523.22 |
+
+### Sign-off
+
+signoff/pa_core.toml compares the flattened core with the schematic list of circuits/pa_core.spice and the four blocks' own files. LVS reports 65 devices and 8 ports matching, with parallel fingers merged. Its one bench, pa_core_bias, enables the core with no RF. bias_on and drv_on rise through sg13g2_buf_2 cells driven through 1 kohm with 200 ps edges while kick is held low, and the ports are loaded as pa_match loads them. in sees the 2.4 pF input DC block (a 40 um MIM) and 50 ohm, gate the interstage inductor (2.0 nH and 2.56 ohm) and its 10 pF MIM block, and drain the choke (4.6 nH and 5.88 ohm) from vdd_pa. The figure is the mean vdd_pa current over the last 100 ns of a 1 us transient, and the row asks for 9 to 17 mA at every corner. The amplifier's rows were met with 11.3 to 14.4 mA, and the row holds that within about 20%.
+
+| Corner | Quiescent current, Magic's netlist (mA) | vgb (V) |
+|---|---|---|
+| tt | 13.009 | 1.0595 |
+| ss_cold | 12.637 | 1.1042 |
+| ss_hot | 11.343 | 1.1053 |
+| ff_cold | 14.414 | 0.9978 |
+| ff_hot | 12.290 | 0.9917 |
+
+The operating point at t = 0, with bias_on and drv_on low, can need ngspice's transient fallback (ss_cold did), so the figure is taken 850 ns after the enable edge and not from the operating point.
+
+The planted fault tests/faults/pa_core_vgb_short.patch stops the vgb wire from pa_bias below the band, so the replica gates and the vgb end of Rb lose their bias. LVS of the core catches it as a vgb net split in two.
+
+### Extraction
+
+`signoff extract signoff/pa_core.toml pa_core` lists 647 devices, 155 thick-oxide NMOS fingers, 41 NMOS and 428 PMOS fingers, 16 MIMs and 7 rppd, with 1456 fF of wiring capacitance. A whole `signoff run signoff/pa_core.toml -j 2` took 1 min 49 s, most of it the bench at five corners. Run alone, DRC of the core takes 12 s, LVS 4 s and the extraction 4 s.
