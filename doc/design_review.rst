@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of ginger-burst was reviewed before any circuit was designed, and a second set of cases (C1 and C2) was raised later against the same plan. Each row below is a fault that was shown with a concrete failing case, the fix taken in the design, and the bench or test that now covers it. Rows D1 to D4 are faults that only simulations of the whole amplifier showed. Their notes are in doc/failures. Rows S1 to S4 come from a review of the design as built on the schematic, rows R1 to R5 from a review of the plan for the drawn core, and rows F1 to F4 from a review of the resonated output gate. Row D5 is the miss on the overlap bound that led to it.
+The plan of ginger-burst was reviewed before any circuit was designed, and a second set of cases (C1 and C2) was raised later against the same plan. Each row below is a fault that was shown with a concrete failing case, the fix taken in the design, and the bench or test that now covers it. Rows D1 to D4 are faults that only simulations of the whole amplifier showed. Their notes are in doc/failures. Rows S1 to S4 come from a review of the design as built on the schematic, rows R1 to R5 from a review of the plan for the drawn core, and rows F1 to F4 from a review of the resonated output gate. Row D5 is the miss on the overlap bound that led to it, and row D6 a bench that the assembled core broke.
 
 .. list-table::
    :header-rows: 1
@@ -115,8 +115,8 @@ The plan of ginger-burst was reviewed before any circuit was designed, and a sec
    * - R2
      - With the merged netlist named as pa_out's extracted key, `signoff extract` on that configuration returns the named file, which a fresh clone lacks, and a layout fault would fail in the build.
      - serious
-     - signoff/pa_out.toml and signoff/pa_driver.toml carry no extracted key and are signed off on Magic's netlist. `make extract` and `make merge` build the merged files, and only signoff/pa.toml names them. The layout fault's build makes only the GDS.
-     - the layout fault of signoff/pa_out.toml (a kick replica drain left open, caught by LVS), a fresh-clone CI run
+     - The configurations of the drawn blocks and of the assembled core carry no extracted key and are signed off on Magic's netlist. `make extract` and `make merge` build the core's merged netlist, and only signoff/pa.toml names it. A layout fault's build makes only the GDS.
+     - the layout faults of signoff/pa_out.toml (a kick replica drain left open) and signoff/pa_core.toml (the vgb wire left short of pa_out), both caught by LVS, a fresh-clone CI run
    * - R3
      - The plan put Cc's top plate on the gate while the schematic's node order put it on the driver output, so LVS would fail.
      - moderate
@@ -125,8 +125,8 @@ The plan of ginger-burst was reviewed before any circuit was designed, and a sec
    * - R4
      - A planted circuit fault in a drawn block only makes its extraction differ from the schematic, which signoff reports as an error.
      - moderate
-     - The circuit fault is a decimal slip in the choke's series resistance in pa_match, which stays schematic. It is caught by output_power on the rf bench.
-     - the choke_resistance fault of signoff/pa.toml
+     - One circuit fault is a decimal slip in the choke's series resistance in pa_match, which stays schematic, caught by output_power on the rf bench. The other, a decimal slip in the reference resistor of pa_bias, which is drawn, is typed into its schematic and its layout script alike, and its build remakes the core's merged extraction, so LVS still matches and the model row moves.
+     - the choke_resistance and bias_reference faults of signoff/pa.toml
    * - R5
      - The drain and source metal of pa_out was budgeted at 15 mA mean, below the 14.7 to 19 mA that the stage draws, and no check covers current density.
      - moderate
@@ -137,6 +137,11 @@ The plan of ginger-burst was reviewed before any circuit was designed, and a sec
      - serious
      - The output gate is resonated by 2.0 nH (Q = 12) to a 10 pF MIM in pa_match. The driver's last stage went to 70/148 um and Cc to 7.3 pF.
      - overlap_bound at every corner in CI (overlap_bound_power, overlap_bound_efficiency, overlap_bound_dc_power), overlap_bound at every crossing in the crossings record
+   * - D6
+     - With the network deck of the model bench moved onto the drawn core, the idle driver (a linear amplifier at its trip point) replaced the AC ground that the deck had put at the far end of Cc, and with the gate on the resonant interstage branch the small-signal drain impedance became active, so the model bench stopped at tt.
+     - moderate
+     - The deck holds the gate port at AC ground with 96 pF of MIM, a form tried earlier. The model then reads within 0.36 dB of the transistors at every corner.
+     - model at every corner (model_agreement)
    * - F1
      - A DC block whose cold end is vgb's filter puts vgb's 2 pF (-32.6 ohm at 2.44 GHz) in series with the inductor (+27.6 ohm at 1.8 nH) and a 20 pF block, so the branch is -8.3 ohm, about 8 pF more on the gate, and the tank's current runs through vgb.
      - fatal if chosen

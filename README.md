@@ -21,7 +21,7 @@ The passive networks (input network, interstage inductor Lg and its block, choke
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit ef90b93, with /usr/bin (the distribution's python3) first on PATH and an empty HOME. Its `signoff run signoff/pa.toml` writes the same figures to build/signoff/pa/spec/table.md. A second run of the same kind on commit 1c27299, which changed only documents and a helper shared by two scripts outside CI, wrote the same values.csv. pa_out and pa_driver are simulated from their extracted layout (Magic's netlist with parallel fingers merged, see the simulation reference of the drawn core), and pa_match, pa_bias, pa_startup and the kit's logic cells from their schematics. signoff labels every row "on the schematic" because some cells stay schematic; the header of each run's cells.spice names pa_out and pa_driver as "extracted by the project". The corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C) and ff_cold and ff_hot (1.26 V, -40 and 85 C).
+Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit ecf849a, with /usr/bin (the distribution's python3) first on PATH and an empty HOME. Its `signoff run signoff/pa.toml` writes the same figures to build/signoff/pa/spec/table.md. Every analog block but the passive networks is drawn and extracted: the core (pa_driver, pa_out, pa_bias and pa_startup with the wires between them) is simulated from its extracted layout, Magic's netlist of the whole core with parallel fingers merged (see the simulation reference of the drawn core), and only pa_match and the kit's logic cells from their schematics. signoff labels every row "on the schematic" because pa_match stays schematic; the header of each run's cells.spice names pa_core as "extracted by the project". The corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C) and ff_cold and ff_hot (1.26 V, -40 and 85 C).
 
 | Figure | Limit | Worst | Corner | Range over the corners |
 |---|---|---|---|---|
@@ -31,38 +31,53 @@ Every figure below comes from one run of `bash .ci/run` in a fresh clone of comm
 | drain efficiency, stretch (rf.de_pct) | at least 35% at tt | 49.6% | tt | |
 | DC power while transmitting (rf.pdc_mw) | at most 32 mW at tt | 24.5 mW | tt | |
 | device stress over rating (rf.stress_ratio) | at most 1 | 0.81 | ff_hot | 0.72 to 0.81 |
-| enable to within 1 dB of final P_out (enable.settle_ns) | at most 200 ns | 70.5 ns | ss_hot | 32.8 to 70.5 ns |
+| enable to within 1 dB of final P_out (enable.settle_ns) | at most 200 ns | 69.3 ns | ss_hot | 32.4 to 69.3 ns |
 | final P_out after enable by the sequencer (enable.pout_dbm) | at least 6 dBm | 8.39 dBm | ss_hot | 8.39 to 10.48 dBm, 9.60 dBm at tt |
 | power-down current, clock running (powerdown.idd_ua) | at most 3 uA at ff_hot | 1.93 uA | ff_hot | |
-| load power with the input idle (idle.out_dbm) | at most -40 dBm | -113.0 dBm | ss_cold | -130.0 to -113.0 dBm |
-| growth of the idle load power (idle.growth_db) | at most 1 dB | 0.00 dB | tt | -0.19 to 0.00 dB |
-| reference start-up (startup.start_ns) | at most 50 ns | 16.0 ns | ss_hot | 6.7 to 16.0 ns |
-| P_out, ten mismatch samples at tt | at least 6 dBm | 9.58 dBm | tt | 9.58 to 9.64 dBm |
-| drain efficiency, ten mismatch samples at tt | at least 25% | 49.4% | tt | 49.4 to 49.8% |
+| load power with the input idle (idle.out_dbm) | at most -40 dBm | -112.6 dBm | ss_cold | -130.0 to -112.6 dBm |
+| growth of the idle load power (idle.growth_db) | at most 1 dB | 0.00 dB | tt | -0.21 to 0.00 dB |
+| reference start-up (startup.start_ns) | at most 50 ns | 13.1 ns | ss_hot | 3.6 to 13.1 ns |
+| P_out, ten mismatch samples at tt | at least 6 dBm | 9.55 dBm | tt | 9.55 to 9.64 dBm |
+| drain efficiency, ten mismatch samples at tt | at least 25% | 49.5% | tt | 49.5 to 49.8% |
 | P_out moved by 1 nH and 0.2 ohm in the vdd_pa lead (supply_lead.shift_db) | at most 0.3 dB at tt | 0.012 dB | tt | |
-| P_out, low bound with the cards' gate overlap put back (overlap_bound.pout_dbm) | at least 6 dBm | 7.84 dBm | ss_hot | 7.84 to 10.33 dBm |
-| drain efficiency, low bound with the gate overlap put back (overlap_bound.de_pct) | at least 25% | 38.8% | ss_hot | 38.8 to 49.0% |
+| P_out, low bound with the cards' gate overlap put back (overlap_bound.pout_dbm) | at least 6 dBm | 7.83 dBm | ss_hot | 7.83 to 10.33 dBm |
+| drain efficiency, low bound with the gate overlap put back (overlap_bound.de_pct) | at least 25% | 38.7% | ss_hot | 38.7 to 48.9% |
 | DC power, high bound with the cards' gate overlap put back (overlap_bound.pdc_mw) | at most 32 mW at tt | 25.7 mW | tt | |
-| model P_out against the transistors (model.pout_error_db) | at most 1.5 dB | 0.48 dB | ff_cold | 0.03 to 0.48 dB |
-| zero-Ron textbook model against the transistors (model.textbook_error_db), printed only | | 2.06 dB | ss_hot | 0.43 to 2.06 dB |
+| model P_out against the transistors (model.pout_error_db) | at most 1.5 dB | 0.36 dB | ss_hot | 0.07 to 0.36 dB |
+| zero-Ron textbook model against the transistors (model.textbook_error_db), printed only | | 2.22 dB | ss_hot | 0.72 to 2.22 dB |
 | sequencer testbench failures against its reference model (logic.failures) | at most 0 | 0 | | run once |
 | sequencer outputs unknown after reset, Icarus (logic.unknown_outputs) | at most 0 | 0 | | run once |
 | sequencer routing and DRC violations after the stock flow (flow.violations) | at most 0 | 0 | | run once |
 | sequencer worst setup or hold slack, 5% derate (flow.slack_slow_ns, flow.slack_fast_ns) | at least 0 ns | 0.133 ns | fast | 0.387 ns at slow |
 
-The output gate is resonated by an interstage inductor (2.0 nH, Q = 12) to a 10 pF MIM in pa_match, so the driver supplies only the tank's loss (see the RF path reference, Interstage network). The design targets of that change, which are the project's own and ease no limit, are met in the same run: on the overlap bound P_out is at least 7.84 dBm and drain efficiency at least 38.8% at every corner, and DC power at tt is 25.7 mW (targets 7.0 dBm, 35% and 27 mW); on the extraction as signed off DC power at tt is 24.5 mW (target 25 mW); enable takes at most 70.5 ns (target 100 ns). At the crossings of the ranges (doc/crossings.md, `make crossings` on a fresh clone of the same commit, outside CI) the bound gives at least 7.70 dBm and 36.9% (targets 6.5 dBm and 35%), and the extraction as signed off at least 8.29 dBm, both at ss devices, bcs passives, 1.14 V and 85 C.
+The drawn blocks and the core pass their own sign-off in the same run, each SIGNOFF PASS on Magic's netlist with zero DRC errors and an LVS match. Each has one row on itself alone, met at the five corners.
 
-The drawn blocks pass their own sign-off in the same run: `signoff run signoff/pa_out.toml` (zero DRC errors, LVS match, saturation current of the output device at a 1.48 V gate, 35.6 to 72.7 mA against at least 28 mA, and the planted layout fault caught) and `signoff run signoff/pa_driver.toml` (zero DRC errors, LVS match, gate swing at 2.44 GHz, 0.580 to 0.710 V against at least 0.36 V), both SIGNOFF PASS on Magic's netlist. The planted faults of signoff/pa.toml are all caught: the choke's series resistance by output_power (2.37 dBm at ss_hot), a decimal slip in the reference resistor of pa_bias by model_agreement (2.95 dB at ff_hot, because the bias point leaves the model's range), and the kick counter started a cycle early by logic_bench (1413 failures). The model row compares the power model, fed from block simulations on the same netlists at each corner, with the rf bench of that corner, and is the model's figure. The sequencer rows come from Icarus and from the kit's stock OpenROAD flow, whose DRC count leaves out the 15 global density and coverage findings of a 110 um block (see the sequencer reference).
+| Configuration | Row | Limit | Range over the corners |
+|---|---|---|---|
+| signoff/pa_out.toml | saturation current of the output device at a 1.48 V gate (pa_out_dc.id_out_ma) | at least 28 mA | 35.6 to 72.7 mA |
+| signoff/pa_driver.toml | gate fundamental at 2.44 GHz (swing.gate_v) | at least 0.36 V | 0.572 to 0.699 V |
+| signoff/pa_bias.toml | replica feed into rep held at 0.5 V (pa_bias_feed.rep_ua) | 68 to 102 uA | 76.3 to 92.2 uA |
+| signoff/pa_startup.toml | worst power-down clamp error on pb, nb and vgb (pa_startup_clamp.clamp_mv) | at most 50 mV | 8.2 to 11.2 mV |
+| signoff/pa_core.toml | quiescent drain current of the core, enabled with no RF (pa_core_bias.iq_ma) | 9 to 17 mA | 11.3 to 14.4 mA |
+
+The output gate is resonated by an interstage inductor (2.0 nH, Q = 12) to a 10 pF MIM in pa_match, so the driver supplies only the tank's loss (see the RF path reference, Interstage network). The design targets of that change, which are the project's own and ease no limit, are met in the same run: on the overlap bound P_out is at least 7.83 dBm and drain efficiency at least 38.7% at every corner, and DC power at tt is 25.7 mW (targets 7.0 dBm, 35% and 27 mW); on the extraction as signed off DC power at tt is 24.5 mW (target 25 mW); enable takes at most 69.3 ns (target 100 ns). At the crossings of the ranges (doc/crossings.md, `make crossings` on the same fresh clone after the run, outside CI, whose work tree held only the plots that `make plots` had just redrawn, so the record names it ecf849a-dirty) the bound gives at least 7.69 dBm and 36.8% (targets 6.5 dBm and 35%), and the extraction as signed off at least 8.29 dBm, both at ss devices, bcs passives, 1.14 V and 85 C. One row of the project's own is missed there: the replica feed of pa_bias gives 59.0 uA at ff devices, wcs passives, 1.26 V and 85 C against its 68 uA floor, while at that crossing the amplifier meets every row that the crossings run and the core's quiescent current is 9.35 mA (see the failure note on the replica feed at a crossing). The miss is listed in signoff/pending.
+
+The planted faults are all caught in the same run: in signoff/pa.toml the choke's series resistance by output_power (2.37 dBm at ss_hot), a decimal slip in the reference resistor of pa_bias, typed into its schematic and its layout script alike, by model_agreement (2.66 dB at ff_hot, because the bias point leaves the model's range), and the kick counter started a cycle early by logic_bench (1413 failures); a kick replica drain left open in pa_out by LVS of signoff/pa_out.toml, and the vgb wire left short of pa_out by LVS of signoff/pa_core.toml. The model row compares the power model, fed from block simulations on the same netlists at each corner, with the rf bench of that corner, and is the model's figure. The sequencer rows come from Icarus and from the kit's stock OpenROAD flow, whose DRC count leaves out the 15 global density and coverage findings of a 110 um block (see the sequencer reference).
 
 ![Output power per carrier cycle after enable](doc/plots/enable.png)
 
 The plot shows the output power of each carrier cycle after en rises, for both bursts of the enable bench at tt, ss_hot and ff_cold, from the same run (extracted core). It is generated by `make plots` (scripts/plot_enable.py) from the waveforms that the run leaves in build/.
 
-![Drawn core, pa_driver left and pa_out right](doc/plots/core.png)
+![Drawn core](doc/plots/core.png)
 
-The drawn core, pa_driver (361 x 183 um) on the left and pa_out (153 x 17 um) on the right, generated by `make layout-plot` (scripts/plot_layout.py) from the GDS of the same commit.
+The drawn core, 531 x 183 um: pa_driver on the left with its decoupling and coupling MIMs, pa_out at the top right, pa_bias below it and pa_startup at its right, with the wires between them. It is generated by `make layout-plot` (scripts/plot_layout.py) from the GDS of the same commit.
 
-In that run all three configurations end in SIGNOFF PASS. signoff/pending, which CI prints, holds two rows of the project's own: the extraction's missing gate overlap, a limit of the sign-off's extraction, for which the overlap bound rows stand in, and the current density of the driver's last-stage Metal1 drain strips, which no check has computed yet. The datasheet (doc/datasheet.md) gives every row at every corner, the curves against input drive, the band edges, a 2:1 load and the harmonics, the enable transient and the model against the transistors.
+In that run all six configurations end in SIGNOFF PASS. signoff/pending, which CI prints, holds three rows of the project's own:
+- the extraction's missing gate overlap, a limit of the sign-off's extraction, for which the overlap bound rows stand in
+- the current density of three Metal1 strips of the drawn blocks (the driver's last-stage drain strips, the driver's n-well tie strips that carry vdd to its headers, and pa_out's gate bus), which no check has computed yet
+- the replica feed of pa_bias below its own row at one crossing, outside CI
+
+The datasheet (doc/datasheet.md) gives every row at every corner, the curves against input drive, the band edges, a 2:1 load and the harmonics, the enable transient and the model against the transistors.
 
 ## Running it
 

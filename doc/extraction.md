@@ -67,21 +67,21 @@ Before the output gate was resonated, the bound met those limits at the five cor
 | Corner | P_out (dBm), extraction as signed off | P_out (dBm), bound | drain efficiency (%), extraction | drain efficiency (%), bound | DC power (mW), extraction | DC power (mW), bound |
 |---|---|---|---|---|---|---|
 | tt | 9.61 | 9.35 | 49.6 | 45.4 | 24.5 | 25.7 |
-| ss_cold | 9.44 | 8.99 | 49.7 | 43.9 | 22.2 | 22.7 |
-| ss_hot | 8.39 | 7.84 | 44.4 | 38.8 | 20.1 | 20.4 |
-| ff_cold | 10.50 | 10.33 | 52.7 | 49.0 | 29.2 | 31.0 |
+| ss_cold | 9.44 | 8.99 | 49.7 | 43.8 | 22.2 | 22.7 |
+| ss_hot | 8.39 | 7.83 | 44.4 | 38.7 | 20.1 | 20.3 |
+| ff_cold | 10.50 | 10.33 | 52.7 | 48.9 | 29.2 | 31.0 |
 | ff_hot | 9.72 | 9.48 | 49.5 | 45.9 | 26.8 | 28.2 |
 
 The revision set its own design targets, which ease no limit of the specification. Each is met in that run and in the crossing record.
 
 | Target | Value | Figure | Source |
 |---|---|---|---|
-| P_out on the bound, every corner | at least 7.0 dBm | 7.84 dBm (ss_hot) | CI run |
-| P_out on the bound, every crossing | at least 6.5 dBm | 7.70 dBm (ss devices, bcs passives, 1.14 V, 85 C) | crossing record |
-| drain efficiency on the bound, every corner and crossing | at least 35% | 38.8% (ss_hot), 36.9% at the same crossing | CI run, crossing record |
+| P_out on the bound, every corner | at least 7.0 dBm | 7.83 dBm (ss_hot) | CI run |
+| P_out on the bound, every crossing | at least 6.5 dBm | 7.69 dBm (ss devices, bcs passives, 1.14 V, 85 C) | crossing record |
+| drain efficiency on the bound, every corner and crossing | at least 35% | 38.7% (ss_hot), 36.8% at the same crossing | CI run, crossing record |
 | DC power at tt, extraction as signed off | at most 25 mW | 24.5 mW | CI run |
 | DC power at tt, bound | at most 27 mW | 25.7 mW | CI run |
-| enable, every corner, extraction | at most 100 ns | 70.5 ns (ss_hot) | CI run |
+| enable, every corner, extraction | at most 100 ns | 69.3 ns (ss_hot) | CI run |
 
 ## Supply decoupling
 

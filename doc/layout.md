@@ -162,15 +162,15 @@ A ptap1 strip 1 um wide runs under every NMOS, and the NMOS sources reach it on 
 | vdrv | 333.3 | vdd 170.3, vss 99.7, drv_off 34.6, x3 22.4 |
 | vfront | 126.9 | vdd 66.2, vss 35.7, drv_off 14.3, x2 7.0 |
 
-The block testbench drives pa_driver from the input network with -4 dBm available from 50 ohm and loads it with the output stage, its gate biased at 1.05 V through 1 kohm. It prints the fundamental at the output gate over the last ten carrier cycles of a 50 ns transient. The row asks for at least 0.36 V at every corner. The values below come from one run of `signoff run signoff/pa_driver.toml -j 2` on this layout, which simulates Magic's netlist of the extracted layout and ends in SIGNOFF PASS with zero DRC errors and an LVS match, and from `signoff sim signoff/pa_driver.toml swing --schematic` at the same five corners on the schematic.
+The block testbench drives pa_driver from the input network with -4 dBm available from 50 ohm and loads it with the output stage, its gate biased at 1.05 V through 1 kohm, and with the core's wiring around the driver, taken from the core's extraction less the driver's own (163 fF on the gate and 1 fF on in, where the estimate before the core was drawn had 40 and 20 fF). It prints the fundamental at the output gate over the last ten carrier cycles of a 50 ns transient. The row asks for at least 0.36 V at every corner. The values below come from `signoff run signoff/pa_driver.toml` in the CI run named in the README, which simulates Magic's netlist of the extracted layout and ends in SIGNOFF PASS with zero DRC errors and an LVS match, and from `signoff sim signoff/pa_driver.toml swing --schematic` at the same five corners on the schematic of the same commit.
 
 | Corner | Gate fundamental, Magic's netlist (V) | Gate fundamental, schematic (V) |
 |---|---|---|
-| tt | 0.651 | 0.647 |
-| ss_cold | 0.590 | 0.581 |
-| ss_hot | 0.580 | 0.571 |
-| ff_cold | 0.710 | 0.708 |
-| ff_hot | 0.699 | 0.697 |
+| tt | 0.641 | 0.638 |
+| ss_cold | 0.580 | 0.571 |
+| ss_hot | 0.572 | 0.564 |
+| ff_cold | 0.699 | 0.697 |
+| ff_hot | 0.689 | 0.687 |
 
 Magic's netlist reads higher than the schematic at the slow corners because it carries pre_layout=0 on every device, which removes part of the gate overlap capacitance from the card, and Magic does not extract that capacitance back. The overlap bound rows of the amplifier's sign-off put it back.
 
@@ -289,7 +289,7 @@ Magic extracts 85 MOS fingers including the two dummies, the four rppd and the t
 
 ### Replica feed
 
-The testbench pa_bias_feed holds rep and kick_rep at 0.5 V with kick low through 1 kohm and loads vgb with pa_out, its coupling capacitor and pa_match, as the startup testbench does. The reference is held off at the operating point, and a kit NMOS pulls pb low for 20 ns through its gate, driven through 1 kohm with 200 ps edges. The feed is the mean current into rep from 0.9 to 1 us. A reference that has not started (nb below 0.4 V or pb within 0.3 V of the supply) prints 10000, which fails the row. The row asks for 68 to 102 uA at every corner, 20% about the 85 uA design value, because the output device carries 150 to 158 times this current and the amplifier's rows were met with 76 to 93 uA (Bias, replica and start-up, Results). The figures below come from `signoff run signoff/pa_bias.toml -j 2` on this layout, which simulates Magic's netlist and ends in SIGNOFF PASS with zero DRC errors and an LVS match, and from `signoff sim signoff/pa_bias.toml pa_bias_feed --schematic`.
+The testbench pa_bias_feed holds rep and kick_rep at 0.5 V with kick low through 1 kohm and loads vgb with pa_out, its coupling capacitor and pa_match, as the startup testbench does. The reference is held off at the operating point, and a kit NMOS pulls pb low for 20 ns through its gate, driven through 1 kohm with 200 ps edges. The feed is the mean current into rep from 0.9 to 1 us. A reference that has not started (nb below 0.4 V or pb within 0.3 V of the supply) prints 10000, which fails the row. The row asks for 68 to 102 uA at every corner, 20% about the 85 uA design value, because the output device carries 150 to 158 times this current and the amplifier's rows were met with 76 to 93 uA (Bias, replica and start-up, Results). The figures below come from `signoff run signoff/pa_bias.toml` in the CI run named in the README, which simulates Magic's netlist and ends in SIGNOFF PASS with zero DRC errors and an LVS match, and from `signoff sim signoff/pa_bias.toml pa_bias_feed --schematic`.
 
 | Corner | Feed, Magic's netlist (uA) | Feed, schematic (uA) |
 |---|---|---|
@@ -384,7 +384,7 @@ Magic's netlist in the sign-off run below lists the nine devices of the schemati
 
 The bench pa_startup_clamp checks that the power-down clamps hold pb at vdd and nb and vgb at vss with bias_on low. bias_on reaches the block through an sg13g2_buf_2 driven through 1 kohm with 200 ps edges, and falls at 100 ns. Each clamped node carries the pa_bias devices that connect to it, with their other nodes where power-down holds them, and vgb carries Cf. Each node is also pulled toward the other rail through a 120 kohm rppd (106 to 132 kohm over the corners). Even the smallest pull, 8.7 uA, is fifty times the power-down current of pa_bias, pa_startup and pa_out together at ff_hot, so a weak or open clamp shows. The node voltages are averaged from 500 to 600 ns, after bias_on has been low for 400 ns. The bench reports a failure (10000 mV) if bias_on did not fall or if, before the edge, a pull left its node within 200 mV of the clamp rail.
 
-The figure clamp_mv is the largest of vdd - pb, nb and vgb. Keeping nb and vgb below 50 mV keeps the reference and the output device off. Keeping pb within 50 mV of vdd keeps every mirror off, which is what the power-down current of the specification requires. The values below come from `signoff run signoff/pa_startup.toml -j 2`, which ends in SIGNOFF PASS with zero DRC errors and an LVS match and simulates Magic's netlist. The schematic gives the same values to every printed digit.
+The figure clamp_mv is the largest of vdd - pb, nb and vgb. Keeping nb and vgb below 50 mV keeps the reference and the output device off. Keeping pb within 50 mV of vdd keeps every mirror off, which is what the power-down current of the specification requires. The values below come from `signoff run signoff/pa_startup.toml` in the CI run named in the README, which ends in SIGNOFF PASS with zero DRC errors and an LVS match and simulates Magic's netlist. The schematic gives the same values to every printed digit.
 
 | Corner | clamp_mv (mV) | pb (V) | nb (mV) | vgb (mV) |
 |---|---|---|---|---|
@@ -475,7 +475,7 @@ Every strap holds the peak current, and the sum of the peaks where two paths mee
 
 ### Sign-off
 
-signoff/pa_core.toml compares the flattened core with the schematic list of circuits/pa_core.spice and the four blocks' own files. LVS reports 65 devices and 8 ports matching, with parallel fingers merged. Its one bench, pa_core_bias, enables the core with no RF. bias_on and drv_on rise through sg13g2_buf_2 cells driven through 1 kohm with 200 ps edges while kick is held low, and the ports are loaded as pa_match loads them. in sees the 2.4 pF input DC block (a 40 um MIM) and 50 ohm, gate the interstage inductor (2.0 nH and 2.56 ohm) and its 10 pF MIM block, and drain the choke (4.6 nH and 5.88 ohm) from vdd_pa. The figure is the mean vdd_pa current over the last 100 ns of a 1 us transient, and the row asks for 9 to 17 mA at every corner. The amplifier's rows were met with 11.3 to 14.4 mA, and the row holds that within about 20%.
+signoff/pa_core.toml compares the flattened core with the schematic list of circuits/pa_core.spice and the four blocks' own files. LVS reports 65 devices and 8 ports matching, with parallel fingers merged. Its one bench, pa_core_bias, enables the core with no RF. bias_on and drv_on rise through sg13g2_buf_2 cells driven through 1 kohm with 200 ps edges while kick is held low, and the ports are loaded as pa_match loads them. in sees the 2.4 pF input DC block (a 40 um MIM) and 50 ohm, gate the interstage inductor (2.0 nH and 2.56 ohm) and its 10 pF MIM block, and drain the choke (4.6 nH and 5.88 ohm) from vdd_pa. The figure is the mean vdd_pa current over the last 100 ns of a 1 us transient, and the row asks for 9 to 17 mA at every corner. The amplifier's rows were met with 11.3 to 14.4 mA, and the row holds that within about 20%. The figures below come from `signoff run signoff/pa_core.toml` in the CI run named in the README.
 
 | Corner | Quiescent current, Magic's netlist (mA) | vgb (V) |
 |---|---|---|
