@@ -17,9 +17,9 @@ Each input comes from a block simulation on the netlists of the run, so the draw
 | drain load (r_load) | benches/model/network.sp | real part of the drain impedance at 2.44 GHz, with the core enabled at its bias point, the RF input idle and the gate port held at AC ground by 96 pF of MIM |
 | network loss | benches/model/network.sp | power into 50 ohm over the power into the drain, both at 2.44 GHz |
 
-The gate swing is measured with the drain held at the supply, so the driver sees no Miller feedback through the gate-drain capacitance. In the model bench at tt the gate spans 1.554 V peak to peak in the drive deck and 1.357 V in its rf run, so with the resonated gate the drive deck reads about 15% high (5% before the gate was resonated).
+The gate swing is measured with the drain held at the supply, so the driver sees no Miller feedback through the gate-drain capacitance. In the model bench at tt of the CI run named below the gate spans 1.557 V peak to peak in the drive deck and 1.358 V in its rf run, so with the resonated gate the drive deck reads about 15% high (5% before the gate was resonated).
 
-The model's drain current (equation 1) is linear in the gate voltage and its harmonics are shorted at the drain. The network deck gives the drain's real impedance at the second and third harmonics as well (model.zr_h2, model.zr_h3, about 23 and 14 ohm at tt), so neither is a short.
+The model's drain current (equation 1) is linear in the gate voltage and its harmonics are shorted at the drain. The network deck gives the drain's real impedance at the second and third harmonics as well (model.zr_h2, model.zr_h3, 22.7 and 13.4 ohm at tt in the same run), so neither is a short.
 
 ## Agreement
 
