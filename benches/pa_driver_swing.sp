@@ -1,6 +1,8 @@
-pa_driver swing at the output gate, 2.44 GHz, from the input network into the output stage
+pa_driver swing at the output gate, 2.44 GHz, from the input network into the output stage biased by pa_bias and pa_startup
 .include "$ROOT/circuits/pa_match.spice"
 .include "$ROOT/circuits/pa_out.spice"
+.include "$ROOT/circuits/pa_bias.spice"
+.include "$ROOT/circuits/pa_startup.spice"
 
 .param f0=2.44e9 pav_dbm=-4
 .param vsig={2*sqrt(2*50*1e-3*10**(pav_dbm/10))}
@@ -9,21 +11,20 @@ pa_driver swing at the output gate, 2.44 GHz, from the input network into the ou
 vsup vdd 0 {vdd}
 vsuppa vdd_pa 0 {vdd_pa}
 
-* drv_on held on from the operating point, through a kit buffer as the sequencer drives it
+* bias_on and drv_on held on from the operating point and kick held low, each through
+* a kit buffer as the sequencer drives them
 venable en_src 0 {vdd}
 renable en_src en_in 1k
+ron en_src on_in 1k
+rkick 0 kick_in 1k
 xbufd drv_on en_in vdd 0 sg13g2_buf_2
+xbufb bias_on on_in vdd 0 sg13g2_buf_2
+xbufk kick kick_in vdd 0 sg13g2_buf_2
 
 * 50 ohm source with -4 dBm available, 50 ohm load
 vsrc src 0 dc 0 sin(0 {vsig} {f0} 0.2n)
 rsrc src rfin 50
 rload rfout 0 50
-
-* gate bias near the quiescent level, replica drains near their working point
-vgbias vgb_src 0 1.05
-rgbias vgb_src vgb 1k
-vrep rep 0 0.5
-vkick kick_rep 0 0.5
 
 * wiring around the driver in the drawn core, from the core's extraction less the driver's own:
 * 188 fF on the gate, which holds pa_out's gate bus and the band from cc to both of its ends,
@@ -31,14 +32,30 @@ vkick kick_rep 0 0.5
 xwin in 0 cparasitic c=1f
 xwgate gate 0 cparasitic c=163f
 
+* the driver and its load, with the bias blocks joined as in pa_core
 xmatch rfin in gate drain rfout vdd_pa 0 pa_match
 xdut in gate drv_on vdd 0 pa_driver
 xout drain gate rep kick_rep vgb 0 pa_out
+xbias rep kick_rep vgb nb pb kick vdd 0 pa_bias
+xstart bias_on nb pb vgb vdd 0 pa_startup
 
 .control
 set num_threads=1
-save v(gate) v(xdut.x3) v(rfout)
+save v(gate) v(xdut.x3) v(rfout) v(vgb) v(xbias.nr)
 tran 2p 50n 0 10p
+
+* bias levels, read here because linearize leaves only its own vectors. The reference's
+* resistor stays near 0 V if it did not start, and gate_v is then left unprinted so that the row fails
+meas tran vgb_end avg v(vgb) from=45.9016n to=50n
+meas tran nr_end avg v(xbias.nr) from=45.9016n to=50n
+let vgb_v = vgb_end
+let vgb_op_v = v(vgb)[0]
+print vgb_v vgb_op_v
+set started = 1
+if nr_end < 0.1
+  echo reference did not start
+  set started = 0
+end
 
 * fundamental over the last ten carrier cycles
 linearize v(gate) v(xdut.x3) v(rfout)
@@ -62,6 +79,9 @@ let x3_v = 2*sqrt(qxcos^2 + qxsin^2)/(t2 - t1)
 let out_v = 2*sqrt(qocos^2 + qosin^2)/(t2 - t1)
 let load_dbm = 10*log10(out_v^2/(2*50)/1e-3)
 
-print gate_v gate_dc_v x3_v load_dbm
+print gate_dc_v x3_v load_dbm
+if $started = 1
+  print gate_v
+end
 .endc
 .end

@@ -20,7 +20,7 @@ RON_DRAIN = 0.05
 DECKS = {
     "device": ("benches/model/device.sp", ()),
     "drive": ("benches/model/drive.sp", ("vgb_op", "iq_op", "gate_swing", "gate_dc", "gate_max", "gate_min")),
-    "network": ("benches/model/network.sp", ("vsupply", "iq", "vdrain_dc", "zr", "pload", "zr_h2", "zr_h3")),
+    "network": ("benches/model/network.sp", ("vsupply", "iq", "vdrain_dc", "zr", "pload", "zr_h2", "zr_h3", "zm_h2", "zm_h3")),
     "rf": ("benches/rf.sp", ("pout_dbm", "pdc_mw")),
 }
 
@@ -116,8 +116,7 @@ def compare(inputs, efficiency, rf_pout_dbm):
 def run_deck(name, path, header, cells, run_dir, root, flat=()):
     deck = bench_deck(flat_probes((root / path).read_text(), flat), header, cells, root)
     (run_dir / f"{name}.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True, text=True,
-                         timeout=1800)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (run_dir / f"{name}.log").write_text(log)
     if run.returncode != 0:
@@ -152,6 +151,8 @@ def main():
     print(f"iq_ma = {1e3 * figures['network']['iq']:.6g}")
     print(f"zr_h2 = {figures['network']['zr_h2']:.6g}")
     print(f"zr_h3 = {figures['network']['zr_h3']:.6g}")
+    print(f"zm_h2 = {figures['network']['zm_h2']:.6g}")
+    print(f"zm_h3 = {figures['network']['zm_h3']:.6g}")
     return 0
 
 

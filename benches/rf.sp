@@ -45,6 +45,18 @@ let pout_w = amplitude^2/(2*50)
 let pout_dbm = 10*log10(pout_w/1e-3)
 let gain_db = pout_dbm + 4
 
+* second and third harmonic of the load voltage over the same window
+let h2cos = v(rfout)*cos(2*pi*4.88e9*time)
+let h2sin = v(rfout)*sin(2*pi*4.88e9*time)
+let h3cos = v(rfout)*cos(2*pi*7.32e9*time)
+let h3sin = v(rfout)*sin(2*pi*7.32e9*time)
+meas tran q2cos integ h2cos from=141.803n to=150n
+meas tran q2sin integ h2sin from=141.803n to=150n
+meas tran q3cos integ h3cos from=141.803n to=150n
+meas tran q3sin integ h3sin from=141.803n to=150n
+let h2_dbc = 10*log10((q2cos^2 + q2sin^2)/(qcos^2 + qsin^2))
+let h3_dbc = 10*log10((q3cos^2 + q3sin^2)/(qcos^2 + qsin^2))
+
 * supply power over the same window
 let ppa = -v(vdd_pa)*i(vsuppa)
 let pcore = -v(vdd)*i(vsup)
@@ -77,6 +89,7 @@ let stress_lv = lv_max/1.65
 let stress_ratio = (stress_hv + stress_lv + abs(stress_hv - stress_lv))/2
 
 print pout_dbm gain_db de_pct pdc_mw stress_ratio
+print h2_dbc h3_dbc
 print drain_max gate_max gate_min stress_hv stress_lv
 .endc
 .end

@@ -14,23 +14,43 @@ lg gate ng1 2.0n                             ; peak of the bound at ss_hot, p_ou
 rg ng1 nblk 2.56                             ; q = 12 at 2.44 GHz
 xcblk_gate nblk vss cap_cmim w=82u l=82u       ; 10 pF, -6.5 ohm at 2.44 GHz; 20 pF gained nothing and doubled the charge through rb at enable
 
-* choke, shunt element of the output match
+* feed, part of the drain's shunt arm
 * 70 ohm at 2.44 GHz balances its rf loss against its dc drop at about 12 mA
 lch vdd_pa nch 4.6n
 rch nch drain 5.88                           ; q = 12, its dc drop counts
 
-* choke supply end decoupled here, so the match does not hang on the supply lead
+* feed supply end decoupled here, so the match does not hang on the supply lead
 * 20 pF, 3.3 ohm at 2.44 GHz against 15 ohm of a 1 nH lead
 xcsup1 vdd_pa vss cap_cmim w=58u l=58u
 xcsup2 vdd_pa vss cap_cmim w=58u l=58u
 xcsup3 vdd_pa vss cap_cmim w=58u l=58u
 xcsup4 vdd_pa vss cap_cmim w=58u l=58u
 
-* drain capacitor
-* trims the drain to about 73 ohm real together with the device's own capacitance. A tank that
-* shorts the second harmonic would need a loaded q near 3 and lose more in the choke than it gains
-xcd drain vss cap_cmim w=14u l=14u
+* low-pass section, 50 ohm up to 55 + j18 ohm at the drain without the device
+* the shunt arm is the device, lch, xcd and the 2f0 trap, the series arm ls. Tuned to 45 + j21
+* ohm the drain peaked at 0.97 of its rating into a 2:1 load at ff_cold
+xcd drain vss cap_cmim w=21.25u l=21.25u        ; 0.68 pF
 
-* series element and dc block to the load
-xcs1 drain rfout cap_cmim w=33.5u l=33.5u      ; 1.68 pF, 50 ohm up to 73 ohm
+* second harmonic trap at the drain
+* below about 2 nH the drain resonates with the traps near 3f0 (94 + j147 ohm at 3f0 with 1.8 nH),
+* with 2.7 nH its residual at the mim corners reached 9.9 ohm at 2f0
+lt2 drain nt2a 2.5n
+rt2 nt2a nt2b 3.19                           ; q = 12 at 2.44 GHz
+xct2 nt2b vss cap_cmim w=16.84u l=16.84u       ; 0.425 pF, 4.88 GHz with lt2
+
+* series arm
+ls drain nls 3.30n
+rls nls nout 4.22                            ; q = 12 at 2.44 GHz
+
+* third harmonic trap after ls, so the drain still sees ls at 3f0
+* a small inductor keeps the trap's residual at the mim corners to about 5 ohm against ls's 150
+lt3 nout nt3a 1.0n
+rt3 nt3a nt3b 1.28                           ; q = 12 at 2.44 GHz
+xct3 nt3b vss cap_cmim w=17.75u l=17.75u       ; 0.473 pF, 7.32 GHz with lt3
+
+* dc block to the load, 20 pF
+xcb1 nout rfout cap_cmim w=58u l=58u
+xcb2 nout rfout cap_cmim w=58u l=58u
+xcb3 nout rfout cap_cmim w=58u l=58u
+xcb4 nout rfout cap_cmim w=58u l=58u
 .ends

@@ -225,8 +225,11 @@ def gate_wiring(draw, output, cc, stub_x):
         else:
             pad = (run[2] - GATE_PAD[0], run[2])
         bottom = run[1] - GATE_PAD[1]
-        draw.metal(1, pad[0], bottom, pad[1], run[1] + 0.3)
-        draw.stack(1, 6, pad[0], bottom, pad[1], run[1] - 0.15)
+        landing = (pad[0], bottom, pad[1], run[1] - 0.15)
+        strap = output.inside(4, landing)
+        if strap is None or max(abs(a - b) for a, b in zip(strap, landing)) > 0.001:
+            raise SystemExit(f"{output.path}: no Metal4 gate strap under the end of the gate bus at {landing}")
+        draw.stack(4, 6, *landing)
         draw.metal(6, pad[0], band[1], pad[1], run[1] - 0.15)
         ends.append(pad)
     if len(ends) != 2:
@@ -395,6 +398,18 @@ def driver_vss(draw, driver, right):
         x += 10.0
     for level in (1, 2, 3, 4):
         draw.metal(level, *rail)
+
+    # the driver's stages collect their nmos sources in zones on metal2 and metal3 over the
+    # substrate tie, which drop straight onto the rail
+    window = (start, bottom, right, bottom + 0.9)
+    zones = [found for found in (driver.shift(extent([shape])) for shape in gdstk.boolean(
+             driver.metal(3), [gdstk.rectangle(*driver.unshift(window))], "and"))
+             if found[1] > bottom - 0.001]
+    if not zones:
+        raise SystemExit(f"{driver.path}: no Metal3 vss zone over the substrate tie above the rail")
+    for zone in zones:
+        for level in (2, 3):
+            draw.metal(level, max(zone[0], start), rail[3] - 0.5, min(zone[2], right), zone[1] + 0.5)
     return rail
 
 

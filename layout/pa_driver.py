@@ -52,9 +52,26 @@ Y_ROUTE = (8.0, 9.6)
 Y_FRONT_RES = -39.5
 X_DRV_RIGHT = 313.9
 
-# gaps between metal plates and between mim plates
-PLATE_GAP = 0.8
+# gap between mim plates
 MIM_GAP = 1.0
+
+# space between a finger's end and the plate of the other net, and between the vias of
+# one column
+COMB_GAP = 0.3
+VIA_COLUMN_SPACE = 0.22
+
+# widened n-well tie metal1 where the ties carry vdd to the headers, clear of the
+# pmos strips below and the header drains above
+TIE_LOW_TOP = 18.2
+TIE_HIGH = (30.8, 37.3)
+TIE_OVERLAP = 16.0
+
+# the middle stage's vss zone reaches over the core's rail, which starts right of rf2
+STAGE2_ZONE_RIGHT = 53.5
+
+# x3 leaves the last stage to cc on a stack 7 um high, clear of the pmos fingers
+X3_STACK = (4.9, 11.9)
+X3_GAP = 0.16
 
 GRID = 0.005
 
@@ -71,8 +88,9 @@ class Block:
         self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
                                       layer=layer[0], datatype=layer[1]))
 
-    def vias(self, level, x0, y0, x1, y1, side_inset=None):
-        size, space, inset = (0.42, 0.42, 0.42) if level == 5 else (0.19, 0.29, 0.05)
+    def vias(self, level, x0, y0, x1, y1, side_inset=None, space=None):
+        size, array_space, inset = (0.42, 0.42, 0.42) if level == 5 else (0.19, 0.29, 0.05)
+        space = space or array_space
         side = inset if side_inset is None else side_inset
         width, height = x1 - x0 - 2 * side, y1 - y0 - 2 * inset
         columns = int((width + space + 1e-6) // (size + space))
@@ -167,6 +185,17 @@ class Mos:
             else:
                 self.block.box(METAL[1], centre - 0.105, self.y1, centre + 0.105, y)
 
+    def fingers(self, strips, y0, y1, levels):
+        # metal fingers over the strips, stitched along the whole strip at the single-column
+        # via space, so that no metal1 cross-section carries more than the current between
+        # two vias
+        for centre in strips:
+            for level in levels:
+                self.block.box(METAL[level], centre - 0.105, y0, centre + 0.105, y1)
+            for level in [1] + list(levels[:-1]):
+                self.block.vias(level, centre - 0.105, self.y0, centre + 0.105, self.y1, side_inset=0.01,
+                                space=VIA_COLUMN_SPACE)
+
 
 def inverter(block, kit, x, nmos_size, pmos_size, supply_vias=True):
     # nmos below, pmos above, gates joined on metal1 between them, drains on metal2
@@ -180,6 +209,39 @@ def inverter(block, kit, x, nmos_size, pmos_size, supply_vias=True):
     left, right = min(nmos.x0, pmos.x0) - 0.1, max(nmos.x1, pmos.x1) + 0.1
     drain = (left, nmos.y1 - 2.1, right, pmos.y0 + 1.9)
     block.box(METAL[2], *drain)
+    channel = (nmos.gate_edge, pmos.gate_edge)
+    block.box(METAL[1], left, channel[0], right, channel[1])
+    return nmos, pmos, drain, channel
+
+
+def stage(block, kit, x, nmos_size, pmos_size, supply_y, zone_right=None):
+    # nmos below, pmos above, gates joined on metal1 between them. Every strip takes its
+    # current up through a via column along its whole length: the drains into a plate
+    # between the two rows, the nmos sources into a vss zone over the substrate tie and
+    # the pmos sources into the supply plate that starts at supply_y
+    nmos = Mos(block, kit.mos("nmos", *nmos_size, GATE_L), x, Y_NMOS, "top")
+    pmos = Mos(block, kit.mos("pmos", *pmos_size, GATE_L), x, Y_PMOS, "bottom")
+    left, right = min(nmos.x0, pmos.x0) - 0.1, max(nmos.x1, pmos.x1) + 0.1
+
+    # drain plate on metal2 and metal3
+    drain = (left, nmos.y1 + COMB_GAP, right, pmos.y0 - COMB_GAP)
+    block.box(METAL[2], *drain)
+    block.box(METAL[3], *drain)
+    block.vias(2, *drain)
+
+    # nmos on metal2 and metal3 fingers, sources down to the zone
+    zone = (nmos.x0 - 0.1, Y_PTAP + 0.03, zone_right or nmos.x1 + 0.1, nmos.y0 - COMB_GAP)
+    for level in (2, 3):
+        block.box(METAL[level], *zone)
+    block.vias(1, zone[0], Y_PTAP + 0.03, zone[2], Y_PTAP + 0.97)
+    block.vias(2, *zone)
+    nmos.fingers(nmos.sources, zone[3], nmos.y1, (2, 3))
+    nmos.fingers(nmos.drains, nmos.y0, drain[1], (2, 3))
+
+    # pmos on metal2 fingers, sources up to the supply plate
+    pmos.fingers(pmos.drains, drain[3], pmos.y1, (2,))
+    pmos.fingers(pmos.sources, pmos.y0, supply_y, (2,))
+
     channel = (nmos.gate_edge, pmos.gate_edge)
     block.box(METAL[1], left, channel[0], right, channel[1])
     return nmos, pmos, drain, channel
@@ -240,8 +302,9 @@ def build(out):
     enable_n, enable_p, enable_drain, enable_channel = inverter(block, kit, 3.0, ENABLE_N, ENABLE_P,
                                                                 supply_vias=False)
     enable_p.tie(enable_p.sources, Y_NTAP_LOW + 0.03)
-    stage1 = inverter(block, kit, 9.0, STAGE1_N, STAGE1_P)
-    stage2 = inverter(block, kit, 47.5, STAGE2_N, STAGE2_P)
+    front_supply = Y_PMOS + max(STAGE1_P[0], STAGE2_P[0]) + COMB_GAP
+    stage1 = stage(block, kit, 9.0, STAGE1_N, STAGE1_P, front_supply)
+    stage2 = stage(block, kit, 47.5, STAGE2_N, STAGE2_P, front_supply, zone_right=STAGE2_ZONE_RIGHT)
     gate_input(block, stage1[3], 6.0, 7.0, stage1[2][0])
     gate_input(block, stage2[3], 44.0, 45.4, stage2[2][0])
 
@@ -249,7 +312,11 @@ def build(out):
     rf_in, rf_x1 = resistor(block, kit, 6.25, Y_FRONT_RES)
     rf2_x2, rf2_x1b = resistor(block, kit, 48.25, Y_FRONT_RES)
     block.box(METAL[2], 6.0, rf_in[1], 7.0, Y_ROUTE[1])
-    block.box(METAL[2], 48.0, rf2_x2[1], 49.0, stage2[2][1] + 0.5)
+
+    # x2 to rf2 on metal4, over the comb of the middle stage
+    block.stack(2, 4, *rf2_x2)
+    block.box(METAL[4], 48.0, rf2_x2[1], 49.0, stage2[2][3])
+    block.vias(3, 48.0, stage2[2][1], 49.0, stage2[2][3])
 
     # x1: drain, rf and the top plate of c12
     block.box(METAL[2], stage1[2][2], Y_ROUTE[0], 14.4, Y_ROUTE[1])
@@ -276,7 +343,7 @@ def build(out):
     # last stage, under the end of its header next to cc
     stage3_box = activ_box(kit.mos("pmos", *STAGE3_P, GATE_L))
     stage3_x = drv_rows[0].x1 - (stage3_box[1][0] - stage3_box[0][0])
-    stage3 = inverter(block, kit, stage3_x, STAGE3_N, STAGE3_P)
+    stage3 = stage(block, kit, stage3_x, STAGE3_N, STAGE3_P, Y_PMOS + STAGE3_P[0] + COMB_GAP)
     gate_input(block, stage3[3], stage3_x - 3.0, stage3_x - 1.0, stage3[2][0])
     block.box(METAL[2], stage2[2][2], Y_ROUTE[0], stage3_x - 1.0, Y_ROUTE[1])
 
@@ -292,6 +359,14 @@ def build(out):
             block.vias(1, x, y + 0.03, x + 1.5, y + 0.97)
         block.box(METAL[2], x, Y_NTAP_LOW + 0.03, x + 1.5, Y_NTAP_HIGH + 0.97)
 
+    # each tie strip carries half a header's current past the last via onto vdd, so its
+    # metal1 is widened from the header to well inside the core's via rows, where the
+    # current has gone up
+    for x0, x1, pmos in ((24.0, 61.5 + TIE_OVERLAP, stage2[1]),
+                         (236.0 - TIE_OVERLAP, row_right - 0.2, stage3[1])):
+        block.box(METAL[1], x0, pmos.y1 + COMB_GAP, x1, TIE_LOW_TOP)
+        block.box(METAL[1], x0, TIE_HIGH[0], x1, TIE_HIGH[1])
+
     # drv_off channel from the enable inverter to both headers
     block.box(METAL[1], 0.6, header_channel[0], drv_rows[0].x1 + 0.1, header_channel[1])
     block.box(METAL[2], 0.6, enable_drain[1], enable_drain[0] + 0.1, enable_drain[3])
@@ -299,9 +374,8 @@ def build(out):
     block.vias(1, 0.6, header_channel[0], 1.6, header_channel[1])
 
     # supply plates from the inverter sources and header drains up to the bus
-    supply_bottom = Y_PMOS + 1.9 + PLATE_GAP
-    front_plate = (stage1[2][0], supply_bottom, stage2[2][2], Y_BUS[1])
-    drv_plate = (drv_rows[0].x0 - 0.1, supply_bottom, drv_rows[0].x1 + 0.1, Y_BUS[1])
+    front_plate = (stage1[2][0], front_supply, stage2[2][2], Y_BUS[1])
+    drv_plate = (drv_rows[0].x0 - 0.1, stage3[1].y1 + COMB_GAP, drv_rows[0].x1 + 0.1, Y_BUS[1])
     for plate in (front_plate, drv_plate):
         block.box(METAL[2], *plate)
         block.stack(2, 6, plate[0], Y_BUS[0], plate[2], Y_BUS[1])
@@ -320,7 +394,12 @@ def build(out):
     # x3 on a wide stack from the last stage's drains to the bottom plates of cc
     cc_x = drv_mim[2] + 1.7
     drain = stage3[2]
-    block.stack(2, 5, drain[0], drain[1], cc_x + 0.1, drain[3])
+    for level in (4, 5):
+        block.box(METAL[level], *drain)
+        block.vias(level - 1, *drain)
+    for level in (2, 3, 4, 5):
+        block.box(METAL[level], drain[2] - 0.1, drain[1], drain[2] + X3_GAP + 1.0, drain[3])
+    block.stack(2, 5, drain[2] + X3_GAP, X3_STACK[0], cc_x + 0.1, X3_STACK[1])
     cc = mim_array(block, kit, CC_SIDE, 1, CC_COUNT, cc_x, Y_PTAP)
 
     # ports

@@ -34,6 +34,9 @@ REP_END = -2.6
 RB_ORIGIN_Y = -2.9
 BRIDGE = (-5.2, -4.6)
 
+# gate strap under each output half, metal2 to metal4, clear of the vss strips above
+GATE_STRAP = (-4.4, -0.35)
+
 # source and drain side, above the fingers
 DRAIN_START = 0.3
 VSS_BUS = (5.3, 11.3)
@@ -182,6 +185,19 @@ def build(out):
     # kick replica wire
     kick = [x for x, net in strips if net == "kick_rep"]
     box(top, METAL[3], kick[0] - UPPER / 2, KICK_BAR[0], kick[-1] + UPPER / 2, KICK_BAR[1])
+
+    # each output half's bus is fed at its outer end with half of the gate's rf current, so
+    # a strap under it takes that current and the bus carries only each finger's own
+    for x0, x1 in runs(fingers, "gate"):
+        for level in (2, 3, 4):
+            box(top, METAL[level], x0, GATE_STRAP[0], x1, GATE_STRAP[1])
+
+        # one via1 between each pair of gate contacts
+        via_rows(top, VIA[1], VIA_SIZE, PITCH, x0 + 0.69, x1 - 0.19, [sum(GATE_BUS) / 2 - VIA_SIZE / 2])
+        count = int((GATE_STRAP[1] - GATE_STRAP[0] - 0.29) / 0.48) + 1
+        rows = [GATE_STRAP[0] + 0.05 + 0.48 * index for index in range(count)]
+        for level in (2, 3):
+            via_rows(top, VIA[level], VIA_SIZE, 0.48, x0 + 0.1, x1 - 0.1, rows)
 
     # both output halves meet under the centre, where Rb lands
     gate_left, gate_right = runs(fingers, "gate")

@@ -41,8 +41,10 @@ let pl = mag(v(rfout))^2/50
 let zr = zr[0]
 let zr_h2 = real(v(drain))[1]
 let zr_h3 = real(v(drain))[2]
+let zm_h2 = mag(v(drain))[1]
+let zm_h3 = mag(v(drain))[2]
 let zi = zi[0]
 let pload = pl[0]
-print zr zi pload zr_h2 zr_h3
+print zr zi pload zr_h2 zr_h3 zm_h2 zm_h3
 .endc
 .end

@@ -47,14 +47,14 @@ The enable bench is not faster at 10 ps, because its steps are set by the clock 
 
 ## Merged against Magic's netlist
 
-The rf bench at tt was run once on Magic's netlist of the whole core and once on the merged one, with pa_match on its schematic (`signoff sim` with a copy of signoff/pa.toml that names build/extracted/pa_core.spice as the core's extracted key, and `signoff sim signoff/pa.toml rf --corner tt`), on the working tree that became the commit named in the README.
+The rf bench at tt was run once on Magic's netlist of the whole core and once on the merged one, with pa_match on its schematic (`signoff sim` with a copy of signoff/pa.toml that names build/extracted/pa_core.spice as the core's extracted key, and `signoff sim signoff/pa.toml rf --corner tt`). Both ran outside CI on the layout whose driver strips, n-well ties and output gate bus were redrawn for current density (see the layout reference, Current density), with the pa_match of commit 4139cf6 (last changed in 7ff6fdc), not the changed output network that is in progress. The header of the copy's cells.spice also reads "pa_core, extracted by the project", because signoff labels every named extracted file so, but the cells it lists are Magic's, one device a finger.
 
 | Netlist | P_out (dBm) | drain efficiency (%) | DC power (mW) | run time (s) |
 |---|---|---|---|---|
-| Magic, one device a finger (647 devices) | 9.6107 | 49.560 | 24.491 | 384 |
-| merged (69 devices) | 9.6118 | 49.598 | 24.479 | 40 |
+| Magic, one device a finger (647 devices) | 9.5930 | 49.278 | 24.567 | 356 |
+| merged (69 devices) | 9.5968 | 49.362 | 24.554 | 36 |
 
-They agree within 0.002 dB and 0.012 mW, inside the 0.05 dB and 0.2 mW that the merge is held to. The same comparison on the design before the output gate was resonated, with only pa_out and pa_driver drawn, gave 9.3147 and 9.3157 dBm and 29.211 and 29.199 mW (296 and 32 s).
+They agree within 0.004 dB and 0.013 mW, inside the 0.05 dB and 0.2 mW that the merge is held to. Before the redraw the same comparison gave 9.6107 and 9.6118 dBm and 24.491 and 24.479 mW (384 and 40 s), and on the design before the output gate was resonated, with only pa_out and pa_driver drawn, 9.3147 and 9.3157 dBm and 29.211 and 29.199 mW (296 and 32 s).
 
 ## Gate overlap after extraction
 

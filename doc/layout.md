@@ -26,6 +26,8 @@ Adjacent fingers share a source or drain strip. Each output half starts and ends
 
 Every finger has its own gate contact on a poly bar (0.46 um high) below the row, covered by a Metal1 bus 0.6 um high. The output gates of each half share one bar and bus, and the replica and kick replica gates share a third one across the centre, which is vgb. A Metal1 loop 0.6 um wide under the centre joins the inner ends of the two output halves. The gate port is labelled at both outer ends, so the bus is fed from both ends. The thick-oxide marker covers the row and the gate contacts and ends 0.15 um below the gate bus.
 
+Each end of the bus takes half of the gate's 2.44 GHz current, 18.8 mA peak and 8.6 mA rms at ff_cold, far beyond what 0.6 um of Metal1 may carry. Each output half's bus is therefore strapped by a sheet of Metal2, Metal3 and Metal4 4.05 um high (y = -4.4 to -0.35) that runs under the whole half. One Via1 between each pair of gate contacts joins the bus to the strap, and Via2 and Via3 arrays stitch the three levels, so the bus carries only the current of its own fingers between two vias. The core lands the gate on the strap's Metal4 at each outer end (see pa_core, Output gate). The strap adds 37 fF to the gate (172.5 fF against 135 fF before).
+
 Rb (rppd, w = 1 um, l = 3.6 um) lies along the row under its centre, 2.9 um below the fingers and outside the thick-oxide marker. Its left end is taken up to the vgb bus and its right end down to the gate loop. The rep and kick_rep strips leave downward on Metal2 strips 0.38 um wide, and the six kick_rep strips are joined by a Metal3 bar under them.
 
 ### Substrate ties
@@ -34,34 +36,35 @@ One ptap1 of 152.2 um by 1 um runs along the top of the row, 1 um from the finge
 
 ### Source and drain metal
 
-Each strip serves at most two fingers, so at the peak drain current of the table below it carries 2 x 50.7 mA / 140 = 0.72 mA, and the 20 mA mean gives 0.29 mA. The current density limits are those of the SG13G2 Process Specification, section 2.15, Maximum Current Densities, for 11 years at 105 C. They are 1 mA/um for Metal1 wider than 0.36 um (0.36 mA for 0.16 to 0.36 um), 2 mA/um for Metal2 to Metal5 wider than 0.3 um (0.6 mA for 0.2 to 0.3 um), 15 mA/um for TopMetal1, 0.3 mA a contact, 0.4 mA a via from Via1 to Via4, and 1.4 mA a TopVia1. Every element below holds the peak current, which is well above the mean.
+Each strip serves at most two output fingers. Its current is the device's drain or source terminal current over 140 fingers, times two. The source terminal carries the channel current and the gate-to-source charging current together, so its peak is well above that of the drain (see Currents below). The current density limits are those of the SG13G2 Process Specification, section 2.15, Maximum Current Densities, for 11 years at 105 C. They are 1 mA/um for Metal1 wider than 0.36 um (0.36 mA for 0.16 to 0.36 um), 2 mA/um for Metal2 to Metal5 wider than 0.3 um (0.6 mA for 0.2 to 0.3 um), 15 mA/um for TopMetal1, 0.3 mA a contact, 0.4 mA a via from Via1 to Via4, and 1.4 mA a TopVia1. They are electromigration limits, so they bound the mean current. The peak is listed beside it because the drawing was first sized to hold the peak as well.
 
-| Element | Drawn | Carries (peak) | Limit |
+The strips, their contacts and Via1 are computed along each strip by the current density check (see Current density below). The other elements are listed here, from the probed rf run at ff_cold on the core's merged extraction.
+
+| Element | Drawn | Carries, mean / peak (mA) | Limit (mA) |
 |---|---|---|---|
-| Contacts, each strip | 14 | 0.72 mA | 4.2 mA |
-| Drain strip, Metal1 to Metal3 | 0.21 um each, Via1 to Via3 columns of 11 | 0.72 mA | 4.4 mA a via level |
-| Drain strip, Metal4 | 0.6 um, to 1.4 um past the fingers | 0.72 mA | 1.2 mA |
-| Drain strip, Via4 and TopVia1 | 3 and 1 at the strip's top end | 0.72 mA | 1.2 mA and 1.4 mA |
-| Drain plate, TopMetal1 | 6.3 um by 152.2 um, drain port at its centre | 25.3 mA each side | 94 mA |
-| Source strip, Metal1 and Metal2 | 0.21 um and 0.38 um, Via1 column of 12 | 0.72 mA | 1.12 mA |
-| vss bus, Metal1 to Metal3 | 6 um by 152.2 um, vss port at both ends | 25.3 mA each end | 30 mA |
+| Drain strip, Metal4 | 0.6 um, to 1.4 um past the fingers | 0.24 / 0.65 | 1.2 |
+| Drain strip, Via4 and TopVia1 | 3 and 1 at the strip's top end | 0.24 / 0.65 | 1.2 and 1.4 |
+| Drain plate, TopMetal1 | 6.3 um by 152.2 um, drain port at its centre | 8.5 / 22.6 each side | 94 |
+| vss bus, Metal1 to Metal3 | 6 um by 152.2 um, vss port at both ends | 8.5 / 40.6 each end | 30 (Metal1 share 6) |
 
-The vss bus holds the peak current only when the level above ties vss at both ends of the bus. From one end it still holds the 20 mA mean.
+The vss bus holds the mean, 8.5 mA at each end, and the 20 mA design mean (10 mA at each end). It does not hold the peak of the source current. The three levels share the current in proportion to width over sheet resistance (110 milliohm for Metal1 and 88 milliohm for Metal2 to Metal5, SG13G2 Process Specification, section 2.13), so Metal1 takes 29% of it, 2.4 mA mean and 11.6 mA peak against its 6 mA. The bus holds its currents only when the level above ties vss at both ends.
 
 The drain strips are kept at 0.21 um on Metal2 and Metal3 and the source strips end at Metal2, because the coupling between the stacked drain and source strips is the largest part of the drain capacitance. The drain plate sits over the vss bus, and only 1.1 um of each Metal4 strip crosses it.
 
 ### Currents
 
-The currents that the metal must carry, with the output device's channel current taken from a copy of the rf bench with a probe on the device, over the same last 20 carrier cycles. These runs are on the schematics of every block, not on the extraction.
+The currents that the metal must carry. The probed runs are copies of the rf bench with a 0 V source in series with each probed device terminal of the core's merged extraction, over the same last 20 carrier cycles (`make metal1-current`, see Current density below). The earlier runs on the schematics probed the drain alone.
 
-| Case | Mean (mA) | Peak (mA) | Source |
-|---|---|---|---|
-| Design requirement, 85 C | 20 | | budget of the drawn core |
-| rf, ff_cold | 16.6 | 50.7 | rf bench on the schematic, drain current probe |
-| rf, tt | 14.9 | 38.2 | same |
-| rf, ss_hot | 12.9 | 29.0 | same |
+| Case | Drain, mean / peak (mA) | Source, mean / peak (mA) | Gate, peak / rms (mA) | Source |
+|---|---|---|---|---|
+| Design requirement, 85 C | 20 | 20 | | budget of the drawn core |
+| rf, ff_cold | 16.95 / 45.3 | 16.94 / 81.3 | 37.7 / 17.2 | probed rf bench, merged extraction of the drawn core |
+| rf, ff_hot | 15.05 / 34.9 | 15.03 / 62.5 | 34.0 / 16.0 | same |
+| rf, ff_cold | 16.6 / 50.7 | | | rf bench on the schematic, drain current probe |
+| rf, tt | 14.9 / 38.2 | | | same |
+| rf, ss_hot | 12.9 / 29.0 | | | same |
 
-The mean channel current agrees with the supply current of vdd_pa within 0.5% in each run.
+The mean channel current agrees with the supply current of vdd_pa within 0.5% in each schematic run.
 
 ### Extracted capacitance
 
@@ -69,8 +72,8 @@ The mean channel current agrees with the supply current of vdd_pa within 0.5% in
 
 | Net | Total (fF) | To vss (fF) | Drain to gate (fF) |
 |---|---|---|---|
-| drain | 162 | 129 | 32.6 |
-| gate | 135 | 102 | 32.6 |
+| drain | 166.9 | 126.7 | 39.7 |
+| gate | 172.5 | 132.0 | 39.7 |
 
 ### Ports
 
@@ -96,7 +99,7 @@ The rows are listed from the bottom up. The resistors and the AC coupling capaci
 | front-end passives | -40.9 to -1.3 | xrf, xc12, xrf2 |
 | substrate tie | 0 to 1 | ptap1 strip under the whole row (vss) |
 | NMOS | 2 to 7.6 | xmen_n, xm1n, xm2n, xm3n |
-| gate channel | 6.2 to 9.8 | Metal1 joining the two gate bars of each inverter |
+| gate channel | 6.2 to 9.8 | Metal1 joining the two gate bars of each inverter, under each inverter's drain plate |
 | PMOS | 10 to 15.4 | xmen_p, xm1p, xm2p, xm3p |
 | n-well tie | 16.5 to 17.5 | ntap1 strip (vdd) |
 | header row A | 18.5 to 23.5 | first half of xmhdr2 and xmhdr |
@@ -127,19 +130,23 @@ Each multi-finger device is one PCell of the schematic's finger width, with w th
 
 The MOS PCells draw no gate contacts. Each device gets a poly bar along the Activ edge that faces its partner, one contact per finger and the Metal1 channel over the contacts. The source and drain strips are widened to 0.21 um for Via1. Sources are the even strips, counted from the left, and drains the odd ones. The pmos PCell draws some strips twice, so the strips are merged before they are counted. The resistors are drawn straight, so the PCell's l equals the schematic's 37 um and Magic extracts the same l.
 
+In the three signal inverters every strip has a column of Via1 at 0.41 um pitch along its whole length (0.22 um space, the single-column rule), under a Metal2 finger of the strip's own width. A strip therefore carries in Metal1 only the current between two vias, and the finger carries the strip's current to a plate that lies clear of the diffusion. The drain fingers of both rows run to a drain plate between the NMOS and the PMOS, 0.3 um from each Activ. The NMOS source fingers run down to a vss zone over the substrate tie, which drops onto the tie through two rows of Via1, and the PMOS source fingers run up to the supply plate, 0.3 um above the PMOS. Every NMOS strip has a Metal3 finger stitched over the Metal2 one by a Via2 column, because the NMOS strips carry about twice the current of the PMOS ones. The drain plate and the vss zone are Metal2 and Metal3 with Via2 arrays. The middle inverter's vss zone reaches to x = 53.5 um, over the start of the core's vss rail, and x2 reaches the top pad of xrf2 on Metal4 over that inverter. The enable inverter keeps its sources on Metal1 to the ties, because it carries no RF current. The resistors are drawn straight, so the PCell's l equals the schematic's 37 um and Magic extracts the same l.
+
 ### Supplies and decoupling
 
-The inverter PMOS sources are not on vdd. xm1p and xm2p take vfront and xm3p takes vdrv, while all PMOS wells are on vdd. Each supply is one Metal2 plate that covers the upper half of its inverter PMOS, the n-well tie, both header rows and the supply bus, with Via1 on the inverter sources and on the header drains only. The header sources are carried on Metal1 to the n-well tie beside their row. The bus stacks Metal2 to Metal5 and lands the TopMetal1 of its MIM array through TopVia1, outside the bottom plates.
+The inverter PMOS sources are not on vdd. xm1p and xm2p take vfront and xm3p takes vdrv, while all PMOS wells are on vdd. Each supply is one Metal2 plate that starts 0.3 um above its inverter PMOS and covers the n-well tie, both header rows and the supply bus, with the inverter source fingers running into it and Via1 on the header drains. The header sources are carried on Metal1 to the n-well tie beside their row. The bus stacks Metal2 to Metal5 and lands the TopMetal1 of its MIM array through TopVia1, outside the bottom plates.
 
 Each decoupling array has its bottom plates joined into one Metal5 sheet and its top plates strapped into one TopMetal1 sheet over the gaps. Both Metal5 sheets (vss) join a 4 um Metal5 strap between the two arrays, which drops through a Metal1 to Metal5 stack onto the substrate tie at the bottom of the row. xmhdr2 sits under the vfront array and xmhdr under the right-hand end of the vdrv array, above xm3p.
 
 ### Coupling capacitor
 
-Cc is a column of three 40 um MIMs from x = 320 to 361.2 um and from y = 0 to 125.6 um, with the plate order of the schematic: the top plates (TopMetal1, reached through the PCell's own vias) are out, and the bottom plates (Metal5) are x3. Both plates are joined into sheets in the same way as the decoupling arrays. x3 carries the drive current of the output gate, so it leaves the last inverter's drain plate on a stack of Metal2 to Metal5 that is 7 um wide and runs about 21 um straight into the Metal5 sheet of Cc. Because the interstage inductor of pa_match resonates the gate, this current is only the loss of the tank. In the sign-off run below (Magic's netlist), the fundamental across Cc is at most 0.092 V (ff_hot), which is about 10 mA peak through 7.3 pF against 14 mA for each 7 um Metal level.
+Cc is a column of three 40 um MIMs from x = 320 to 361.2 um and from y = 0 to 125.6 um, with the plate order of the schematic: the top plates (TopMetal1, reached through the PCell's own vias) are out, and the bottom plates (Metal5) are x3. Both plates are joined into sheets in the same way as the decoupling arrays. x3 carries the drive current of the output gate, so it leaves the last inverter's drain plate (Metal2 to Metal5 between the two rows) on a stack of Metal2 to Metal5 that is 7 um wide, starting 0.26 um right of the PMOS, and runs about 21 um straight into the Metal5 sheet of Cc. Because the interstage inductor of pa_match resonates the gate, this current is only the loss of the tank. In the sign-off run below (Magic's netlist), the fundamental across Cc is at most 0.092 V (ff_hot), which is about 10 mA peak through 7.3 pF against 14 mA for each 7 um Metal level.
 
 ### Ties
 
 A ptap1 strip 1 um wide runs under every NMOS, and the NMOS sources reach it on Metal1, so every N+ Activ is within 7 um of a substrate tie (LU.b). Two ntap1 strips 1 um wide run the full length of the n-well, one between the inverter PMOS and header row A and one above header row B, so that every P+ Activ in the well is within 7 um of an n-well tie (LU.a). The n-well extends 1.3 um past the Activ of each ntap1 (NBL.a). The two ntap strips are joined on Metal2 at x = 60 um and x = 236 um, so vdd does not depend on the well.
+
+Each header row takes vdd along its own tie strip from the last via that the core places on it (see pa_core, Supplies), so the strip carries the row's whole current, half of its header's. The Metal1 of both tie strips is therefore widened over the header and 16 um into the core's via rows, where the current has gone up: the lower strip to y = 15.4 to 18.2 um beside xmhdr (2.8 um) and 15.74 to 18.2 um beside xmhdr2 (2.46 um, clear of the middle inverter's PMOS), and the upper strip to y = 30.8 to 37.3 um (6.5 um). The widened metal keeps 0.3 um from the PMOS strips below and the header drains above.
 
 ### Ports
 
@@ -153,24 +160,24 @@ A ptap1 strip 1 um wide runs under every NMOS, and the NMOS sources reach it on 
 
 ### Extraction
 
-`signoff extract signoff/pa_driver.toml pa_driver` lists 393 devices: 21 NMOS and 356 PMOS fingers, 14 MIMs and the two resistors, plus one floating net for each resistor body. The extracted capacitance on the main nets is listed below (Magic's netlist of this layout, coupling to every other net included).
+`signoff extract signoff/pa_driver.toml pa_driver` lists 393 devices: 21 NMOS and 356 PMOS fingers, 14 MIMs and the two resistors, plus one floating net for each resistor body. The extracted capacitance on the main nets is listed below (Magic's netlist of this layout with the strips redrawn for current density, coupling to every other net included). The PMOS fingers beside one another on Metal2 raised the coupling between x3 and vdrv from 22.4 to 42.5 fF.
 
 | Net | Total (fF) | Largest parts |
 |---|---|---|
 | out | 25.4 | x3 12.7, vss 9.1, vdrv 3.5 |
-| x3 | 103.6 | vss 61.1, vdrv 22.4, out 12.7, x2 6.6 |
-| vdrv | 333.3 | vdd 170.3, vss 99.7, drv_off 34.6, x3 22.4 |
-| vfront | 126.9 | vdd 66.2, vss 35.7, drv_off 14.3, x2 7.0 |
+| x3 | 144.5 | vss 81.7, vdrv 42.5, out 12.7, x2 6.5 |
+| vdrv | 371.1 | vdd 193.7, vss 94.7, x3 42.5, drv_off 34.3 |
+| vfront | 142.7 | vdd 75.3, vss 33.2, drv_off 14.2, x2 13.8 |
 
-The block testbench drives pa_driver from the input network with -4 dBm available from 50 ohm and loads it with the output stage, its gate biased at 1.05 V through 1 kohm, and with the core's wiring around the driver, taken from the core's extraction less the driver's own (163 fF on the gate and 1 fF on in, where the estimate before the core was drawn had 40 and 20 fF). It prints the fundamental at the output gate over the last ten carrier cycles of a 50 ns transient. The row asks for at least 0.36 V at every corner. The values below come from `signoff run signoff/pa_driver.toml` in the CI run named in the README, which simulates Magic's netlist of the extracted layout and ends in SIGNOFF PASS with zero DRC errors and an LVS match, and from `signoff sim signoff/pa_driver.toml swing --schematic` at the same five corners on the schematic of the same commit.
+The block testbench drives pa_driver from the input network with -4 dBm available from 50 ohm and loads it with the output stage, its gate biased at 1.05 V through 1 kohm, and with the core's wiring around the driver, taken from the core's extraction less the driver's own (163 fF on the gate and 1 fF on in, where the estimate before the core was drawn had 40 and 20 fF). It prints the fundamental at the output gate over the last ten carrier cycles of a 50 ns transient. The row asks for at least 0.36 V at every corner. The values for Magic's netlist come from `signoff run signoff/pa_driver.toml -j 2` on the layout with the redrawn strips, ahead of its CI run, which simulates Magic's netlist of the extracted layout and ends in SIGNOFF PASS with zero DRC errors and an LVS match. The schematic values come from `signoff sim signoff/pa_driver.toml swing --schematic` at the same five corners in the CI run named in the README, and the schematic has not changed since.
 
 | Corner | Gate fundamental, Magic's netlist (V) | Gate fundamental, schematic (V) |
 |---|---|---|
-| tt | 0.641 | 0.638 |
-| ss_cold | 0.580 | 0.571 |
-| ss_hot | 0.572 | 0.564 |
-| ff_cold | 0.699 | 0.697 |
-| ff_hot | 0.689 | 0.687 |
+| tt | 0.639 | 0.638 |
+| ss_cold | 0.576 | 0.571 |
+| ss_hot | 0.568 | 0.564 |
+| ff_cold | 0.697 | 0.697 |
+| ff_hot | 0.688 | 0.687 |
 
 Magic's netlist reads higher than the schematic at the slow corners because it carries pre_layout=0 on every device, which removes part of the gate overlap capacitance from the card, and Magic does not extract that capacitance back. The overlap bound rows of the amplifier's sign-off put it back.
 
@@ -413,9 +420,9 @@ pa_out sits to the right of Cc with its top edge level with the driver's, so the
 
 ### Output gate
 
-The TopMetal1 sheet over Cc's top plates continues as a band 6 um wide, 1 um below pa_out, from Cc to the right end of the output gate bus (170.8 um). At each end of the gate bus a TopMetal1 riser comes up from the band onto a via stack of 5 by 3.5 um, with 70 vias at each level from Via1 to Via4 and 15 TopVia1, over a Metal1 pad that overlaps the bus. The gate is therefore fed from both ends, as the pa_out drawing assumes. The band is TopMetal1 so that the replica wires cross under it on Metal3 without a via near them.
+The TopMetal1 sheet over Cc's top plates continues as a band 6 um wide, 1 um below pa_out, from Cc to the right end of the output gate bus (170.8 um). At each end of the gate bus a TopMetal1 riser comes up from the band onto a landing of 5 by 3.35 um on the Metal4 of pa_out's gate strap, with 70 Via4 and 15 TopVia1. The strap's own Via3, Via2 and the Via1 row take the current down to the bus. The gate is therefore fed from both ends, as the pa_out drawing assumes. layout/pa_core.py stops if pa_out has no Metal4 strap under a landing. The band is TopMetal1 so that the replica wires cross under it on Metal3 without a via near them.
 
-The gate port is a TopMetal1 stub 3.4 um wide that rises from the band to the top edge between Cc and pa_out, where the interstage inductor connects. The tank's reactive current enters there. With 2.0 nH resonating about 2.1 pF at 2.44 GHz and a gate fundamental of 0.65 V it is about 21 mA peak, about half of it to each end. This is an estimate, not a simulated figure, and the band holds 90 mA.
+The gate port is a TopMetal1 stub 3.4 um wide that rises from the band to the top edge between Cc and pa_out, where the interstage inductor connects. The tank's reactive current enters there. The probed rf run at ff_cold on the merged extraction gives 37.7 mA peak and 17.2 mA rms into the output device's gates, so each end of the band carries 18.8 mA peak against its 90 mA. The 70 Via4 of a landing hold 28 mA and its 15 TopVia1 21 mA.
 
 ### Replica and bias wires
 
@@ -437,10 +444,12 @@ Every strap is sized for the current-density limits quoted under pa_out (SG13G2 
 |---|---|---|---|
 | vdd port (driver, bias and start-up) | 6.27 | 12.6 | rf bench at ff_cold with probes, extraction of pa_out and pa_driver, schematics of the rest |
 | output device channel, through pa_out's vss bus | 16.6 (design 20 at 85 C) | 50.7 | same run |
-| last inverter NMOS of pa_driver | 4.25 | 19.6 | rf bench at ff_hot with probes |
+| output device source terminal, through pa_out's vss bus | 16.9 | 81.3 | probed rf bench at ff_cold on the merged extraction (`make metal1-current`) |
+| last inverter NMOS of pa_driver, larger terminal | 4.28 | 21.0 | same run |
+| middle inverter NMOS of pa_driver, larger terminal | 1.35 (ff_hot) | 8.76 | probed rf benches at ff_hot and ff_cold |
 | pa_bias and pa_startup | 0.21 enabled, 1.13 during kick | 2.05 | transient of the blocks' schematics at ff_cold, with pa_bias and pa_startup on a supply source of their own, bias_on and kick raised together and kick held for 100 ns |
 
-The driver's vdd reaches its headers only through its two n-well tie strips of 1 um Metal1, which are joined on Metal2 at x = 60 and 236 um. The core lays a Metal2 plate over both strips between those joins, with two rows of Via1 along each strip, and feeds the plate from the vdd port. Its vss leaves through the substrate tie strip, also 1 um Metal1, and the core runs a rail under that strip from clear of the front-end passives to the vss spine. The spine rises between Cc and pa_out and ends in a Metal1 to Metal3 riser on the left end of pa_out's vss bus, and a second riser closes the right end. The vss port is labelled on both, at the top edge, so each end of the bus carries half of the output device's current straight to the port.
+The driver's vdd reaches its headers only through its two n-well tie strips of 1 um Metal1, which are joined on Metal2 at x = 60 and 236 um. The core lays a Metal2 plate over both strips between those joins, with two rows of Via1 along each strip, and feeds the plate from the vdd port. Its vss leaves through the substrate tie strip, also 1 um Metal1, and the core runs a rail under that strip from clear of the front-end passives to the vss spine. The vss zones of the driver's middle and last inverters (Metal2 and Metal3 over the tie) drop straight onto the rail's Metal2 and Metal3, where the core draws both levels across the 0.3 um between them. The spine rises between Cc and pa_out and ends in a Metal1 to Metal3 riser on the left end of pa_out's vss bus, and a second riser closes the right end. The vss port is labelled on both, at the top edge, so each end of the bus carries half of the output device's current straight to the port.
 
 | Strap | Layer and width (um) | Vias | Carries, mean / peak (mA) | Limit, metal (mA) | Limit, vias (mA) |
 |---|---|---|---|---|---|
@@ -450,15 +459,15 @@ The driver's vdd reaches its headers only through its two n-well tie strips of 1
 | vdd spine beside pa_bias | Metal3, 3.0 | 30 Via2 onto the rail extension | 0.21 / 2.05 | 6 | 12 |
 | pa_bias vdd rail extension | Metal2, 2.5 | | 0.21 / 2.05 | 5 | |
 | pa_startup vdd rail to pa_bias's | Metal2, 2.4 | | under 0.21 / 2.05 | 4.8 | |
-| vss rail under the driver's substrate tie, x 50 to 373.8 | Metal1, 4.5, and Metal2 to Metal4, 4.2 | 27 patches of 36 Via1, Via2 and Via3, and 153 of each at the spine | 4.25 / 19.6 (last inverter), 6.27 / 12.6 (whole driver) | 29.7 | 14.4 a patch and level |
+| vss rail under the driver's substrate tie, x 50 to 373.8 | Metal1, 4.5, and Metal2 to Metal4, 4.2 | 27 patches of 36 Via1, Via2 and Via3, and 153 of each at the spine | 4.28 / 21.0 (last inverter), 6.27 / 12.6 (whole driver) | 29.7 | 14.4 a patch and level |
 | vss spine, rail to pa_out's vss bus | Metal1 and Metal2, 8.0 | 85 Via1 at pa_bias's rail, 204 Via1 and 204 Via2 in the riser | 6.48 / 14.7 (driver, bias and start-up) | 24 | 82 a level |
 | pa_bias vss rail extension | Metal2, 2.5 | | 0.21 / 2.05 | 5 | 34 |
 | pa_startup vss, down the gap to pa_bias's rail | Metal2, 2.0 | | under 0.21 / 2.05 | 4 | |
-| left vss riser and port, x 365.8 to 375.1 | Metal1 to Metal3, 6.0 high | 204 Via1, 204 Via2 | 8.3 (10 design) / 25.4 from the bus, with the spine's 6.48 / 14.7 | 30 from the bus, 46.5 across the port edge | 82 a level |
-| right vss riser and port, x 525.3 to 531.3 | Metal1 to Metal3, 6.0 high | 120 Via1, 120 Via2 | 8.3 (10 design) / 25.4 | 30 | 48 a level |
-| gate band, Cc to both ends of the gate bus | TopMetal1, 6.0 | 70 of each of Via1 to Via4 and 15 TopVia1 at each end | about 10.5 peak RF to each end (estimate above) | 90 | 28 a level, 21 TopVia1 |
+| left vss riser and port, x 365.8 to 375.1 | Metal1 to Metal3, 6.0 high | 204 Via1, 204 Via2 | 8.5 (10 design) / 40.6 from the bus, with the spine's 6.48 / 14.7 | 30 from the bus, 46.5 across the port edge | 82 a level |
+| right vss riser and port, x 525.3 to 531.3 | Metal1 to Metal3, 6.0 high | 120 Via1, 120 Via2 | 8.5 (10 design) / 40.6 | 30 | 48 a level |
+| gate band, Cc to both ends of the gate bus | TopMetal1, 6.0 | 70 Via4 and 15 TopVia1 at each end | 0 / 18.8 RF to each end | 90 | 28 Via4, 21 TopVia1 |
 
-Every strap holds the peak current, and the sum of the peaks where two paths meet at the left vss port. The driver's own strips are not changed. Beyond the plate, each n-well tie strip still carries about half of its header's current along 1 um of Metal1 to the headers, which the core cannot reach because the driver's supply plates cover them on Metal2.
+Every strap holds its mean current. Every strap also holds the peak of the currents it was sized for, and the sum of the peaks where two paths meet at the left vss port, except the two vss risers. They carry half of the output device's source current, whose peak (40.6 mA at each end) includes the gate-to-source charging current, against 30 mA for the three levels. Beyond the plate, each n-well tie strip carries half of its header's current to the header on the driver's own widened Metal1 (see pa_driver, Ties, and Current density below), because the driver's supply plates cover the headers on Metal2.
 
 ### Ports
 
@@ -491,4 +500,74 @@ The planted fault tests/faults/pa_core_vgb_short.patch stops the vgb wire from p
 
 ### Extraction
 
-`signoff extract signoff/pa_core.toml pa_core` lists 647 devices, 155 thick-oxide NMOS fingers, 41 NMOS and 428 PMOS fingers, 16 MIMs and 7 rppd, with 1456 fF of wiring capacitance. A whole `signoff run signoff/pa_core.toml -j 2` took 1 min 49 s, most of it the bench at five corners. Run alone, DRC of the core takes 12 s, LVS 4 s and the extraction 4 s.
+`signoff extract signoff/pa_core.toml pa_core` lists 647 devices, 155 thick-oxide NMOS fingers, 41 NMOS and 428 PMOS fingers, 16 MIMs and 7 rppd, with 1590 fF of wiring capacitance (1456 fF before the strips were redrawn for current density). A whole `signoff run signoff/pa_core.toml -j 2` took 1 min 49 s, most of it the bench at five corners. Run alone, DRC of the core takes 12 s, LVS 4 s and the extraction 4 s.
+
+## Current density
+
+The metal of the drawn core is held to the limits of the SG13G2 Process Specification, section 2.15, quoted under pa_out. They are electromigration limits for 11 years at 105 C, so each element is judged on its mean current. The peak is listed beside it with its own margin, because pa_out and the core's straps were first sized to hold the peak, and the elements that do not hold it are named below.
+
+### Check
+
+`make metal1-current` runs the check outside CI. It makes the core's GDS and merged extraction if they are out of date, runs the probed rf bench at ff_hot and ff_cold, where the currents are largest, and then `scripts/strip_currents.py check` on build/layout/pa_core.gds. It writes build/metal1/table.md and fails if any element carries a mean current above its limit. The whole target takes about 3 minutes on one core.
+
+The probed bench is the rf bench as `signoff sim signoff/pa.toml rf` renders it at the corner. The script puts a 0 V source in series with each probed terminal of the merged extraction of the core (the drain and source of each signal inverter's NMOS and PMOS in pa_driver, the vdd terminal of both headers, and the gate, drain and source of the output device) and replaces the bench's measurements by its own over the same last 20 carrier cycles. It prints the mean, the peak of the magnitude and the rms of each current in mA. A probe that finds no device or more than one stops the run. The check takes the larger of the two corners for each figure, and a strip takes the larger of its device's drain and source terminal currents.
+
+The geometry comes from the GDS. For each signal inverter of pa_driver and for the output fingers of pa_out (the fingers whose gate contact lies on the gate bus), the check finds every source and drain strip, its contacts on the Activ and the fingers on either side of it. Each contact takes an equal share of the strip's current. The strip is a line of its own width, and each Via1 on it is a 5 ohm path to the level above, which is taken as equipotential. That is the lowest via resistance of section 2.14, and together with the largest sheet resistance of section 2.13 (135 milliohm for Metal1, 103 milliohm above) it crowds the current into the nearest vias the most. Wider Metal1 that the strip runs into is taken as a short. The result is the largest current in any Metal1 cross-section of the strip, the current of a contact and the largest current of a Via1. The narrow stack above the strip (the Metal2 finger with any Metal3 stitched over it) is then taken as one line from those vias to the plate that it joins or to the vias that take it further up, its levels sharing the current in proportion to width over sheet resistance.
+
+The n-well tie strips are lines fed by the source strips of the header rows that run into them, at half of the header's current for each row, and drained by every Via1 on them. Their width is sampled along the line, and each stretch is judged at its own width. Each half of pa_out's gate bus is fed at its gate contacts and drained by the Via1 row of its strap, and the strap by the Via4 of the core's landing. pa_out's vss bus is fed by the source strips that run into it and drained at the vss ports, its levels sharing the current as above.
+
+pa_bias and pa_startup are not computed. Their whole supply current is 0.21 mA when enabled and reaches 1.13 mA (2.05 mA peak) only during the 100 ns kick after each enable, so no element of theirs carries more than 1 mA on the mean, and the kick feed's own track is covered under pa_bias, Ports. The core's straps on Metal2 and above are in the table under pa_core, Supplies.
+
+### Results
+
+The currents are those of the probed runs at ff_hot and ff_cold on the merged extraction of the redrawn core, listed under pa_out, Currents, and pa_core, Supplies. Every peak comes from ff_cold. The figures before the redraw are the same check on the GDS of the previous drawing with the same currents. Widths are in um and currents in mA. The last stage's strips carry 0.61 mA mean (3.0 mA peak) in Metal1 as drawn before, as the estimate of two fingers' whole current suggested.
+
+| Element, Metal1 | Width before / after | Mean / peak before | Margin before, mean / peak | Mean / peak after | Limit after | Margin after, mean / peak |
+|---|---|---|---|---|---|---|
+| pa_driver last inverter NMOS strips | 0.21 / 0.21 | 0.612 / 3.004 | 0.59 / 0.12 | 0.044 / 0.215 | 0.36 | 8.2 / 1.67 |
+| pa_driver last inverter PMOS strips | 0.21 / 0.21 | 0.216 / 1.058 | 1.66 / 0.34 | 0.024 / 0.117 | 0.36 | 15.0 / 3.07 |
+| pa_driver middle inverter NMOS strips | 0.21 / 0.21 | 0.676 / 4.378 | 0.53 / 0.08 | 0.053 / 0.344 | 0.36 | 6.8 / 1.05 |
+| pa_driver middle inverter PMOS strips | 0.21 / 0.21 | 0.225 / 1.474 | 1.60 / 0.24 | 0.020 / 0.130 | 0.36 | 18.1 / 2.77 |
+| pa_driver input inverter NMOS strips | 0.21 / 0.21 | 0.335 / 1.564 | 1.07 / 0.23 | 0.042 / 0.196 | 0.36 | 8.6 / 1.84 |
+| pa_driver input inverter PMOS strips | 0.21 / 0.21 | 0.188 / 0.812 | 1.91 / 0.44 | 0.021 / 0.090 | 0.36 | 17.2 / 3.99 |
+| pa_driver lower n-well tie, xmhdr | 0.94 / 2.80 | 2.139 / 4.634 | 0.44 / 0.20 | 2.139 / 4.634 | 2.80 | 1.31 / 0.60 |
+| pa_driver lower n-well tie, xmhdr2 | 0.94 / 2.46 | 0.947 / 2.554 | 0.99 / 0.37 | 0.947 / 2.554 | 2.46 | 2.60 / 0.96 |
+| pa_driver upper n-well tie, xmhdr | 0.94 / 6.50 | 2.139 / 4.634 | 0.44 / 0.20 | 2.139 / 4.634 | 6.50 | 3.04 / 1.40 |
+| pa_driver upper n-well tie, xmhdr2 | 0.94 / 6.50 | 0.947 / 2.554 | 0.99 / 0.37 | 0.947 / 2.554 | 6.50 | 6.86 / 2.55 |
+| pa_out gate bus, each half | 0.60 / 0.60 | 0.005 / 17.50 | 120 / 0.03 | 0.000 / 0.269 | 0.60 | over 1000 / 2.23 |
+| pa_out source and drain strips | 0.21 / 0.21 | 0.075 / 0.359 | 4.80 / 1.00 | unchanged | 0.36 | 4.80 / 1.00 |
+| pa_out vss bus, Metal1 share | 6.00 / 6.00 | 2.420 / 11.61 | 2.48 / 0.52 | unchanged | 6.00 | 2.48 / 0.52 |
+
+The other elements after the redraw, the worst of each kind:
+
+| Element | Drawn | Mean / peak | Limit | Margin, mean / peak |
+|---|---|---|---|---|
+| Contacts, pa_driver last inverter NMOS | one of 14 on a strip | 0.044 / 0.215 | 0.3 | 6.9 / 1.40 |
+| Via1, pa_driver middle inverter NMOS strips | columns at 0.41 um pitch | 0.053 / 0.346 | 0.4 | 7.5 / 1.16 |
+| Via1, lower n-well tie beside xmhdr | the core's rows and the join | 0.103 / 0.222 | 0.4 | 3.9 / 1.80 |
+| Metal2 and Metal3 fingers, pa_driver last inverter NMOS | 0.21 each | 0.306 / 1.502 each | 0.6 | 1.96 / 0.40 |
+| Metal2 finger, pa_driver last inverter PMOS | 0.21 | 0.295 / 1.443 | 0.6 | 2.03 / 0.42 |
+| Metal2 finger, pa_driver middle inverter PMOS | 0.21 | 0.300 / 1.965 | 0.6 | 2.00 / 0.31 |
+| Metal2 and Metal3 fingers, pa_driver middle inverter NMOS | 0.21 each | 0.233 / 1.509 each | 0.6 | 2.57 / 0.40 |
+| Metal2 and Metal3 fingers, pa_driver input inverter NMOS | 0.21 each | 0.272 / 1.271 each | 0.6 | 2.21 / 0.47 |
+| Metal2 finger, pa_driver input inverter PMOS | 0.21 | 0.272 / 1.173 | 0.6 | 2.21 / 0.51 |
+| Metal2 of pa_out's source strips | 0.38 | 0.167 / 0.802 | 0.76 | 4.56 / 0.95 |
+| Metal4 of pa_out's drain strips | 0.6 | 0.142 / 0.682 | 1.2 | 8.5 / 1.76 |
+| pa_out gate strap, Metal2 to Metal4, each half | 4.05 each | 0.002 / 5.90 each | 8.1 | over 1000 / 1.37 |
+| Via4 of the core's gate landing | 70 at each end | 0.000 / 0.377 | 0.4 | over 1000 / 1.06 |
+| pa_out vss bus, Metal2 and Metal3 shares | 6.00 each | 3.03 / 14.51 each | 12 | 3.97 / 0.83 |
+
+Every element holds its limit on the mean, the tightest being the lower n-well tie beside xmhdr at 1.31. Every Metal1 strip of the driver and both halves of the output gate bus also hold the peak. These elements do not hold the peak: the lower n-well tie strips (0.60 beside xmhdr, 0.96 beside xmhdr2), whose width is bounded by the PMOS below and the header drains above, the Metal2 and Metal3 fingers of the driver's inverters (0.31 to 0.51), whose width is bounded by the strip pitch of 0.51 um, pa_out's source strips on Metal2 (0.95) and pa_out's vss bus and the core's vss risers (Metal1 share 0.52, and 40.6 mA from the bus against 30 mA for the risers), which carry the peak of the output device's source terminal, the channel current and the gate-to-source charging current together.
+
+### Redrawn for current density
+
+| Block | Change | Reason |
+|---|---|---|
+| pa_driver | a Via1 column along every strip of the three signal inverters, Metal2 fingers (and Metal3 over the NMOS) to a drain plate between the rows, an NMOS vss zone over the substrate tie and the supply plate above the PMOS | the NMOS strips carried their fingers' current to the substrate tie, or to Via1 in their top 2 um only, in 0.21 um of Metal1 |
+| pa_driver | both n-well tie strips widened in Metal1 over the headers and 16 um into the core's via rows | each carried half of its header's current past the core's plate in 1 um of Metal1 |
+| pa_driver | x2 to xrf2 on Metal4 | the Metal2 riser crossed the middle inverter's NMOS fingers |
+| pa_out | a Metal2 to Metal4 strap under each output half of the gate bus, one Via1 between each pair of gate contacts | each end of the 0.6 um bus carried half of the gate's RF current |
+| pa_core | the gate landing on the strap's Metal4 (Via4 and TopVia1 only) | the Metal1 to Metal4 stack of the old landing would have overlapped the strap's vias |
+| pa_core | Metal2 and Metal3 from the vss rail to the driver's NMOS vss zones | the zones' current reaches the rail without running along the substrate tie's Metal1 |
+
+The sizes in the schematics are unchanged. After the redraw `signoff run` ends in SIGNOFF PASS with zero DRC errors and an LVS match for signoff/pa_driver.toml, signoff/pa_out.toml (its planted fault still caught) and signoff/pa_core.toml (its planted fault still caught). On the merged extraction at tt the rf bench gives 9.597 dBm, 49.36% and 24.55 mW, against 9.61 dBm, 49.6% and 24.5 mW before (see the simulation reference of the drawn core, Merged against Magic's netlist). The overlap bound (`signoff sim signoff/pa.toml overlap_bound --corner tt,ss_hot` on the same netlist) gives 9.31 dBm, 45.0% and 25.76 mW at tt and 7.75 dBm and 38.1% at ss_hot, against 9.35 dBm, 45.4%, 25.7 mW, 7.83 dBm and 38.7% before, so the project's targets on the bound (7.0 dBm, 35% and 27 mW) still hold at those corners. The other corners and the crossings were not rerun.
