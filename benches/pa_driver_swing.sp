@@ -27,10 +27,10 @@ rsrc src rfin 50
 rload rfout 0 50
 
 * wiring around the driver in the drawn core, from the core's extraction less the driver's own:
-* 188 fF on the gate, which holds pa_out's gate bus and the band from cc to both of its ends,
-* and 6 fF on in
+* 193 fF on the gate, which holds pa_out's gate bus and the band from cc to both of its ends,
+* and 1 fF on in
 xwin in 0 cparasitic c=1f
-xwgate gate 0 cparasitic c=163f
+xwgate gate 0 cparasitic c=193f
 
 * the driver and its load, with the bias blocks joined as in pa_core
 xmatch rfin in gate drain rfout vdd_pa 0 pa_match

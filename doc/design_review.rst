@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of ginger-burst was reviewed before any circuit was designed, and a second set of cases (C1 and C2) was raised later against the same plan. Each row below is a fault that was shown with a concrete failing case, the fix taken in the design, and the bench or test that now covers it. Rows D1 to D4 are faults that only simulations of the whole amplifier showed. Their notes are in doc/failures. Rows S1 to S4 come from a review of the design as built on the schematic, rows R1 to R5 from a review of the plan for the drawn core, and rows F1 to F4 from a review of the resonated output gate. Row D5 is the miss on the overlap bound that led to it, and row D6 a bench that the assembled core broke.
+The plan of ginger-burst was reviewed before any circuit was designed, and a second set of cases (C1 and C2) was raised later against the same plan. Each row below is a fault that was shown with a concrete failing case, the fix taken in the design, and the bench or test that now covers it. Rows D1 to D4 are faults that only simulations of the whole amplifier showed. Their notes are in doc/failures. Rows S1 to S4 come from a review of the design as built on the schematic, rows R1 to R5 from a review of the plan for the drawn core, rows F1 to F4 from a review of the resonated output gate, and rows H1 to H5 from a review of the plans for the harmonics at the load and for output power control. Row D5 is the miss on the overlap bound that led to it, and row D6 a bench that the assembled core broke.
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +130,8 @@ The plan of ginger-burst was reviewed before any circuit was designed, and a sec
    * - R5
      - The drain and source metal of pa_out was budgeted at 15 mA mean, below the 14.7 to 19 mA that the stage draws, and no check covers current density.
      - moderate
-     - Drain and source metal sized for 20 mA mean and the 50.7 mA peak at ff_cold, against the current densities of the SG13G2 process specification (section 2.15).
-     - the current table of the layout reference, from rf runs at ff_cold, tt and ss_hot with a drain current probe
+     - Drain and source metal sized for 20 mA mean and the 50.7 mA peak at ff_cold, against the current densities of the SG13G2 process specification (section 2.15). A later check with a probe on every terminal found the source peak at 77.6 mA, because the source also carries the gate's charging current, so pa_out's vss bus and the core's vss risers were widened and given Metal4. Every element of the core holds its peak except the Metal2 and Metal3 fingers of the driver's inverters, which stay in signoff/pending.
+     - `make metal1-current` (scripts/strip_currents.py, outside CI) from probed rf runs at ff_hot and ff_cold on the merged extraction, and the current-density section of the layout reference
    * - D5
      - On the overlap bound (the extraction with the cards' gate overlap put back) the amplifier gave 5.77 dBm and 24.2% at the crossing ss_bcs_hot and 6.10 dBm at ss_hot, because the slow corners were drive-limited and every femtofarad on the output gate cost power there.
      - serious
@@ -162,3 +162,28 @@ The plan of ginger-burst was reviewed before any circuit was designed, and a sec
      - minor
      - The shrink was sized with both DC figures and the bound at ss_hot and at the crossing ss_bcs_hot side by side (table in the RF path reference, Interstage network).
      - rf at tt (dc_power), overlap_bound at tt and ss_hot
+   * - H1
+     - Power levels set by conducting width alone at full drive: the stage is limited by its on-resistance at every corner, so half the width moves P_out by only 0.9 to 1.6 dB, and no width ratio keeps the first step within a 4 dB window over the corners.
+     - fatal
+     - Each level below full power removes both width and its drive, so it is current-limited at every corner. Not built yet: output power control is listed in signoff/pending.
+     - not built yet (the model's four-level table at every corner, then rf at each level and corner)
+   * - H2
+     - A second-harmonic trap alone leaves the drain near a parallel resonance between 2.75 and 3.3 f0, and the low-pass section alone gives about 5 dB at 3f0, so H3 would stay near -20 dBc and the larger third-harmonic drain voltage adds to the stress.
+     - serious
+     - A third-harmonic trap after the series inductor, both traps sized for the MIM corners. A 1.8 nH second-harmonic trap still left the drain resonant near 3f0 (doc/failures/drain-third-harmonic-resonance.md), so it is 2.5 nH with a 0.68 pF drain MIM.
+     - rf at every corner (second_harmonic, third_harmonic), the network deck's drain impedance at 2f0 and 3f0 at every corner (model bench), the datasheet's rf points into 2:1 at eight phases
+   * - H3
+     - The network's loss against the margins left: drain efficiency on the bound at ss_bcs_hot and ss_hot, and P_out into 2:1 at ss_hot, each had less margin than the plan's loss estimates.
+     - serious
+     - The shunt arm is the device, the feed, the drain MIM and the second-harmonic trap, with the series inductor toward the load, and the feed stays at 4.6 nH. The loss is checked by simulation against all three margins.
+     - overlap_bound at every corner in CI and at every crossing in the crossings record, the datasheet's rf points into 2:1
+   * - H4
+     - Slices switched at their sources with a shared gate conduct whenever the gate is high and the drain low, so an off slice's floating source bus is a switched capacitance on the drain.
+     - serious
+     - A slice is off only with its gate low. Not built yet: output power control is listed in signoff/pending.
+     - not built yet (rf and stress at each level and corner)
+   * - H5
+     - Slicing 140 fingers 1 : 1 : 2 : 4 needs fractional fingers, and slices placed about the replica need an even count in each half with boundaries on drain strips.
+     - serious
+     - Slice widths from the model's table in even finger groups per half. Not built yet: output power control is listed in signoff/pending.
+     - not built yet (LVS and DRC of pa_out, every row on the new extraction, overlap_bound)

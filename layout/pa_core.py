@@ -434,11 +434,12 @@ def build(out):
     startup_wiring(draw, bias, startup)
     front_end_ports(draw, driver)
 
-    # drain port on the plate
+    # drain port, from the plate across the top of the vss bus to the edge
     plate = output.port("drain", 6).bbox
     middle = (plate[0] + plate[2]) / 2
-    draw.metal(6, middle - 2.0, plate[3] - 3.0, middle + 2.0, plate[3])
-    draw.label("drain", 6, middle, plate[3] - 1.0)
+    edge = output.bbox[3]
+    draw.metal(6, middle - 2.0, plate[3] - 3.0, middle + 2.0, edge)
+    draw.label("drain", 6, middle, edge - 1.0)
 
     # vss spine and risers
     rail = driver_vss(draw, driver, spine_x[1])
@@ -452,6 +453,16 @@ def build(out):
     for level in (1, 2):
         draw.vias(level, spine[0], bus[1], spine[2], bus[3])
         draw.vias(level, far[2] + 0.3, far[1], far[2] + RISER, far[3])
+
+    # both risers carry the bus's metal4 as well
+    upper = [output.inside(4, (x, bus[1], x + 0.5, bus[3])) for x in (bus[0], far[2] - 0.5)]
+    if None in upper:
+        raise SystemExit(f"{output.path}: no Metal4 on the vss bus at its ends")
+    left_m4, right_m4 = upper
+    draw.metal(4, spine[0], left_m4[1], bus[0] + 1.0, left_m4[3])
+    draw.metal(4, far[2] - 1.0, right_m4[1], far[2] + RISER, right_m4[3])
+    draw.vias(3, spine[0], left_m4[1], spine[2], left_m4[3])
+    draw.vias(3, far[2] + 0.3, right_m4[1], far[2] + RISER, right_m4[3])
     draw.label("vss", 3, (spine[0] + spine[2]) / 2, bus[3] - 0.5)
     draw.label("vss", 3, far[2] + RISER / 2, far[3] - 0.5)
 

@@ -63,6 +63,7 @@ VIA_COLUMN_SPACE = 0.22
 # widened n-well tie metal1 where the ties carry vdd to the headers, clear of the
 # pmos strips below and the header drains above
 TIE_LOW_TOP = 18.2
+TIE_STRAP_TOP = 23.0
 TIE_HIGH = (30.8, 37.3)
 TIE_OVERLAP = 16.0
 
@@ -373,12 +374,33 @@ def build(out):
     block.box(METAL[2], 0.6, enable_drain[1], 1.6, header_channel[1])
     block.vias(1, 0.6, header_channel[0], 1.6, header_channel[1])
 
-    # supply plates from the inverter sources and header drains up to the bus
+    # supply plates from the inverter sources and header drains up to the bus, cut back over
+    # the lower tie strip beside each header, where vdd takes its place
     front_plate = (stage1[2][0], front_supply, stage2[2][2], Y_BUS[1])
     drv_plate = (drv_rows[0].x0 - 0.1, stage3[1].y1 + COMB_GAP, drv_rows[0].x1 + 0.1, Y_BUS[1])
-    for plate in (front_plate, drv_plate):
-        block.box(METAL[2], *plate)
+    plate_bottom = TIE_LOW_TOP + 0.25
+    notches = ((front_plate, 24.0 - 0.3, stage2[2][0]), (drv_plate, drv_plate[0], stage3[2][0]))
+    for plate, x0, x1 in notches:
+        block.box(METAL[2], plate[0], plate_bottom, plate[2], plate[3])
+        for lower in ((plate[0], x0), (x1, plate[2])):
+            if lower[1] > lower[0]:
+                block.box(METAL[2], lower[0], plate[1], lower[1], plate_bottom)
         block.stack(2, 6, plate[0], Y_BUS[0], plate[2], Y_BUS[1])
+
+    # vdd straps on metal2 and metal3 over the lower tie strip beside each header, with via1
+    # along the tie, so that the tie's metal1 carries only the current between two vias.
+    # The header's half current otherwise runs along the tie from the core's last via
+    straps = ((24.0, stage2[2][0] - 0.3, stage2[1].y1 + COMB_GAP, None),
+              (237.8, stage3[2][0] - 0.3, stage3[1].y1 + COMB_GAP, 236.0))
+    # the strap keeps the 0.6 um that the wide plate above asks for over a long run
+    strap_top = plate_bottom - 0.6
+    for x0, x1, y0, join in straps:
+        block.box(METAL[2], x0, y0, x1, strap_top)
+        block.vias(1, x0, y0, x1, strap_top)
+        block.box(METAL[3], join or x0, y0, x1, TIE_STRAP_TOP)
+        block.vias(2, x0, y0, x1, strap_top)
+        if join:
+            block.vias(2, join, Y_NTAP_LOW + 0.03, join + 1.5, TIE_STRAP_TOP)
 
     # decoupling, bottom plates to vss through the strap between the two arrays
     front_mim = mim_array(block, kit, DECAP_SIDE, *DECAP_FRONT, 1.0, Y_MIM)

@@ -18,6 +18,7 @@ PITCH = 0.98
 GATE = 0.6
 STRIP = 0.21
 UPPER = 0.38
+SOURCE_M2 = 0.5
 DRAIN_M4 = 0.6
 VIA_SIZE = 0.19
 
@@ -39,10 +40,13 @@ GATE_STRAP = (-4.4, -0.35)
 
 # source and drain side, above the fingers
 DRAIN_START = 0.3
-VSS_BUS = (5.3, 11.3)
+VSS_BUS = (5.3, 15.3)
 TAP = (6.0, 7.0)
 DRAIN_TOP = 6.4
 DRAIN_PLATE = (5.0, 11.3)
+
+# the vss bus takes metal4 above the drain strips' metal4, which ends at DRAIN_TOP
+VSS_M4_BOTTOM = 6.65
 
 
 def island_length(fingers):
@@ -142,7 +146,9 @@ def build(out):
         if net == "vss":
             box(top, METAL[1], x - half, 0, x + half, VSS_BUS[0])
             via_column(top, 1, x, 0, FINGER)
-            box(top, METAL[2], x - UPPER / 2, 0, x + UPPER / 2, VSS_BUS[0])
+            # the outer strips serve only the dummies and stay narrow beside the core's spine
+            width = SOURCE_M2 if strips[0][0] < x < strips[-1][0] else UPPER
+            box(top, METAL[2], x - width / 2, 0, x + width / 2, VSS_BUS[0])
         elif net == "drain":
             box(top, METAL[1], x - half, 0, x + half, FINGER)
             for level in (1, 2, 3):
@@ -214,12 +220,16 @@ def build(out):
     box(top, METAL[1], rb_x - 0.43, contact_bottom, rb_x - 0.13, GATE_BUS[0])
     box(top, METAL[1], rb_x + 3.73, BRIDGE[1] - 0.01, rb_x + 4.03, contact_top)
 
-    # vss bus over the tap row
+    # vss bus over the tap row. Each end carries half of the output source current, whose
+    # peak holds the gate-to-source charging current as well, so the bus is 10 um high and
+    # stacks metal4 where the drain strips have ended
     for level in (1, 2, 3):
         box(top, METAL[level], left, VSS_BUS[0], right, VSS_BUS[1])
+    box(top, METAL[4], left, VSS_M4_BOTTOM, right, VSS_BUS[1])
+    rows = [VSS_BUS[0] + 0.8 + 1.2 * index for index in range(8)]
     for level in (1, 2):
-        via_rows(top, VIA[level], VIA_SIZE, 0.96, left + 0.4, right - 0.4,
-                 [VSS_BUS[0] + 0.8, (VSS_BUS[0] + VSS_BUS[1]) / 2, VSS_BUS[1] - 0.8])
+        via_rows(top, VIA[level], VIA_SIZE, 0.96, left + 0.4, right - 0.4, rows)
+    via_rows(top, VIA[3], VIA_SIZE, 0.96, left + 0.4, right - 0.4, [y for y in rows if y > VSS_M4_BOTTOM + 0.1])
 
     # drain plate on TopMetal1, far above the vss bus
     box(top, METAL[6], left, DRAIN_PLATE[0], right, DRAIN_PLATE[1])

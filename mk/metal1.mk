@@ -4,7 +4,7 @@ METAL1 := $(BUILD)/metal1
 METAL1_CORNERS := ff_hot ff_cold
 
 # outside ci: the rf bench at both fast corners with the device currents probed, then every
-# strip of the drawn core against the kit's current density limits. Fails on a mean over the limit
+# strip of the drawn core against the kit's current density limits. Fails on a peak over the limit
 metal1-current: $(BUILD)/layout/pa_core.gds $(MERGED) scripts/strip_currents.py | $(VENV_READY)
 	mkdir -p $(METAL1)
 	for corner in $(METAL1_CORNERS); do \

@@ -605,7 +605,7 @@ def worst_currents(paths):
 
 
 def judge(elements, currents):
-    """Rows of the table, worst element of each name and kind first, and whether every mean holds."""
+    """Rows of the table, the element of each name and kind with the smallest peak margin."""
     rows = {}
     for element in elements:
         probe = element.probe
@@ -635,20 +635,32 @@ def table(rows):
     return "\n".join(lines)
 
 
+def over_at_peak(rows):
+    """Rows whose peak current exceeds the limit. Any of them fails the check."""
+    if not rows:
+        raise CheckError("no element to judge")
+    return [row for row in rows if row["peak"] > row["limit"]]
+
+
 def check(args):
     currents = worst_currents(args.currents)
     layout = Layout(args.gds, args.top)
     rows = judge(core_elements(layout), currents)
     print(table(rows))
-    missed = [row for row in rows if row["mean"] > row["limit"]]
-    peaks = [row for row in rows if row["peak"] > row["limit"]]
-    worst = min(row["limit"] / row["mean"] for row in rows if row["mean"] > 0)
-    print(f"worst_mean_margin = {worst:.4f}")
-    print(f"elements_over_on_mean = {len(missed)}")
-    print(f"elements_over_at_peak = {len(peaks)}")
-    for row in missed:
-        print(f"over the kit's limit on the mean: {row['name']} ({row['kind']})", file=sys.stderr)
-    return 1 if missed else 0
+    over = over_at_peak(rows)
+
+    # the mean margins are printed for information only
+    mean_margin = min(row["limit"] / row["mean"] for row in rows if row["mean"] > 0)
+    peak_margin = min(row["limit"] / row["peak"] for row in rows if row["peak"] > 0)
+    print(f"worst_mean_margin = {mean_margin:.4f}")
+    print(f"worst_peak_margin = {peak_margin:.4f}")
+    print(f"elements_over_on_mean = {sum(1 for row in rows if row['mean'] > row['limit'])}")
+    print(f"elements_over_at_peak = {len(over)}")
+    for row in over:
+        kind = {"metal": f"Metal{row['level']}", "contact": "contact", "via": f"Via{row['level']}"}[row["kind"]]
+        print(f"over the kit's limit at the peak: {row['name']}, {kind}, {row['peak']:.3f} mA against "
+              f"{row['limit']:.2f} mA", file=sys.stderr)
+    return 1 if over else 0
 
 
 # probed rf run

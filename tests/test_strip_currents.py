@@ -100,10 +100,65 @@ def test_worst_strip_is_picked_in_either_order(tmp_path, one_end):
 def test_twice_the_current_breaks_the_limit(tmp_path):
     layout = device_gds(tmp_path / "one.gds", [(0, 4.9), (1, 4.9)])
     elements = sc.strip_elements(layout, "dev", "m3n")
-    for mean, over in ((0.3, False), (0.6, True)):
-        rows = sc.judge(elements, {"m3n_mean": (mean, "tt"), "m3n_peak": (mean, "tt")})
-        metal = [row for row in rows if row["kind"] == "metal"][0]
-        assert bool(metal["mean"] > metal["limit"]) is over
+    for peak, over in ((0.3, False), (0.6, True)):
+        rows = sc.judge(elements, {"m3n_mean": (0.1, "tt"), "m3n_peak": (peak, "tt")})
+        metal = [row for row in rows if row["kind"] == "metal"]
+        assert (metal[0] in sc.over_at_peak(rows)) is over
+
+
+def test_peak_over_the_limit_fails_though_the_mean_holds(tmp_path):
+    layout = device_gds(tmp_path / "one.gds", [(0, 4.9), (1, 4.9)])
+    rows = sc.judge(sc.strip_elements(layout, "dev", "m3n"), {"m3n_mean": (0.2, "ff_hot"), "m3n_peak": (0.5, "ff_cold")})
+    assert all(row["mean"] <= row["limit"] for row in rows)
+    over = sc.over_at_peak(rows)
+    assert {(row["kind"], row["level"]) for row in over} == {("metal", 1), ("via", 1)}
+
+
+@pytest.mark.parametrize("order", [(0.3, 0.9), (0.9, 0.3)])
+def test_worst_element_of_a_name_is_kept_in_either_order(order):
+    elements = [sc.Element("strap", "metal", 0.21, fraction, "m3n", level=2) for fraction in order]
+    rows = sc.judge(elements, {"m3n_mean": (0.5, "ff_hot"), "m3n_peak": (1.0, "ff_cold")})
+    assert len(rows) == 1
+    assert rows[0]["peak"] == pytest.approx(0.9)
+    assert rows[0]["mean"] == pytest.approx(0.45)
+    assert sc.over_at_peak(rows) == rows
+
+
+def test_nothing_to_judge_fails():
+    with pytest.raises(sc.CheckError, match="no element"):
+        sc.over_at_peak([])
+
+
+def currents_file(path, mean, peak):
+    lines = ["corner = ff_cold"]
+    for probe in sc.PROBES:
+        values = {"mean": mean, "peak": peak, "rms": peak / 2} if probe == "m3n_d" else \
+            {"mean": 0.01, "peak": 0.02, "rms": 0.01}
+        lines += [f"{probe}_{statistic} = {value}" for statistic, value in values.items()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("peak, status", [(0.3, 0), (0.5, 1)])
+def test_check_exits_on_a_peak_over_the_limit(tmp_path, monkeypatch, capsys, peak, status):
+    device_gds(tmp_path / "one.gds", [(0, 4.9), (1, 4.9)])
+    monkeypatch.setattr(sc, "core_elements", lambda layout: sc.strip_elements(layout, "dev", "m3n"))
+    currents = currents_file(tmp_path / "currents.txt", 0.2, peak)
+    assert sc.main(["check", str(tmp_path / "one.gds"), "--top", "top", "--currents", str(currents)]) == status
+    out, err = capsys.readouterr()
+    assert "elements_over_on_mean = 0" in out
+    assert "worst_mean_margin = 1.8000" in out
+    if status:
+        assert "over the kit's limit at the peak: dev, Metal1, 0.500 mA against 0.36 mA" in err
+    else:
+        assert err == ""
+
+
+def test_check_without_its_currents_fails(tmp_path, capsys):
+    device_gds(tmp_path / "one.gds", [(0, 4.9), (1, 4.9)])
+    status = sc.main(["check", str(tmp_path / "one.gds"), "--top", "top", "--currents", str(tmp_path / "none.txt")])
+    assert status == 2
+    assert "missing" in capsys.readouterr().err
 
 
 def test_missing_via_layer_fails(tmp_path):

@@ -94,7 +94,7 @@ At 85 uA a finger the replica needs vgb = 1.10 V at ss_cold and ss_hot, so a dio
 
 ## Servo stability
 
-The load steps of cases c and d show one excursion of vgb, which the servo brings back without ringing. The load on the gate stays, and vgb ends 1.5 to 2.0 mV above its value before the step. Only the printed figures below were read, and no waveform of this bench was plotted.
+The load steps of cases c and d show one excursion of vgb, which the servo brings back without ringing. The load on the gate stays, and vgb ends 1.5 to 2.0 mV above its value before the step. The table gives the bench's printed figures, and the waveform at three corners is plotted below.
 
 | Corner | step_peak_mv | step_final_mv | step_settle_ns | kick_peak_mv | kick_final_mv | kick_settle_ns |
 |---|---|---|---|---|---|---|
@@ -105,6 +105,14 @@ The load steps of cases c and d show one excursion of vgb, which the servo bring
 | ff_hot | 2.23 | 1.76 | 57.0 | 1.76 | 1.76 | 33.1 |
 
 With kick high the kick replica adds ten times the replica's transconductance to the loop, and vgb reaches its final value without an excursion past it.
+
+### Load step waveform
+
+![vgb after the load step at tt, ss_hot and ff_cold](plots/servo_step.png)
+
+`make servo-step` (scripts/plot_servo.py) runs case c of the startup testbench through signoff's corner deck at tt, ss_hot and ff_cold, writes vgb to a file and reads the step response from the waveform. Overshoot is the largest excursion of vgb beyond its final value (the mean over the last 100 ns), in mV and in percent of the final change. Settling uses the band of step_settle_ns, 10% of the largest excursion, because a 1 mV band is half of the final change and vgb would enter it before its peak. The script fails, naming the corner, when a run stops, when vgb leaves the band or still drifts in the last 200 ns of the run, or when its reading differs from the testbench's own step figures.
+
+SERVO_TEXT_AND_TABLE
 
 ## Whole amplifier
 

@@ -54,7 +54,16 @@ The rf bench at tt was run once on Magic's netlist of the whole core and once on
 | Magic, one device a finger (647 devices) | 9.5930 | 49.278 | 24.567 | 356 |
 | merged (69 devices) | 9.5968 | 49.362 | 24.554 | 36 |
 
-They agree within 0.004 dB and 0.013 mW, inside the 0.05 dB and 0.2 mW that the merge is held to. Before the redraw the same comparison gave 9.6107 and 9.6118 dBm and 24.491 and 24.479 mW (384 and 40 s), and on the design before the output gate was resonated, with only pa_out and pa_driver drawn, 9.3147 and 9.3157 dBm and 29.211 and 29.199 mW (296 and 32 s).
+They agree within 0.004 dB and 0.013 mW, inside the 0.05 dB and 0.2 mW that the merge is held to.
+
+The driver changed again when its lower n-well tie strips were strapped for the peak current, with pa_out's vss bus raised to 10 um and the low-pass output network in pa_match. The comparison was repeated once at tt on that layout, with `signoff sim` on the same kind of copy of signoff/pa.toml and `signoff sim signoff/pa.toml rf --corner tt --samples 0`, both outside CI.
+
+| Netlist | P_out (dBm) | drain efficiency (%) | DC power (mW) | run time (s) |
+|---|---|---|---|---|
+| Magic, one device a finger (647 devices) | 9.3321 | 46.211 | 24.345 | 480 |
+| merged (69 devices) | 9.3351 | 46.256 | 24.338 | 42 |
+
+They agree within 0.003 dB and 0.007 mW. The merged run shared the machine with two other benches. Before the redraw the same comparison gave 9.6107 and 9.6118 dBm and 24.491 and 24.479 mW (384 and 40 s), and on the design before the output gate was resonated, with only pa_out and pa_driver drawn, 9.3147 and 9.3157 dBm and 29.211 and 29.199 mW (296 and 32 s).
 
 ## Gate overlap after extraction
 

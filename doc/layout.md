@@ -4,7 +4,7 @@ The core is drawn as four blocks and one assembly. layout/ holds one gdstk scrip
 
 ## pa_out
 
-pa_out is one row of 153 fingers of 5 um at L = 0.6 um, 152.7 um long and 16.5 um high, made by `make gds-pa_out` into build/layout/pa_out.gds. The gate wiring, Rb and the replica drains lie below the row. The source and drain are collected above it, the vss bus on Metal1 to Metal3 over a substrate tie row and the drain on a TopMetal1 plate over the vss bus. Drain and gate therefore meet only at the fingers themselves.
+pa_out is one row of 153 fingers of 5 um at L = 0.6 um, 152.7 um long and 20.5 um high, made by `make gds-pa_out` into build/layout/pa_out.gds. The gate wiring, Rb and the replica drains lie below the row. The source and drain are collected above it, the vss bus on Metal1 to Metal4 over a substrate tie row and the drain on a TopMetal1 plate over the vss bus. Drain and gate therefore meet only at the fingers themselves.
 
 ### Finger order
 
@@ -36,29 +36,32 @@ One ptap1 of 152.2 um by 1 um runs along the top of the row, 1 um from the finge
 
 ### Source and drain metal
 
-Each strip serves at most two output fingers. Its current is the device's drain or source terminal current over 140 fingers, times two. The source terminal carries the channel current and the gate-to-source charging current together, so its peak is well above that of the drain (see Currents below). The current density limits are those of the SG13G2 Process Specification, section 2.15, Maximum Current Densities, for 11 years at 105 C. They are 1 mA/um for Metal1 wider than 0.36 um (0.36 mA for 0.16 to 0.36 um), 2 mA/um for Metal2 to Metal5 wider than 0.3 um (0.6 mA for 0.2 to 0.3 um), 15 mA/um for TopMetal1, 0.3 mA a contact, 0.4 mA a via from Via1 to Via4, and 1.4 mA a TopVia1. They are electromigration limits, so they bound the mean current. The peak is listed beside it because the drawing was first sized to hold the peak as well.
+Each strip serves at most two output fingers. Its current is the device's drain or source terminal current over 140 fingers, times two. The source terminal carries the channel current and the gate-to-source charging current together, so its peak is well above that of the drain (see Currents below). The current density limits are those of the SG13G2 Process Specification, section 2.15, Maximum Current Densities, for 11 years at 105 C. They are 1 mA/um for Metal1 wider than 0.36 um (0.36 mA for 0.16 to 0.36 um), 2 mA/um for Metal2 to Metal5 wider than 0.3 um (0.6 mA for 0.2 to 0.3 um), 15 mA/um for TopMetal1, 0.3 mA a contact, 0.4 mA a via from Via1 to Via4, and 1.4 mA a TopVia1. Every metal element, contact and via of the drawn core is sized for the peak current of the probed rf run at the worst corner, not only for the mean.
 
 The strips, their contacts and Via1 are computed along each strip by the current density check (see Current density below). The other elements are listed here, from the probed rf run at ff_cold on the core's merged extraction.
 
 | Element | Drawn | Carries, mean / peak (mA) | Limit (mA) |
 |---|---|---|---|
-| Drain strip, Metal4 | 0.6 um, to 1.4 um past the fingers | 0.24 / 0.65 | 1.2 |
-| Drain strip, Via4 and TopVia1 | 3 and 1 at the strip's top end | 0.24 / 0.65 | 1.2 and 1.4 |
-| Drain plate, TopMetal1 | 6.3 um by 152.2 um, drain port at its centre | 8.5 / 22.6 each side | 94 |
-| vss bus, Metal1 to Metal3 | 6 um by 152.2 um, vss port at both ends | 8.5 / 40.6 each end | 30 (Metal1 share 6) |
+| Drain strip, Metal4 | 0.6 um, to 1.4 um past the fingers | 0.14 / 0.65 | 1.2 |
+| Drain strip, Via4 and TopVia1 | 3 and 1 at the strip's top end | 0.24 / 0.60 | 1.2 and 1.4 |
+| Drain plate, TopMetal1 | 6.3 um by 152.2 um, drain port at its centre | 8.5 / 21.1 each side | 94 |
+| vss bus, Metal1 to Metal3 | 10 um by 152.2 um, vss port at both ends | 8.5 / 38.8 each end | Metal1 share 10 |
+| vss bus, Metal4 | 8.65 um by 152.2 um, from y = 6.65 um | same | |
 
-The vss bus holds the mean, 8.5 mA at each end, and the 20 mA design mean (10 mA at each end). It does not hold the peak of the source current. The three levels share the current in proportion to width over sheet resistance (110 milliohm for Metal1 and 88 milliohm for Metal2 to Metal5, SG13G2 Process Specification, section 2.13), so Metal1 takes 29% of it, 2.4 mA mean and 11.6 mA peak against its 6 mA. The bus holds its currents only when the level above ties vss at both ends.
+The levels of the vss bus share its current in proportion to width over sheet resistance (110 milliohm for Metal1 and 88 milliohm for Metal2 to Metal5, SG13G2 Process Specification, section 2.13). Metal1 has the lowest limit for its share, so it sets the size of the bus. Metal1 takes 22% of the current, 1.86 mA mean and 8.47 mA peak against its 10 mA, and Metal2 to Metal4 carry 10.6, 10.6 and 9.2 mA peak against 20, 20 and 17.3 mA. Metal4 starts 0.25 um above the top of the drain strips' Metal4, so it lies under the drain plate but clear of the drain risers. The bus holds its currents only when the levels above tie vss at both ends, which the core's risers do.
 
-The drain strips are kept at 0.21 um on Metal2 and Metal3 and the source strips end at Metal2, because the coupling between the stacked drain and source strips is the largest part of the drain capacitance. The drain plate sits over the vss bus, and only 1.1 um of each Metal4 strip crosses it.
+The drain strips are kept at 0.21 um on Metal2 and Metal3 and the source strips end at Metal2, because the coupling between the stacked drain and source strips is the largest part of the drain capacitance. The Metal2 of each source strip is 0.5 um wide, which holds the 0.77 mA peak that it carries into the bus. The two outer source strips serve only the dummies and stay at 0.38 um, clear of the core's vss spine. The drain plate sits over the vss bus, and only 1.1 um of each Metal4 strip crosses it.
 
 ### Currents
 
-The currents that the metal must carry. The probed runs are copies of the rf bench with a 0 V source in series with each probed device terminal of the core's merged extraction, over the same last 20 carrier cycles (`make metal1-current`, see Current density below). The earlier runs on the schematics probed the drain alone.
+The currents that the metal must carry. The probed runs are copies of the rf bench with a 0 V source in series with each probed device terminal of the core's merged extraction, over the same last 20 carrier cycles (`make metal1-current`, see Current density below). The first two rows come from the redrawn core with the low-pass output network and its second and third harmonic traps. The next two are the same runs on the previous drawing with the previous output network, and the earlier runs on the schematics probed the drain alone.
 
 | Case | Drain, mean / peak (mA) | Source, mean / peak (mA) | Gate, peak / rms (mA) | Source |
 |---|---|---|---|---|
 | Design requirement, 85 C | 20 | 20 | | budget of the drawn core |
-| rf, ff_cold | 16.95 / 45.3 | 16.94 / 81.3 | 37.7 / 17.2 | probed rf bench, merged extraction of the drawn core |
+| rf, ff_cold | 17.04 / 42.2 | 17.04 / 77.6 | 38.2 / 17.6 | probed rf bench, merged extraction of the redrawn core |
+| rf, ff_hot | 15.01 / 35.2 | 15.00 / 59.3 | 34.4 / 16.5 | same |
+| rf, ff_cold | 16.95 / 45.3 | 16.94 / 81.3 | 37.7 / 17.2 | probed rf bench, merged extraction of the previous drawing and output network |
 | rf, ff_hot | 15.05 / 34.9 | 15.03 / 62.5 | 34.0 / 16.0 | same |
 | rf, ff_cold | 16.6 / 50.7 | | | rf bench on the schematic, drain current probe |
 | rf, tt | 14.9 / 38.2 | | | same |
@@ -72,8 +75,10 @@ The mean channel current agrees with the supply current of vdd_pa within 0.5% in
 
 | Net | Total (fF) | To vss (fF) | Drain to gate (fF) |
 |---|---|---|---|
-| drain | 166.9 | 126.7 | 39.7 |
-| gate | 172.5 | 132.0 | 39.7 |
+| drain | 188.9 | 150.2 | 38.3 |
+| gate | 173.1 | 134.0 | 38.3 |
+
+The figures come from the pex step of `signoff run signoff/pa_out.toml -j 2` on the layout with the 10 um vss bus. The taller bus with its Metal4 and the wider source strips raised the drain's total from 166.9 to 188.9 fF and its part to vss from 126.7 to 150.2 fF.
 
 ### Ports
 
@@ -148,6 +153,8 @@ A ptap1 strip 1 um wide runs under every NMOS, and the NMOS sources reach it on 
 
 Each header row takes vdd along its own tie strip from the last via that the core places on it (see pa_core, Supplies), so the strip carries the row's whole current, half of its header's. The Metal1 of both tie strips is therefore widened over the header and 16 um into the core's via rows, where the current has gone up: the lower strip to y = 15.4 to 18.2 um beside xmhdr (2.8 um) and 15.74 to 18.2 um beside xmhdr2 (2.46 um, clear of the middle inverter's PMOS), and the upper strip to y = 30.8 to 37.3 um (6.5 um). The widened metal keeps 0.3 um from the PMOS strips below and the header drains above.
 
+Beside each header the lower strip is also strapped in vdd. The supply plate is cut back to y = 18.45 um over the strip, and a Metal2 strap runs along the strip with a Via1 array onto it and a Via2 array up to a Metal3 strap that reaches y = 23.0 um over header row A. The cut keeps the plate's Metal2 only where the inverter PMOS sources land on it (xm1p on the left and xm2p on the right beside xmhdr2, xm3p at the right-hand end of xmhdr). Beside xmhdr the straps run from x = 237.8 um to 0.3 um short of xm3p, and the Metal3 strap lands on the Metal2 join at x = 236 um through its own Via2 array. Beside xmhdr2 they run from x = 24 um to 0.3 um short of xm2p, and the core's vdd port strap on Metal3 overlaps the Metal3 strap. The Metal2 strap ends 0.6 um below the plate, the space that the kit asks for beside a plate wider than 5 um over a run longer than 10 um (M2.f). The Metal3 strap has under a third of the strip's resistance along the header, so the strip carries only the current between two of its own vias, except over the 15 um of xm3p, where the plate keeps its place.
+
 ### Ports
 
 | Port | Layer | Shape |
@@ -169,7 +176,7 @@ Each header row takes vdd along its own tie strip from the last via that the cor
 | vdrv | 371.1 | vdd 193.7, vss 94.7, x3 42.5, drv_off 34.3 |
 | vfront | 142.7 | vdd 75.3, vss 33.2, drv_off 14.2, x2 13.8 |
 
-The block testbench drives pa_driver from the input network with -4 dBm available from 50 ohm and loads it with the output stage, its gate biased at 1.05 V through 1 kohm, and with the core's wiring around the driver, taken from the core's extraction less the driver's own (163 fF on the gate and 1 fF on in, where the estimate before the core was drawn had 40 and 20 fF). It prints the fundamental at the output gate over the last ten carrier cycles of a 50 ns transient. The row asks for at least 0.36 V at every corner. The values for Magic's netlist come from `signoff run signoff/pa_driver.toml -j 2` on the layout with the redrawn strips, ahead of its CI run, which simulates Magic's netlist of the extracted layout and ends in SIGNOFF PASS with zero DRC errors and an LVS match. The schematic values come from `signoff sim signoff/pa_driver.toml swing --schematic` at the same five corners in the CI run named in the README, and the schematic has not changed since.
+The block testbench drives pa_driver from the input network with -4 dBm available from 50 ohm and loads it with the output stage, whose gate, replica and kick replica are biased by pa_bias and pa_startup (both as schematics) connected as the core connects them, and with the core's wiring around the driver, taken from the core's extraction less the driver's own (193 fF on the gate and 1 fF on in, where the estimate before the core was drawn had 40 and 20 fF). bias_on and drv_on are held on from the operating point through sg13g2_buf_2 cells driven through 1 kohm and kick is held low through its own buffer, so the gate sits where the replica servo puts it (0.99 to 1.11 V over the corners), not at a fixed level. A reference that has not started prints no gate figure, which fails the row. It prints the fundamental at the output gate over the last ten carrier cycles of a 50 ns transient. The row asks for at least 0.36 V at every corner. The values for Magic's netlist come from `signoff run signoff/pa_driver.toml -j 2` on the layout with the redrawn strips, ahead of its CI run, which simulates Magic's netlist of the extracted layout and ends in SIGNOFF PASS with zero DRC errors and an LVS match. The schematic values come from `signoff sim signoff/pa_driver.toml swing --schematic` at the same five corners in the CI run named in the README, and the schematic has not changed since.
 
 | Corner | Gate fundamental, Magic's netlist (V) | Gate fundamental, schematic (V) |
 |---|---|---|
@@ -414,9 +421,9 @@ pa_out sits to the right of Cc with its top edge level with the driver's, so the
 | Block | Origin | Outline |
 |---|---|---|
 | pa_driver | (0, 0) | (0.6, -40.9) to (361.2, 142.0) |
-| pa_out | (374.07, 130.7) | (373.8, 125.5) to (526.54, 142.0) |
-| pa_bias | (402.22, 40.0) | (402.22, 40.0) to (492.22, 111.3) |
-| pa_startup | (504.22, 92.65) | (504.22, 92.65) to (519.22, 111.25) |
+| pa_out | (374.07, 126.7) | (373.8, 121.5) to (526.54, 142.0) |
+| pa_bias | (402.22, 36.0) | (402.22, 36.0) to (492.22, 107.3) |
+| pa_startup | (504.22, 88.65) | (504.22, 88.65) to (519.22, 107.25) |
 
 ### Output gate
 
@@ -444,7 +451,7 @@ Every strap is sized for the current-density limits quoted under pa_out (SG13G2 
 |---|---|---|---|
 | vdd port (driver, bias and start-up) | 6.27 | 12.6 | rf bench at ff_cold with probes, extraction of pa_out and pa_driver, schematics of the rest |
 | output device channel, through pa_out's vss bus | 16.6 (design 20 at 85 C) | 50.7 | same run |
-| output device source terminal, through pa_out's vss bus | 16.9 | 81.3 | probed rf bench at ff_cold on the merged extraction (`make metal1-current`) |
+| output device source terminal, through pa_out's vss bus | 17.04 | 77.6 | probed rf bench at ff_cold on the merged extraction of the redrawn core (`make metal1-current`) |
 | last inverter NMOS of pa_driver, larger terminal | 4.28 | 21.0 | same run |
 | middle inverter NMOS of pa_driver, larger terminal | 1.35 (ff_hot) | 8.76 | probed rf benches at ff_hot and ff_cold |
 | pa_bias and pa_startup | 0.21 enabled, 1.13 during kick | 2.05 | transient of the blocks' schematics at ff_cold, with pa_bias and pa_startup on a supply source of their own, bias_on and kick raised together and kick held for 100 ns |
@@ -463,11 +470,11 @@ The driver's vdd reaches its headers only through its two n-well tie strips of 1
 | vss spine, rail to pa_out's vss bus | Metal1 and Metal2, 8.0 | 85 Via1 at pa_bias's rail, 204 Via1 and 204 Via2 in the riser | 6.48 / 14.7 (driver, bias and start-up) | 24 | 82 a level |
 | pa_bias vss rail extension | Metal2, 2.5 | | 0.21 / 2.05 | 5 | 34 |
 | pa_startup vss, down the gap to pa_bias's rail | Metal2, 2.0 | | under 0.21 / 2.05 | 4 | |
-| left vss riser and port, x 365.8 to 375.1 | Metal1 to Metal3, 6.0 high | 204 Via1, 204 Via2 | 8.5 (10 design) / 40.6 from the bus, with the spine's 6.48 / 14.7 | 30 from the bus, 46.5 across the port edge | 82 a level |
-| right vss riser and port, x 525.3 to 531.3 | Metal1 to Metal3, 6.0 high | 120 Via1, 120 Via2 | 8.5 (10 design) / 40.6 | 30 | 48 a level |
+| left vss riser and port, x 365.8 to 375.1 | Metal1 to Metal3, 10.0 high, and Metal4, 8.65 high | 357 Via1, 357 Via2, 306 Via3 | 8.5 (10 design) / 38.8 from the bus, with the spine's 6.48 / 14.7 | Metal1 share 10 from the bus, 65.1 across the port edge | 143 Via1 and Via2, 122 Via3 |
+| right vss riser and port, x 525.3 to 531.3 | Metal1 to Metal3, 10.0 high, and Metal4, 8.65 high | 210 Via1, 210 Via2, 180 Via3 | 8.5 (10 design) / 38.8 | Metal1 share 10 | 84 Via1 and Via2, 72 Via3 |
 | gate band, Cc to both ends of the gate bus | TopMetal1, 6.0 | 70 Via4 and 15 TopVia1 at each end | 0 / 18.8 RF to each end | 90 | 28 Via4, 21 TopVia1 |
 
-Every strap holds its mean current. Every strap also holds the peak of the currents it was sized for, and the sum of the peaks where two paths meet at the left vss port, except the two vss risers. They carry half of the output device's source current, whose peak (40.6 mA at each end) includes the gate-to-source charging current, against 30 mA for the three levels. Beyond the plate, each n-well tie strip carries half of its header's current to the header on the driver's own widened Metal1 (see pa_driver, Ties, and Current density below), because the driver's supply plates cover the headers on Metal2.
+Every strap holds the peak of the currents it was sized for, and the sum of the peaks where two paths meet at the left vss port. The two vss risers carry half of the output device's source current, whose peak (38.8 mA at each end) includes the gate-to-source charging current. They have the cross-section of pa_out's vss bus, so their levels share the current as the bus's do and Metal1 carries 8.47 mA against its 10 mA. The drain port is a TopMetal1 stub 4 um wide from the drain plate across the top of the vss bus to the core's top edge. Beyond the plate, each header takes vdd through the driver's own straps over its lower n-well tie strip and along its upper strip's widened Metal1 (see pa_driver, Ties, and Current density below).
 
 ### Ports
 
@@ -500,64 +507,61 @@ The planted fault tests/faults/pa_core_vgb_short.patch stops the vgb wire from p
 
 ### Extraction
 
-`signoff extract signoff/pa_core.toml pa_core` lists 647 devices, 155 thick-oxide NMOS fingers, 41 NMOS and 428 PMOS fingers, 16 MIMs and 7 rppd, with 1590 fF of wiring capacitance (1456 fF before the strips were redrawn for current density). A whole `signoff run signoff/pa_core.toml -j 2` took 1 min 49 s, most of it the bench at five corners. Run alone, DRC of the core takes 12 s, LVS 4 s and the extraction 4 s.
+`signoff extract signoff/pa_core.toml pa_core` lists 647 devices, 155 thick-oxide NMOS fingers, 41 NMOS and 428 PMOS fingers, 16 MIMs and 7 rppd, with 1623 fF of wiring capacitance (1590 fF before the vss bus, the source strips and the tie straps were redrawn for the peak current, and 1456 fF before the strips were first redrawn for current density). A whole `signoff run signoff/pa_core.toml -j 2` took 1 min 49 s, most of it the bench at five corners. Run alone, DRC of the core takes 12 s, LVS 4 s and the extraction 4 s.
 
 ## Current density
 
-The metal of the drawn core is held to the limits of the SG13G2 Process Specification, section 2.15, quoted under pa_out. They are electromigration limits for 11 years at 105 C, so each element is judged on its mean current. The peak is listed beside it with its own margin, because pa_out and the core's straps were first sized to hold the peak, and the elements that do not hold it are named below.
+The metal of the drawn core is held to the limits of the SG13G2 Process Specification, section 2.15, quoted under pa_out. They are electromigration limits for 11 years at 105 C. Every metal element, contact and via is sized for the peak current of the probed rf run at the worst corner, and the mean is listed beside it for information.
 
 ### Check
 
-`make metal1-current` runs the check outside CI. It makes the core's GDS and merged extraction if they are out of date, runs the probed rf bench at ff_hot and ff_cold, where the currents are largest, and then `scripts/strip_currents.py check` on build/layout/pa_core.gds. It writes build/metal1/table.md and fails if any element carries a mean current above its limit. The whole target takes about 3 minutes on one core.
+`make metal1-current` runs the check outside CI. It makes the core's GDS and merged extraction if they are out of date, runs the probed rf bench at ff_hot and ff_cold, where the currents are largest, and then `scripts/strip_currents.py check` on build/layout/pa_core.gds. It writes build/metal1/table.md and fails if any element carries a peak current above its limit, naming each such element on stderr. It prints the worst mean and peak margins and the count of elements over the limit on the mean and at the peak. The whole target takes about 4 minutes on one core.
 
 The probed bench is the rf bench as `signoff sim signoff/pa.toml rf` renders it at the corner. The script puts a 0 V source in series with each probed terminal of the merged extraction of the core (the drain and source of each signal inverter's NMOS and PMOS in pa_driver, the vdd terminal of both headers, and the gate, drain and source of the output device) and replaces the bench's measurements by its own over the same last 20 carrier cycles. It prints the mean, the peak of the magnitude and the rms of each current in mA. A probe that finds no device or more than one stops the run. The check takes the larger of the two corners for each figure, and a strip takes the larger of its device's drain and source terminal currents.
 
 The geometry comes from the GDS. For each signal inverter of pa_driver and for the output fingers of pa_out (the fingers whose gate contact lies on the gate bus), the check finds every source and drain strip, its contacts on the Activ and the fingers on either side of it. Each contact takes an equal share of the strip's current. The strip is a line of its own width, and each Via1 on it is a 5 ohm path to the level above, which is taken as equipotential. That is the lowest via resistance of section 2.14, and together with the largest sheet resistance of section 2.13 (135 milliohm for Metal1, 103 milliohm above) it crowds the current into the nearest vias the most. Wider Metal1 that the strip runs into is taken as a short. The result is the largest current in any Metal1 cross-section of the strip, the current of a contact and the largest current of a Via1. The narrow stack above the strip (the Metal2 finger with any Metal3 stitched over it) is then taken as one line from those vias to the plate that it joins or to the vias that take it further up, its levels sharing the current in proportion to width over sheet resistance.
 
-The n-well tie strips are lines fed by the source strips of the header rows that run into them, at half of the header's current for each row, and drained by every Via1 on them. Their width is sampled along the line, and each stretch is judged at its own width. Each half of pa_out's gate bus is fed at its gate contacts and drained by the Via1 row of its strap, and the strap by the Via4 of the core's landing. pa_out's vss bus is fed by the source strips that run into it and drained at the vss ports, its levels sharing the current as above.
+The n-well tie strips are lines fed by the source strips of the header rows that run into them, at half of the header's current for each row, and drained by every Via1 on them. The straps over the lower strips (see pa_driver, Ties) are taken as equipotential, which their Metal3 has under a third of the strip's resistance to justify. Their width is sampled along the line, and each stretch is judged at its own width. Each half of pa_out's gate bus is fed at its gate contacts and drained by the Via1 row of its strap, and the strap by the Via4 of the core's landing. pa_out's vss bus is fed by the source strips that run into it and drained at the vss ports, its levels sharing the current as above.
 
 pa_bias and pa_startup are not computed. Their whole supply current is 0.21 mA when enabled and reaches 1.13 mA (2.05 mA peak) only during the 100 ns kick after each enable, so no element of theirs carries more than 1 mA on the mean, and the kick feed's own track is covered under pa_bias, Ports. The core's straps on Metal2 and above are in the table under pa_core, Supplies.
 
 ### Results
 
-The currents are those of the probed runs at ff_hot and ff_cold on the merged extraction of the redrawn core, listed under pa_out, Currents, and pa_core, Supplies. Every peak comes from ff_cold. The figures before the redraw are the same check on the GDS of the previous drawing with the same currents. Widths are in um and currents in mA. The last stage's strips carry 0.61 mA mean (3.0 mA peak) in Metal1 as drawn before, as the estimate of two fingers' whole current suggested.
+The figures after the redraw come from `make metal1-current` on the merged extraction of the redrawn core, with the low-pass output network (currents under pa_out, Currents). The figures before come from the same target on the previous drawing with the same output network, run before any change. Every peak comes from ff_cold and every figure from an extracted layout. Widths are in um and currents in mA. The rows are the elements that were redrawn and those still over the limit at the peak.
 
-| Element, Metal1 | Width before / after | Mean / peak before | Margin before, mean / peak | Mean / peak after | Limit after | Margin after, mean / peak |
-|---|---|---|---|---|---|---|
-| pa_driver last inverter NMOS strips | 0.21 / 0.21 | 0.612 / 3.004 | 0.59 / 0.12 | 0.044 / 0.215 | 0.36 | 8.2 / 1.67 |
-| pa_driver last inverter PMOS strips | 0.21 / 0.21 | 0.216 / 1.058 | 1.66 / 0.34 | 0.024 / 0.117 | 0.36 | 15.0 / 3.07 |
-| pa_driver middle inverter NMOS strips | 0.21 / 0.21 | 0.676 / 4.378 | 0.53 / 0.08 | 0.053 / 0.344 | 0.36 | 6.8 / 1.05 |
-| pa_driver middle inverter PMOS strips | 0.21 / 0.21 | 0.225 / 1.474 | 1.60 / 0.24 | 0.020 / 0.130 | 0.36 | 18.1 / 2.77 |
-| pa_driver input inverter NMOS strips | 0.21 / 0.21 | 0.335 / 1.564 | 1.07 / 0.23 | 0.042 / 0.196 | 0.36 | 8.6 / 1.84 |
-| pa_driver input inverter PMOS strips | 0.21 / 0.21 | 0.188 / 0.812 | 1.91 / 0.44 | 0.021 / 0.090 | 0.36 | 17.2 / 3.99 |
-| pa_driver lower n-well tie, xmhdr | 0.94 / 2.80 | 2.139 / 4.634 | 0.44 / 0.20 | 2.139 / 4.634 | 2.80 | 1.31 / 0.60 |
-| pa_driver lower n-well tie, xmhdr2 | 0.94 / 2.46 | 0.947 / 2.554 | 0.99 / 0.37 | 0.947 / 2.554 | 2.46 | 2.60 / 0.96 |
-| pa_driver upper n-well tie, xmhdr | 0.94 / 6.50 | 2.139 / 4.634 | 0.44 / 0.20 | 2.139 / 4.634 | 6.50 | 3.04 / 1.40 |
-| pa_driver upper n-well tie, xmhdr2 | 0.94 / 6.50 | 0.947 / 2.554 | 0.99 / 0.37 | 0.947 / 2.554 | 6.50 | 6.86 / 2.55 |
-| pa_out gate bus, each half | 0.60 / 0.60 | 0.005 / 17.50 | 120 / 0.03 | 0.000 / 0.269 | 0.60 | over 1000 / 2.23 |
-| pa_out source and drain strips | 0.21 / 0.21 | 0.075 / 0.359 | 4.80 / 1.00 | unchanged | 0.36 | 4.80 / 1.00 |
-| pa_out vss bus, Metal1 share | 6.00 / 6.00 | 2.420 / 11.61 | 2.48 / 0.52 | unchanged | 6.00 | 2.48 / 0.52 |
+| Element | Width before / after | Mean / peak before | Limit before | Margin before, mean / peak | Mean / peak after | Limit after | Margin after, mean / peak |
+|---|---|---|---|---|---|---|---|
+| pa_out vss bus, Metal1 share | 6.00 / 10.00 | 2.423 / 10.97 | 6.00 | 2.48 / 0.55 | 1.859 / 8.474 | 10.00 | 5.38 / 1.18 |
+| pa_out vss bus, Metal2 and Metal3 shares | 6.00 / 10.00 | 3.028 / 13.72 | 12.00 | 3.96 / 0.88 | 2.324 / 10.59 | 20.00 | 8.61 / 1.89 |
+| pa_out vss bus, Metal4 share | none / 8.65 | | | | 2.011 / 9.163 | 17.30 | 8.61 / 1.89 |
+| Metal2 of pa_out's source strips | 0.38 / 0.50 | 0.167 / 0.758 | 0.76 | 4.55 / 1.00 | 0.168 / 0.766 | 1.00 | 5.96 / 1.31 |
+| pa_driver lower n-well tie, xmhdr, Metal1 | 2.80 / 2.80 | 1.980 / 4.547 | 2.80 | 1.41 / 0.62 | 0.446 / 1.013 | 2.80 | 6.28 / 2.77 |
+| pa_driver lower n-well tie, xmhdr2, Metal1 | 2.46 / 2.46 | 0.949 / 2.559 | 2.46 | 2.59 / 0.96 | 0.051 / 0.136 | 2.46 | 48.7 / 18.1 |
+| Metal2 and Metal3 fingers, pa_driver input inverter NMOS | 0.21 | 0.272 / 1.274 each | 0.6 | 2.21 / 0.47 | unchanged | 0.6 | 2.21 / 0.47 |
+| Metal2 finger, pa_driver input inverter PMOS | 0.21 | 0.272 / 1.174 | 0.6 | 2.21 / 0.51 | 0.272 / 1.175 | 0.6 | 2.21 / 0.51 |
+| Metal2 and Metal3 fingers, pa_driver middle inverter NMOS | 0.21 | 0.234 / 1.515 each | 0.6 | 2.56 / 0.40 | unchanged | 0.6 | 2.56 / 0.40 |
+| Metal2 finger, pa_driver middle inverter PMOS | 0.21 | 0.301 / 1.962 | 0.6 | 1.99 / 0.31 | 0.301 / 1.961 | 0.6 | 1.99 / 0.31 |
+| Metal2 and Metal3 fingers, pa_driver last inverter NMOS | 0.21 | 0.282 / 1.546 each | 0.6 | 2.12 / 0.39 | 0.283 / 1.546 each | 0.6 | 2.12 / 0.39 |
+| Metal2 finger, pa_driver last inverter PMOS | 0.21 | 0.273 / 1.408 | 0.6 | 2.20 / 0.43 | 0.273 / 1.413 | 0.6 | 2.20 / 0.42 |
 
-The other elements after the redraw, the worst of each kind:
+The other elements after the redraw, the tightest of each kind:
 
 | Element | Drawn | Mean / peak | Limit | Margin, mean / peak |
 |---|---|---|---|---|
-| Contacts, pa_driver last inverter NMOS | one of 14 on a strip | 0.044 / 0.215 | 0.3 | 6.9 / 1.40 |
-| Via1, pa_driver middle inverter NMOS strips | columns at 0.41 um pitch | 0.053 / 0.346 | 0.4 | 7.5 / 1.16 |
-| Via1, lower n-well tie beside xmhdr | the core's rows and the join | 0.103 / 0.222 | 0.4 | 3.9 / 1.80 |
-| Metal2 and Metal3 fingers, pa_driver last inverter NMOS | 0.21 each | 0.306 / 1.502 each | 0.6 | 1.96 / 0.40 |
-| Metal2 finger, pa_driver last inverter PMOS | 0.21 | 0.295 / 1.443 | 0.6 | 2.03 / 0.42 |
-| Metal2 finger, pa_driver middle inverter PMOS | 0.21 | 0.300 / 1.965 | 0.6 | 2.00 / 0.31 |
-| Metal2 and Metal3 fingers, pa_driver middle inverter NMOS | 0.21 each | 0.233 / 1.509 each | 0.6 | 2.57 / 0.40 |
-| Metal2 and Metal3 fingers, pa_driver input inverter NMOS | 0.21 each | 0.272 / 1.271 each | 0.6 | 2.21 / 0.47 |
-| Metal2 finger, pa_driver input inverter PMOS | 0.21 | 0.272 / 1.173 | 0.6 | 2.21 / 0.51 |
-| Metal2 of pa_out's source strips | 0.38 | 0.167 / 0.802 | 0.76 | 4.56 / 0.95 |
-| Metal4 of pa_out's drain strips | 0.6 | 0.142 / 0.682 | 1.2 | 8.5 / 1.76 |
-| pa_out gate strap, Metal2 to Metal4, each half | 4.05 each | 0.002 / 5.90 each | 8.1 | over 1000 / 1.37 |
-| Via4 of the core's gate landing | 70 at each end | 0.000 / 0.377 | 0.4 | over 1000 / 1.06 |
-| pa_out vss bus, Metal2 and Metal3 shares | 6.00 each | 3.03 / 14.51 each | 12 | 3.97 / 0.83 |
+| Metal1 strips, pa_driver middle inverter NMOS | 0.21 | 0.053 / 0.346 | 0.36 | 6.74 / 1.04 |
+| Metal1 strips, pa_out output fingers | 0.21 | 0.075 / 0.343 | 0.36 | 4.78 / 1.05 |
+| Contacts, pa_driver middle inverter NMOS | on a strip | 0.042 / 0.275 | 0.3 | 7.07 / 1.09 |
+| Via1, pa_driver middle inverter NMOS strips | columns at 0.41 um pitch | 0.054 / 0.347 | 0.4 | 7.46 / 1.15 |
+| Via1, lower n-well tie beside xmhdr | the strap's array and the core's rows | 0.015 / 0.034 | 0.4 | 26.9 / 11.8 |
+| pa_driver upper n-well tie, xmhdr, Metal1 | 6.50 | 1.981 / 4.501 | 6.50 | 3.28 / 1.44 |
+| Metal4 of pa_out's drain strips | 0.6 | 0.143 / 0.652 | 1.2 | 8.40 / 1.84 |
+| pa_out gate bus, each half, Metal1 | 0.60 | 0.000 / 0.273 | 0.60 | over 1000 / 2.21 |
+| pa_out gate strap, Metal2 to Metal4, each half | 4.05 each | 0.000 / 5.97 each | 8.1 | over 1000 / 1.36 |
+| Via4 of the core's gate landing | 70 at each end | 0.000 / 0.382 | 0.4 | over 1000 / 1.05 |
 
-Every element holds its limit on the mean, the tightest being the lower n-well tie beside xmhdr at 1.31. Every Metal1 strip of the driver and both halves of the output gate bus also hold the peak. These elements do not hold the peak: the lower n-well tie strips (0.60 beside xmhdr, 0.96 beside xmhdr2), whose width is bounded by the PMOS below and the header drains above, the Metal2 and Metal3 fingers of the driver's inverters (0.31 to 0.51), whose width is bounded by the strip pitch of 0.51 um, pa_out's source strips on Metal2 (0.95) and pa_out's vss bus and the core's vss risers (Metal1 share 0.52, and 40.6 mA from the bus against 30 mA for the risers), which carry the peak of the output device's source terminal, the channel current and the gate-to-source charging current together.
+Every element holds its limit on the mean, the tightest being the Metal2 finger of the middle inverter's PMOS at 1.99. At the peak, pa_out's vss bus, its source strips and both lower n-well tie strips now hold, and so do the core's vss risers (see pa_core, Supplies). The check still fails on nine elements, the Metal2 and Metal3 fingers over the strips of the driver's three signal inverters (peak margins 0.31 to 0.51).
+
+Those fingers cannot be brought within the rule in the drawn area. The PCell's source and drain strips are at a pitch of 0.51 um, so a finger can be at most 0.30 um wide, and every width up to 0.3 um has the same 0.6 mA limit. Each strip must pass its whole current through the fingers at the edge of its Activ, and Metal1 (0.36 mA) with Metal2 to Metal5 (0.6 mA each) hold at most 2.76 mA there. The NMOS strips of the input, middle and last inverters carry 2.55, 3.03 and 3.09 mA peak, against 2.4 mA for Metal2 to Metal5 together, so no stack of levels holds them. A larger strip pitch in the PCell, or twice the fingers at half the width (a change of the schematic, which a simulation would first have to justify), would fix them. The PMOS strips carry 1.17 to 1.96 mA, which a stack of Metal2 to Metal5 (Metal2 to Metal4 for the input and last inverters) would hold. That needs landing bars on Metal3 to Metal5 over each supply plate and the same levels on the drain plates, and it was not drawn in this pass. It adds coupling between x3 and vdrv, which the extraction would have to show.
 
 ### Redrawn for current density
 
@@ -565,9 +569,14 @@ Every element holds its limit on the mean, the tightest being the lower n-well t
 |---|---|---|
 | pa_driver | a Via1 column along every strip of the three signal inverters, Metal2 fingers (and Metal3 over the NMOS) to a drain plate between the rows, an NMOS vss zone over the substrate tie and the supply plate above the PMOS | the NMOS strips carried their fingers' current to the substrate tie, or to Via1 in their top 2 um only, in 0.21 um of Metal1 |
 | pa_driver | both n-well tie strips widened in Metal1 over the headers and 16 um into the core's via rows | each carried half of its header's current past the core's plate in 1 um of Metal1 |
+| pa_driver | the supply plates cut back over the lower tie strips, and vdd straps on Metal2 and Metal3 over them with Via1 and Via2 arrays | the lower strips carried half of each header's peak current in Metal1 from the core's last via |
 | pa_driver | x2 to xrf2 on Metal4 | the Metal2 riser crossed the middle inverter's NMOS fingers |
 | pa_out | a Metal2 to Metal4 strap under each output half of the gate bus, one Via1 between each pair of gate contacts | each end of the 0.6 um bus carried half of the gate's RF current |
+| pa_out | the vss bus raised from 6 to 10 um with Metal4 added above the drain strips, and the source strips' Metal2 widened from 0.38 to 0.5 um | the bus and the strips carry the source terminal's peak, which holds the gate-to-source charging current |
+| pa_core | both vss risers given the bus's height and its Metal4, with Via3 arrays, and the drain stub carried across the bus to the top edge | the risers carry the bus's current to the vss ports |
 | pa_core | the gate landing on the strap's Metal4 (Via4 and TopVia1 only) | the Metal1 to Metal4 stack of the old landing would have overlapped the strap's vias |
 | pa_core | Metal2 and Metal3 from the vss rail to the driver's NMOS vss zones | the zones' current reaches the rail without running along the substrate tie's Metal1 |
 
-The sizes in the schematics are unchanged. After the redraw `signoff run` ends in SIGNOFF PASS with zero DRC errors and an LVS match for signoff/pa_driver.toml, signoff/pa_out.toml (its planted fault still caught) and signoff/pa_core.toml (its planted fault still caught). On the merged extraction at tt the rf bench gives 9.597 dBm, 49.36% and 24.55 mW, against 9.61 dBm, 49.6% and 24.5 mW before (see the simulation reference of the drawn core, Merged against Magic's netlist). The overlap bound (`signoff sim signoff/pa.toml overlap_bound --corner tt,ss_hot` on the same netlist) gives 9.31 dBm, 45.0% and 25.76 mW at tt and 7.75 dBm and 38.1% at ss_hot, against 9.35 dBm, 45.4%, 25.7 mW, 7.83 dBm and 38.7% before, so the project's targets on the bound (7.0 dBm, 35% and 27 mW) still hold at those corners. The other corners and the crossings were not rerun.
+The sizes in the schematics are unchanged. After the redraw `signoff run -j 2` ends in SIGNOFF PASS with zero DRC errors and an LVS match for signoff/pa_driver.toml, signoff/pa_out.toml (its planted fault still caught) and signoff/pa_core.toml (its planted fault still caught, quiescent current 11.34 to 14.41 mA on Magic's netlist). pa_out is 4 um taller, and the core keeps its outline.
+
+On the merged extraction of the redrawn core with the low-pass output network, the rf bench at tt (`signoff sim signoff/pa.toml rf --corner tt --samples 0`) gives 9.335 dBm, 46.26% drain efficiency and 24.34 mW, with the second and third harmonics at -46.3 and -45.7 dBc. The overlap bound at ss_hot (`signoff sim signoff/pa.toml overlap_bound --corner ss_hot` on the same netlist) gives 7.70 dBm, 37.49% and 20.15 mW, so the project's targets on the bound (7.0 dBm, 35% and 27 mW) still hold there. Neither bench was run on the previous drawing with this output network, so the cost of the extra metal is known only from the extraction, 22 fF more on the drain of pa_out and 33 fF more wiring capacitance in the core. The other corners and the crossings were not rerun.

@@ -60,9 +60,43 @@ At enable and at the servo's frequencies the inductor is a short and the last in
 
 | Element | Value | Function |
 |---|---|---|
-| choke | 4.6 nH, 5.88 ohm series | DC feed from vdd_pa, shunt element of the match |
-| supply decoupling | 20 pF (four 58 x 58 um MIMs) | AC ground at the choke's supply end, so the match does not depend on the supply lead |
-| drain MIM | 0.29 pF (14 x 14 um) | trims the drain reactance |
-| series MIM | 1.68 pF (33.5 x 33.5 um) | DC block and series element |
+| feed lch, rch | 4.6 nH, 5.88 ohm series | DC feed from vdd_pa and part of the drain's shunt arm |
+| supply decoupling | 20 pF (four 58 x 58 um MIMs) | AC ground at the feed's supply end, so the network does not depend on the supply lead |
+| drain MIM xcd | 0.68 pF (21.25 x 21.25 um) | shunt arm at the drain |
+| second-harmonic trap lt2, rt2, xct2 | 2.5 nH, 3.19 ohm, 0.425 pF (16.84 x 16.84 um) | series resonant at 4.88 GHz from the drain to vss, capacitive at 2.44 GHz |
+| series inductor ls, rls | 3.30 nH, 4.22 ohm | series arm toward the load |
+| third-harmonic trap lt3, rt3, xct3 | 1.0 nH, 1.28 ohm, 0.473 pF (17.75 x 17.75 um) | series resonant at 7.32 GHz from the node after ls to vss |
+| DC block | 20 pF (four 58 x 58 um MIMs) | to rfout |
 
-The network is designed for about 73 ohm at the drain at 2.44 GHz. A development deck with a current probe at the drain (not kept) read 73.0 ohm with a reactance under 1 ohm, with the output device at 4 mA of quiescent current. The rf bench does not print this impedance. The choke's series resistance is the Q = 12 model's, so its DC drop (about 70 mV at 12 mA) counts against the drain swing. A smaller choke that would short the second harmonic costs more in choke loss than it gains, with Q = 12 inductors, so the tank is not tuned for harmonics (design review finding 7).
+The network is a low-pass L-section that steps the 50 ohm load up to the drain. Its shunt arm is the device's output capacitance, the feed, the drain MIM and the second-harmonic trap, and its series arm is ls with the DC block. Without the device it presents 55 + j18 ohm at 2.44 GHz (a hand calculation with the kit's MIM model and the Q = 12 resistances). With the device at its bias point the network deck of the model bench reads 52.7 to 58.3 ohm real at the drain over the corners. Every inductor is a lumped model with its Q = 12 resistance at 2.44 GHz, so the feed's DC drop (about 70 mV at 12 mA) counts against the drain swing, and every capacitor is a kit MIM.
+
+The second-harmonic trap shorts the drain at 4.88 GHz, which the power model's Fourier terms assume. The third-harmonic trap sits after ls, so the third harmonic is kept from the load while the drain sees ls at 7.32 GHz. A third-harmonic trap at the drain flattens less of the drain's knee and costs efficiency. The traps are sized for the MIM corners. A 10% shift of a trap's MIM moves its resonance by 5%, which leaves about 0.1 of the inductor's reactance at the harmonic, so the third-harmonic trap uses a small inductor (about 5 ohm left at 7.32 GHz against 150 ohm of ls). The second-harmonic trap's inductor is set by the drain's third-harmonic impedance. Below about 2 nH, the trap's inductive reactance at 7.32 GHz brought the drain near a parallel resonance a little below 3f0 (see the failure note on the drain resonance near the third harmonic). Above 2.5 nH its residual at the MIM corners approaches 10 ohm at 4.88 GHz.
+
+The drain impedance at the harmonics comes from the network deck of the model bench, with the core at its bias point and the gate port at AC ground, in the run named in the README.
+
+| Corner | 4.88 GHz, real (ohm) | 4.88 GHz, magnitude (ohm) | 7.32 GHz, real (ohm) | 7.32 GHz, magnitude (ohm) |
+|---|---|---|---|---|
+| tt | 3.23 | 3.24 | 4.69 | 40.9 |
+| ss_cold | 4.45 | 8.99 | 3.37 | 34.5 |
+| ss_hot | 4.45 | 9.04 | 3.06 | 34.5 |
+| ff_cold | 2.92 | 7.65 | 8.40 | 51.1 |
+| ff_hot | 2.90 | 7.63 | 7.49 | 51.4 |
+
+The budget of at most 10 ohm at both harmonics (ginger-burst architecture, Harmonics at the load) is met at 4.88 GHz on the magnitude and at 7.32 GHz on the real part only. The magnitude at 7.32 GHz is that of the capacitive drain behind ls, as the trap's place after ls intends, and this stays in signoff/pending.
+
+### Tuning
+
+The values were tuned on copies of pa_match with the rf bench, the overlap bound and the network deck on the core's merged extraction (development runs before the Metal1 repairs of the layout reference, not kept). The section's impedance at the drain, the second-harmonic trap's inductor and the third-harmonic trap's inductor were moved together, with the drain MIM and ls solved for the impedance. The figures that decided it:
+
+| Traps (nH) | Section (ohm) | tt P_out (dBm) | tt drain efficiency (%) | tt DC power (mW) | Bound, ss_hot (%) | Stress into 2:1, ff_cold | Worst H3 (dBc) | Outcome |
+|---|---|---|---|---|---|---|---|---|
+| 2.0 and 2.0, the architecture's untuned trial | 53 + j13 | 9.85 | 50.9 | 24.8 | | | -27.7 (ff devices, wcs MIMs, -40 C) | H3 missed at the MIM corners |
+| 1.5 and 1.0 | 53 + j13 | 9.85 | 51.8 | 24.5 | | 0.92 (45 degrees) | -34.5 | stress budget missed into 2:1 |
+| 1.8 and 1.0 | 53 + j21 | 9.52 | 50.5 | 23.5 | 38.9 | 0.88 (135 degrees) | -35.4 | drain at 7.32 GHz 94 + j147 ohm |
+| 1.8 and 1.0 | 45 + j21 | 10.01 | 54.4 | 24.1 | | 0.97 (135 degrees) | | stress budget missed into 2:1 |
+| 2.5 and 1.0 | 53 + j13 | 9.57 | 46.8 | 25.1 | 37.6 | | | DC power budget missed at tt |
+| 2.5 and 1.0, as built | 55 + j18 | 9.36 | 46.7 | 24.2 | 38.1 | 0.82 (225 degrees) | -37.4 | every budget met |
+
+The worst H3 of each row is over the five corners and the crossings of device and MIM corners (ff devices with wcs MIMs, ss devices with bcs MIMs, tt with either), at 50 ohm. The design as built gave H2 of at most -34.9 dBc and H3 of at most -37.4 dBc over those crossings, both at ff devices, wcs MIMs, 1.26 V and -40 C.
+
+The architecture's trial reported that two rf runs into 2:1 loads (40 + j30 ohm at tt and 100 ohm at ff_cold) stopped with 'timestep too small' at the gate node. Both were rerun on a copy with the trial's values and the datasheet's load form (a resistor with a parallel inductor or capacitor, which keeps rfout's DC path) and both finished (8.2 and 10.0 dBm into the load's resistance, stress 0.76 and 0.84), so the cause of the trial's stops was not reproduced here. Every point of the datasheet's rf and idle runs finishes on the network as built.
