@@ -3,66 +3,78 @@
 ginger-burst is a 2.44 GHz class-AB power amplifier driver on IHP SG13G2 for a duty-cycled short-range transceiver. It delivers at least 6 dBm into 50 ohm from a 1.14 to 1.26 V supply over -40 to 85 C, and it is back within 1 dB of full power 200 ns after enable. The output device and its load line are sized with an on-resistance-aware Fourier model of the drain waveforms (Gogineni, del Alamo and Valdes-Garcia, "Analytical Model for RF Power Performance of Deeply Scaled CMOS Devices", IEEE RFIC 2011, section II), because at 1.2 V the on-resistance, not the supply, sets the knee.
 
 ```
-                      +------------------ pa_core, drawn and extracted -------------------+
-        vdd           |                                                                   |   vdd_pa
-         |            |                                                                   |      |
-rfin --[input   ]-- in --[pa_driver]--Cc--+-- gate --[pa_out]-- drain ------------------------+--[choke]
-        [network]     | three inverters   |          700 um HV NMOS CS                    |      |
-                      |                   Rb---vgb                                        |      +--Cs--rfout (50 ohm)
-                      |                   |         [pa_bias: reference, replica servo]   |      |
-                      |                   |         [pa_startup: start-up, clamps]        |      Cd
-                      +-------------------|------------------^----------------------------+
-                                       gate port             | bias_on, drv_on, kick
-                               Lg, Cblk to vss               |
- clk, en, rst_n --------------------------------------[pa_ctrl]-- ready
+                      +------------------ pa_core, drawn and extracted -----------------+
+        vdd           |                                                                 |
+         |            |                                                                 |
+rfin --[input   ]-- in --[pa_driver]--Cc--+-- gate --[pa_out]-- drain --------------------+--+
+        [network]     | three inverters   |          700 um HV NMOS CS                  |  |
+                      |                   Rb---vgb                                      |  |
+                      |                   |         [pa_bias: reference, replica servo] |  |
+                      |                   |         [pa_startup: start-up, clamps]      |  |
+                      +-------------------|------------------^--------------------------+  |
+                                       gate port             | bias_on, drv_on, kick       |
+                               Lg, Cblk to vss               |                             |
+ clk, en, rst_n --------------------------------------[pa_ctrl]-- ready                    |
+                                                                                           |
+            vdd_pa --Lch--+-------+-------+------------------------------------------------+
+                          |       |       |
+                          Cd     Lt2      +--Ls--+--Cb-- rfout (50 ohm)
+                          |      Ct2             |
+                         vss     (2f0)          Lt3
+                                 vss            Ct3 (3f0)
+                                                vss
 ```
 
-The passive networks (input network, interstage inductor Lg and its block, choke, Cd and Cs) are pa_match, outside the drawn core, and pa_analog joins the two.
+The passive networks (input network, interstage inductor Lg and its block, and the output network: the feed Lch, Cd, the second-harmonic trap Lt2-Ct2 at the drain, the series inductor Ls, the third-harmonic trap Lt3-Ct3 after it and the DC block Cb) are pa_match, outside the drawn core, and pa_analog joins the two.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit ecf849a, with /usr/bin (the distribution's python3) first on PATH and an empty HOME. Its `signoff run signoff/pa.toml` writes the same figures to build/signoff/pa/spec/table.md. Every analog block but the passive networks is drawn and extracted: the core (pa_driver, pa_out, pa_bias and pa_startup with the wires between them) is simulated from its extracted layout, Magic's netlist of the whole core with parallel fingers merged (see the simulation reference of the drawn core), and only pa_match and the kit's logic cells from their schematics. signoff labels every row "on the schematic" because pa_match stays schematic; the header of each run's cells.spice names pa_core as "extracted by the project". The corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C) and ff_cold and ff_hot (1.26 V, -40 and 85 C).
+Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 76c461e, with /usr/bin (the distribution's python3) first on PATH and an empty HOME. Its `signoff run signoff/pa.toml` writes the same figures to build/signoff/pa/spec/table.md. Every analog block but the passive networks is drawn and extracted: the core (pa_driver, pa_out, pa_bias and pa_startup with the wires between them) is simulated from its extracted layout, Magic's netlist of the whole core with parallel fingers merged (see the simulation reference of the drawn core), and only pa_match and the kit's logic cells from their schematics. signoff labels every row "on the schematic" because pa_match stays schematic; the header of each run's cells.spice names pa_core as "extracted by the project". The corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C) and ff_cold and ff_hot (1.26 V, -40 and 85 C).
 
 | Figure | Limit | Worst | Corner | Range over the corners |
 |---|---|---|---|---|
-| P_out at 2.44 GHz, -4 dBm available from 50 ohm (rf.pout_dbm) | at least 6 dBm | 8.39 dBm | ss_hot | 8.39 to 10.50 dBm |
-| power gain (rf.gain_db) | at least 8 dB | 12.39 dB | ss_hot | 12.39 to 14.50 dB |
-| drain efficiency, inductor losses included (rf.de_pct) | at least 25% | 44.4% | ss_hot | 44.4 to 52.7% |
-| drain efficiency, stretch (rf.de_pct) | at least 35% at tt | 49.6% | tt | |
-| DC power while transmitting (rf.pdc_mw) | at most 32 mW at tt | 24.5 mW | tt | |
-| device stress over rating (rf.stress_ratio) | at most 1 | 0.81 | ff_hot | 0.72 to 0.81 |
-| enable to within 1 dB of final P_out (enable.settle_ns) | at most 200 ns | 69.3 ns | ss_hot | 32.4 to 69.3 ns |
-| final P_out after enable by the sequencer (enable.pout_dbm) | at least 6 dBm | 8.39 dBm | ss_hot | 8.39 to 10.48 dBm, 9.60 dBm at tt |
+| P_out at 2.44 GHz, -4 dBm available from 50 ohm (rf.pout_dbm) | at least 6 dBm | 8.07 dBm | ss_hot | 8.07 to 10.44 dBm |
+| power gain (rf.gain_db) | at least 8 dB | 12.07 dB | ss_hot | 12.07 to 14.44 dB |
+| drain efficiency, inductor losses included (rf.de_pct) | at least 25% | 40.7% | ss_hot | 40.7 to 51.6% |
+| drain efficiency, stretch (rf.de_pct) | at least 35% at tt | 46.3% | tt | |
+| DC power while transmitting (rf.pdc_mw) | at most 32 mW at tt | 24.3 mW | tt | |
+| device stress over rating (rf.stress_ratio) | at most 1 | 0.81 | ff_hot | 0.71 to 0.81 |
+| second harmonic of the load voltage (rf.h2_dbc) | at most -30 dBc | -36.8 dBc | ff_cold | -46.3 to -36.8 dBc |
+| third harmonic of the load voltage (rf.h3_dbc) | at most -30 dBc | -40.0 dBc | ss_cold | -45.7 to -40.0 dBc |
+| enable to within 1 dB of final P_out (enable.settle_ns) | at most 200 ns | 65.2 ns | ss_hot | 29.1 to 65.2 ns |
+| final P_out after enable by the sequencer (enable.pout_dbm) | at least 6 dBm | 8.07 dBm | ss_hot | 8.07 to 10.45 dBm, 9.34 dBm at tt |
 | power-down current, clock running (powerdown.idd_ua) | at most 3 uA at ff_hot | 1.93 uA | ff_hot | |
-| load power with the input idle (idle.out_dbm) | at most -40 dBm | -112.6 dBm | ss_cold | -130.0 to -112.6 dBm |
-| growth of the idle load power (idle.growth_db) | at most 1 dB | 0.00 dB | tt | -0.21 to 0.00 dB |
-| reference start-up (startup.start_ns) | at most 50 ns | 13.1 ns | ss_hot | 3.6 to 13.1 ns |
-| P_out, ten mismatch samples at tt | at least 6 dBm | 9.55 dBm | tt | 9.55 to 9.64 dBm |
-| drain efficiency, ten mismatch samples at tt | at least 25% | 49.5% | tt | 49.5 to 49.8% |
-| P_out moved by 1 nH and 0.2 ohm in the vdd_pa lead (supply_lead.shift_db) | at most 0.3 dB at tt | 0.012 dB | tt | |
-| P_out, low bound with the cards' gate overlap put back (overlap_bound.pout_dbm) | at least 6 dBm | 7.83 dBm | ss_hot | 7.83 to 10.33 dBm |
-| drain efficiency, low bound with the gate overlap put back (overlap_bound.de_pct) | at least 25% | 38.7% | ss_hot | 38.7 to 48.9% |
-| DC power, high bound with the cards' gate overlap put back (overlap_bound.pdc_mw) | at most 32 mW at tt | 25.7 mW | tt | |
-| model P_out against the transistors (model.pout_error_db) | at most 1.5 dB | 0.36 dB | ss_hot | 0.07 to 0.36 dB |
-| zero-Ron textbook model against the transistors (model.textbook_error_db), printed only | | 2.22 dB | ss_hot | 0.72 to 2.22 dB |
+| load power with the input idle (idle.out_dbm) | at most -40 dBm | -90.9 dBm | ss_cold | -127.4 to -90.9 dBm |
+| growth of the idle load power (idle.growth_db) | at most 1 dB | -0.004 dB | ff_cold | -3.73 to -0.004 dB |
+| reference start-up (startup.start_ns) | at most 50 ns | 12.8 ns | ss_hot | 3.6 to 12.8 ns |
+| P_out, ten mismatch samples at tt | at least 6 dBm | 9.31 dBm | tt | 9.31 to 9.35 dBm |
+| drain efficiency, ten mismatch samples at tt | at least 25% | 46.0% | tt | 46.0 to 46.7% |
+| P_out moved by 1 nH and 0.2 ohm in the vdd_pa lead (supply_lead.shift_db) | at most 0.3 dB at tt | 0.046 dB | tt | |
+| P_out, low bound with the cards' gate overlap put back (overlap_bound.pout_dbm) | at least 6 dBm | 7.70 dBm | ss_hot | 7.70 to 10.30 dBm |
+| drain efficiency, low bound with the gate overlap put back (overlap_bound.de_pct) | at least 25% | 37.5% | ss_hot | 37.5 to 49.0% |
+| DC power, high bound with the cards' gate overlap put back (overlap_bound.pdc_mw) | at most 32 mW at tt | 25.2 mW | tt | |
+| model P_out against the transistors (model.pout_error_db) | at most 1.5 dB | 0.28 dB | ff_cold | 0.06 to 0.28 dB |
+| zero-Ron textbook model against the transistors (model.textbook_error_db), printed only | | 2.09 dB | ss_hot | 0.58 to 2.09 dB |
 | sequencer testbench failures against its reference model (logic.failures) | at most 0 | 0 | | run once |
 | sequencer outputs unknown after reset, Icarus (logic.unknown_outputs) | at most 0 | 0 | | run once |
 | sequencer routing and DRC violations after the stock flow (flow.violations) | at most 0 | 0 | | run once |
 | sequencer worst setup or hold slack, 5% derate (flow.slack_slow_ns, flow.slack_fast_ns) | at least 0 ns | 0.133 ns | fast | 0.387 ns at slow |
+
+The two harmonic rows are the project's own, not locked, and gate CI like the others.
 
 The drawn blocks and the core pass their own sign-off in the same run, each SIGNOFF PASS on Magic's netlist with zero DRC errors and an LVS match. Each has one row on itself alone, met at the five corners.
 
 | Configuration | Row | Limit | Range over the corners |
 |---|---|---|---|
 | signoff/pa_out.toml | saturation current of the output device at a 1.48 V gate (pa_out_dc.id_out_ma) | at least 28 mA | 35.6 to 72.7 mA |
-| signoff/pa_driver.toml | gate fundamental at 2.44 GHz (swing.gate_v) | at least 0.36 V | 0.572 to 0.699 V |
+| signoff/pa_driver.toml | gate fundamental at 2.44 GHz, the output gate biased by pa_bias and pa_startup (swing.gate_v) | at least 0.36 V | 0.578 to 0.719 V |
 | signoff/pa_bias.toml | replica feed into rep held at 0.5 V (pa_bias_feed.rep_ua) | 68 to 102 uA | 76.3 to 92.2 uA |
 | signoff/pa_startup.toml | worst power-down clamp error on pb, nb and vgb (pa_startup_clamp.clamp_mv) | at most 50 mV | 8.2 to 11.2 mV |
 | signoff/pa_core.toml | quiescent drain current of the core, enabled with no RF (pa_core_bias.iq_ma) | 9 to 17 mA | 11.3 to 14.4 mA |
 
-The output gate is resonated by an interstage inductor (2.0 nH, Q = 12) to a 10 pF MIM in pa_match, so the driver supplies only the tank's loss (see the RF path reference, Interstage network). The design targets of that change, which are the project's own and ease no limit, are met in the same run: on the overlap bound P_out is at least 7.83 dBm and drain efficiency at least 38.7% at every corner, and DC power at tt is 25.7 mW (targets 7.0 dBm, 35% and 27 mW); on the extraction as signed off DC power at tt is 24.5 mW (target 25 mW); enable takes at most 69.3 ns (target 100 ns). At the crossings of the ranges (doc/crossings.md, `make crossings` on the same fresh clone after the run, outside CI, whose work tree held only the plots that `make plots` had just redrawn, so the record names it ecf849a-dirty) the bound gives at least 7.69 dBm and 36.8% (targets 6.5 dBm and 35%), and the extraction as signed off at least 8.29 dBm, both at ss devices, bcs passives, 1.14 V and 85 C. One row of the project's own is missed there: the replica feed of pa_bias gives 59.0 uA at ff devices, wcs passives, 1.26 V and 85 C against its 68 uA floor, while at that crossing the amplifier meets every row that the crossings run and the core's quiescent current is 9.35 mA (see the failure note on the replica feed at a crossing). The miss is listed in signoff/pending.
+The output network in pa_match is a low-pass L-section with a second-harmonic trap at the drain and a third-harmonic trap after its series inductor (see the RF path reference, Output network). Its budgets, which are the project's own and ease no limit, are met: on the overlap bound P_out is at least 7.70 dBm and drain efficiency at least 37.5% at every corner (budgets 7.0 dBm and 35%); on the extraction as signed off DC power at tt is 24.3 mW (budget 25 mW) and the stress ratio at most 0.81 (budget 0.9). Outside CI, `make datasheet-rf` on a fresh clone of the same commit ran every point to its end. Into a 2:1 load at eight phases at tt, ss_hot and ff_cold, P_out is at least 6.69 dBm (budget 6.0 dBm), H2 and H3 at most -29.9 and -37.0 dBc (budget -25 dBc) and the stress ratio at most 0.82. Into 50 ohm both harmonics are at most -34.5 dBc at the band edges and the carrier. P_out moves by at most 0.09 dB across 2.400 to 2.4835 GHz (budget 0.3 dB). The idle bench into the same eight loads at tt and ff_cold grows at no point. At the crossings of the ranges (doc/crossings.md, `make crossings` on the same fresh clone after the run, outside CI, whose work tree held only the plots that `make plots` had just redrawn, so the record names it 76c461e-dirty) the bound gives at least 7.84 dBm and 38.5% (budgets 6.5 dBm and 35%) and the extraction as signed off at least 8.23 dBm, both at ss devices, bcs passives, 1.14 V and 85 C, and both harmonics stay at or below -36.9 dBc. One row of the project's own is missed there, as before: the replica feed of pa_bias gives 59.0 uA at ff devices, wcs passives, 1.26 V and 85 C against its 68 uA floor, while at that crossing the amplifier meets every row that the crossings run (see the failure note on the replica feed at a crossing). The miss is listed in signoff/pending.
 
-The planted faults are all caught in the same run: in signoff/pa.toml the choke's series resistance by output_power (2.37 dBm at ss_hot), a decimal slip in the reference resistor of pa_bias, typed into its schematic and its layout script alike, by model_agreement (2.66 dB at ff_hot, because the bias point leaves the model's range), and the kick counter started a cycle early by logic_bench (1413 failures); a kick replica drain left open in pa_out by LVS of signoff/pa_out.toml, and the vgb wire left short of pa_out by LVS of signoff/pa_core.toml. The model row compares the power model, fed from block simulations on the same netlists at each corner, with the rf bench of that corner, and is the model's figure. The sequencer rows come from Icarus and from the kit's stock OpenROAD flow, whose DRC count leaves out the 15 global density and coverage findings of a 110 um block (see the sequencer reference).
+The planted faults are all caught in the same run: in signoff/pa.toml the feed's series resistance by output_power (2.11 dBm at ss_hot), a decimal slip in the reference resistor of pa_bias, typed into its schematic and its layout script alike, by model_agreement (2.49 dB at ff_hot, because the bias point leaves the model's range), and the kick counter started a cycle early by logic_bench (1413 failures); a kick replica drain left open in pa_out by LVS of signoff/pa_out.toml, and the vgb wire left short of pa_out by LVS of signoff/pa_core.toml. The model row compares the power model, fed from block simulations on the same netlists at each corner, with the rf bench of that corner, and is the model's figure. The sequencer rows come from Icarus and from the kit's stock OpenROAD flow, whose DRC count leaves out the 15 global density and coverage findings of a 110 um block (see the sequencer reference).
 
 ![Output power per carrier cycle after enable](doc/plots/enable.png)
 
@@ -72,12 +84,14 @@ The plot shows the output power of each carrier cycle after en rises, for both b
 
 The drawn core, 531 x 183 um: pa_driver on the left with its decoupling and coupling MIMs, pa_out at the top right, pa_bias below it and pa_startup at its right, with the wires between them. It is generated by `make layout-plot` (scripts/plot_layout.py) from the GDS of the same commit.
 
-In that run all six configurations end in SIGNOFF PASS. signoff/pending, which CI prints, holds three rows of the project's own:
+In that run all six configurations end in SIGNOFF PASS. signoff/pending, which CI prints, holds these rows:
 - the extraction's missing gate overlap, a limit of the sign-off's extraction, for which the overlap bound rows stand in
-- the current density of three Metal1 strips of the drawn blocks (the driver's last-stage drain strips, the driver's n-well tie strips that carry vdd to its headers, and pa_out's gate bus), which no check has computed yet
+- the peak current in the Metal2 and Metal3 fingers of the driver's inverters, over the kit's limit at the peak though within it on the mean (`make metal1-current`, outside CI); every other metal element, contact and via of the core holds its peak
 - the replica feed of pa_bias below its own row at one crossing, outside CI
+- the drain impedance at 3f0, within the budget of 10 ohm on its real part but not on its magnitude
+- output power control and the second band, which the specification names for later and which are not built yet
 
-The datasheet (doc/datasheet.md) gives every row at every corner, the curves against input drive, the band edges, a 2:1 load and the harmonics, the enable transient and the model against the transistors.
+The datasheet (doc/datasheet.md) gives every row at every corner, the curves against input drive, the band edges, the 2:1 load at eight phases with the harmonics and the idle runs, the enable transient and the model against the transistors.
 
 ## Running it
 
@@ -91,7 +105,7 @@ Run the tests, which are the model and script tests and the whole sign-off at ev
 
     make test
 
-Outside CI, `make crossings` runs each block's shortest bench and the overlap bound at the crossings of the ranges and writes doc/crossings.md, `make datasheet-rf` runs the rf bench at the band edges, into a 2:1 load at four phases and for the harmonics at tt, ss_hot and ff_cold and writes doc/datasheet_rf.csv, `make drive-sweep` runs the rf bench against available input power at tt, ss_hot and ff_cold and writes doc/drive_sweep.csv and doc/plots/drive_sweep.png, `make plots` draws the enable and model plots from the last sign-off run in build/, and `make layout-plot` draws doc/plots/core.png from the GDS.
+Outside CI, `make crossings` runs each block's shortest bench and the overlap bound at the crossings of the ranges and writes doc/crossings.md, `make datasheet-rf` runs the rf bench at the band edges and into a 2:1 load at eight phases at tt, ss_hot and ff_cold, and the idle bench into the same loads at tt and ff_cold, and writes doc/datasheet_rf.csv and doc/datasheet_idle.csv (a point whose run stops is written as failed and fails the target), `make servo-step` plots vgb after the servo's load step at tt, ss_hot and ff_cold into doc/plots/servo_step.png, `make metal1-current` computes the current in every metal element, contact and via of the drawn core from probed rf runs at ff_hot and ff_cold and fails on any peak over the kit's limit, `make drive-sweep` runs the rf bench against available input power at tt, ss_hot and ff_cold and writes doc/drive_sweep.csv and doc/plots/drive_sweep.png, `make plots` draws the enable and model plots from the last sign-off run in build/, and `make layout-plot` draws doc/plots/core.png from the GDS.
 
 `bash .ci/run` does both on a fresh clone.
 
@@ -105,7 +119,7 @@ Outside CI, `make crossings` runs each block's shortest bench and the overlap bo
 | benches/ | ngspice benches rf, enable, powerdown, idle, startup and supply_lead, the block benches pa_out_dc, pa_driver_swing, pa_bias_feed and pa_startup_clamp, the core bench pa_core_bias, the settling script of the enable bench, the model bench (power_model.py with its block decks in benches/model/), the overlap bound, the sequencer's testbench and reset test (logic.py, benches/logic/) and the flow script (flow.py) |
 | flow/pa_ctrl/ | design configuration, constraints and timing script of the stock OpenROAD flow on the sequencer |
 | model/ | the power model |
-| scripts/ | device tables, output sizing, sequencer synthesis and its SPICE netlist (Yosys write_spice and the wire loads), the finger merge of the extraction, the plots, the drive sweep, the datasheet rf figures and the crossing runs |
+| scripts/ | device tables, output sizing, sequencer synthesis and its SPICE netlist (Yosys write_spice and the wire loads), the finger merge of the extraction, the plots, the drive sweep, the datasheet rf and idle figures, the servo step, the metal current check and the crossing runs |
 | signoff/ | the configurations (pa for the amplifier, pa_out, pa_driver, pa_bias and pa_startup for the drawn blocks, pa_core for the assembled core), the locked limits and the pending list |
 | crossings/ | the crossing corners and the configurations that `make crossings` runs, outside CI |
 | tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
@@ -115,7 +129,7 @@ Outside CI, `make crossings` runs each block's shortest bench and the overlap bo
 
 | Document | Subject |
 |---|---|
-| doc/rf_path.md | input network, driver and output network |
+| doc/rf_path.md | input network, driver, interstage network and the output network with its harmonic traps |
 | doc/bias.md | reference, replica servo, kick and start-up |
 | doc/sequencer.md | pa_ctrl, its timing, synthesis, testbench, stock flow and the two SPICE views |
 | doc/datasheet.md | the IP's pins, operating conditions, every row at every corner, and its main curves |

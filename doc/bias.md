@@ -78,15 +78,15 @@ All figures come from the startup bench at each corner, on the merged extraction
 
 | Corner | start_ns | vgb_settle_ns | iq_out_ma | icore_ma | vgb_v | headroom_mv | ipd_ua |
 |---|---|---|---|---|---|---|---|
-| tt | 9.7 | 81.5 | 13.01 | 2.83 | 1.059 | 141 | 0.020 |
-| ss_cold | 6.1 | 110.3 | 12.64 | 0.69 | 1.104 | 36 | 0.0003 |
-| ss_hot | 13.1 | 104.2 | 11.34 | 1.51 | 1.105 | 35 | 0.068 |
+| tt | 9.5 | 81.6 | 13.01 | 2.83 | 1.059 | 141 | 0.020 |
+| ss_cold | 6.0 | 110.3 | 12.64 | 0.69 | 1.104 | 36 | 0.0003 |
+| ss_hot | 12.8 | 104.2 | 11.34 | 1.51 | 1.105 | 35 | 0.068 |
 | ff_cold | 3.6 | 54.8 | 14.41 | 4.85 | 0.998 | 262 | 0.006 |
-| ff_hot | 5.2 | 57.6 | 12.29 | 6.71 | 0.992 | 268 | 1.258 |
+| ff_hot | 5.1 | 57.6 | 12.29 | 6.71 | 0.992 | 268 | 1.258 |
 
 start_ns meets 50 ns at every corner, and in case b the reference reaches 90% before the supply ramp ends. The quiescent current stays between 11.3 and 14.4 mA. ipd_ua now counts the driver too, whose headers leak most of the 1.26 uA at ff_hot.
 
-With the driver in the bench, vgb settles later than the 70 ns of the enable timeline at tt, ss_cold and ss_hot. After power-down the driver's self-biased input starts from 0 V, and while it settles the idle last stage moves the far end of Cc, so charge reaches the gate and, through Rb, vgb. At ss_cold vgb is still 4% above its final value 80 ns after enable, and when kick falls at 100 ns it dips by 9% for about 10 ns (a waveform of case a at ss_cold, read from a rerun of the CI run's deck with its vgb written out). The kick feed and the kick replica leave together in balance only when vgb is at its final value, which is the likely cause. It was not separated by a further run. The amplifier's output is not disturbed by this: the enable bench, in which the driver carries RF, is within 1 dB of final power after 32 to 69 ns at every corner and stays there through kick fall.
+With the driver in the bench, vgb settles later than the 70 ns of the enable timeline at tt, ss_cold and ss_hot. After power-down the driver's self-biased input starts from 0 V, and while it settles the idle last stage moves the far end of Cc, so charge reaches the gate and, through Rb, vgb. At ss_cold vgb is still 4% above its final value 80 ns after enable, and when kick falls at 100 ns it dips by 9% for about 10 ns (a waveform of case a at ss_cold, read from a rerun of the CI run's deck with its vgb written out). The kick feed and the kick replica leave together in balance only when vgb is at its final value, which is the likely cause. It was not separated by a further run. The amplifier's output is not disturbed by this: the enable bench, in which the driver carries RF, is within 1 dB of final power after 29 to 65 ns at every corner and stays there through kick fall.
 
 ## Replica headroom
 
@@ -98,11 +98,11 @@ The load steps of cases c and d show one excursion of vgb, which the servo bring
 
 | Corner | step_peak_mv | step_final_mv | step_settle_ns | kick_peak_mv | kick_final_mv | kick_settle_ns |
 |---|---|---|---|---|---|---|
-| tt | 2.44 | 1.96 | 74.6 | 1.97 | 1.96 | 39.9 |
-| ss_cold | 2.49 | 1.96 | 82.3 | 1.96 | 1.95 | 43.7 |
-| ss_hot | 2.30 | 1.74 | 89.2 | 1.74 | 1.74 | 48.8 |
-| ff_cold | 1.84 | 1.48 | 53.5 | 1.48 | 1.48 | 31.8 |
-| ff_hot | 2.23 | 1.76 | 57.0 | 1.76 | 1.76 | 33.1 |
+| tt | 2.44 | 1.96 | 74.6 | 1.97 | 1.96 | 40.0 |
+| ss_cold | 2.48 | 1.96 | 82.3 | 1.96 | 1.95 | 43.8 |
+| ss_hot | 2.30 | 1.74 | 89.3 | 1.74 | 1.74 | 48.9 |
+| ff_cold | 1.84 | 1.48 | 53.5 | 1.48 | 1.48 | 31.9 |
+| ff_hot | 2.23 | 1.76 | 57.0 | 1.76 | 1.76 | 33.2 |
 
 With kick high the kick replica adds ten times the replica's transconductance to the loop, and vgb reaches its final value without an excursion past it.
 
@@ -112,8 +112,14 @@ With kick high the kick replica adds ten times the replica's transconductance to
 
 `make servo-step` (scripts/plot_servo.py) runs case c of the startup testbench through signoff's corner deck at tt, ss_hot and ff_cold, writes vgb to a file and reads the step response from the waveform. Overshoot is the largest excursion of vgb beyond its final value (the mean over the last 100 ns), in mV and in percent of the final change. Settling uses the band of step_settle_ns, 10% of the largest excursion, because a 1 mV band is half of the final change and vgb would enter it before its peak. The script fails, naming the corner, when a run stops, when vgb leaves the band or still drifts in the last 200 ns of the run, or when its reading differs from the testbench's own step figures.
 
-SERVO_TEXT_AND_TABLE
+The figures below come from `make servo-step` on a fresh clone of commit 76c461e, outside CI, on the merged extraction of the core and the schematic of pa_match, and the plot is that run's. vgb peaks 30 to 45 ns after the step and returns to its final value without ringing. The overshoot is the part of the first excursion beyond the final value, which stays because the load on the gate stays.
+
+| Corner | Final change (mV) | Overshoot (mV) | Overshoot (%) | Settling (ns) |
+|---|---|---|---|---|
+| tt | 1.96 | 0.48 | 24.2 | 74.6 |
+| ss_hot | 1.74 | 0.56 | 32.4 | 89.3 |
+| ff_cold | 1.48 | 0.36 | 24.3 | 53.5 |
 
 ## Whole amplifier
 
-The amplifier's figures with these blocks are in the results table of the README. The gate's DC level settles behind Rb into Cc, the interstage block and the gate's own capacitance, about 19 ns a time constant by estimate, and the enable bench settles within 69.3 ns at every corner in the same run.
+The amplifier's figures with these blocks are in the results table of the README. The gate's DC level settles behind Rb into Cc, the interstage block and the gate's own capacitance, about 19 ns a time constant by estimate, and the enable bench settles within 65.2 ns at every corner in the same run.

@@ -19,102 +19,118 @@ This file is written by `make crossings` (scripts/crossings.py). It is not part 
 
 | Bench | Block | Corner | Row | Figure | Unit | Status |
 |---|---|---|---|---|---|---|
-| rf | pa_match and the whole rf path | ss_hv_cold | P_out at 2.44 GHz into 50 ohm, source available power -4 dBm | 10.549 | dBm | met on the schematic |
-| rf | pa_match and the whole rf path | ss_hv_cold | largest terminal voltage of any device over its rating, at full output | 0.80642 |  | met on the schematic |
-| rf | pa_match and the whole rf path | ss_hv_cold | load power over the output stage supply power, inductor losses included | 51.806 | % | met on the schematic |
-| rf | pa_match and the whole rf path | ss_hv_cold | P_out over the power available from the 50 ohm source | 14.549 | dB | met on the schematic |
-| rf | pa_match and the whole rf path | ss_hv_cold | DC power while transmitting, both supplies | 28.109 | mW | met on the schematic (binds only at tt) |
-| rf | pa_match and the whole rf path | ss_hv_cold | drain_efficiency_stretch | 51.806 | % | met on the schematic (stretch) (binds only at tt) |
-| rf | pa_match and the whole rf path | ss_hv_hot | P_out at 2.44 GHz into 50 ohm, source available power -4 dBm | 9.5657 | dBm | met on the schematic |
-| rf | pa_match and the whole rf path | ss_hv_hot | largest terminal voltage of any device over its rating, at full output | 0.80435 |  | met on the schematic |
-| rf | pa_match and the whole rf path | ss_hv_hot | load power over the output stage supply power, inductor losses included | 47 | % | met on the schematic |
-| rf | pa_match and the whole rf path | ss_hv_hot | P_out over the power available from the 50 ohm source | 13.566 | dB | met on the schematic |
-| rf | pa_match and the whole rf path | ss_hv_hot | DC power while transmitting, both supplies | 25.353 | mW | met on the schematic (binds only at tt) |
-| rf | pa_match and the whole rf path | ss_hv_hot | drain_efficiency_stretch | 47 | % | met on the schematic (stretch) (binds only at tt) |
-| rf | pa_match and the whole rf path | ff_lv_cold | P_out at 2.44 GHz into 50 ohm, source available power -4 dBm | 9.5158 | dBm | met on the schematic |
-| rf | pa_match and the whole rf path | ff_lv_cold | largest terminal voltage of any device over its rating, at full output | 0.72844 |  | met on the schematic |
-| rf | pa_match and the whole rf path | ff_lv_cold | load power over the output stage supply power, inductor losses included | 51.169 | % | met on the schematic |
-| rf | pa_match and the whole rf path | ff_lv_cold | P_out over the power available from the 50 ohm source | 13.516 | dB | met on the schematic |
-| rf | pa_match and the whole rf path | ff_lv_cold | DC power while transmitting, both supplies | 23.473 | mW | met on the schematic (binds only at tt) |
-| rf | pa_match and the whole rf path | ff_lv_cold | drain_efficiency_stretch | 51.169 | % | met on the schematic (stretch) (binds only at tt) |
-| rf | pa_match and the whole rf path | ff_lv_hot | P_out at 2.44 GHz into 50 ohm, source available power -4 dBm | 8.6832 | dBm | met on the schematic |
-| rf | pa_match and the whole rf path | ff_lv_hot | largest terminal voltage of any device over its rating, at full output | 0.72847 |  | met on the schematic |
-| rf | pa_match and the whole rf path | ff_lv_hot | load power over the output stage supply power, inductor losses included | 47.517 | % | met on the schematic |
-| rf | pa_match and the whole rf path | ff_lv_hot | P_out over the power available from the 50 ohm source | 12.683 | dB | met on the schematic |
-| rf | pa_match and the whole rf path | ff_lv_hot | DC power while transmitting, both supplies | 21.571 | mW | met on the schematic (binds only at tt) |
-| rf | pa_match and the whole rf path | ff_lv_hot | drain_efficiency_stretch | 47.517 | % | met on the schematic (stretch) (binds only at tt) |
-| rf | pa_match and the whole rf path | ss_bcs_cold | P_out at 2.44 GHz into 50 ohm, source available power -4 dBm | 9.2113 | dBm | met on the schematic |
-| rf | pa_match and the whole rf path | ss_bcs_cold | largest terminal voltage of any device over its rating, at full output | 0.71689 |  | met on the schematic |
-| rf | pa_match and the whole rf path | ss_bcs_cold | load power over the output stage supply power, inductor losses included | 48.337 | % | met on the schematic |
-| rf | pa_match and the whole rf path | ss_bcs_cold | P_out over the power available from the 50 ohm source | 13.211 | dB | met on the schematic |
-| rf | pa_match and the whole rf path | ss_bcs_cold | DC power while transmitting, both supplies | 22.023 | mW | met on the schematic (binds only at tt) |
-| rf | pa_match and the whole rf path | ss_bcs_cold | drain_efficiency_stretch | 48.337 | % | met on the schematic (stretch) (binds only at tt) |
-| rf | pa_match and the whole rf path | ss_bcs_hot | P_out at 2.44 GHz into 50 ohm, source available power -4 dBm | 8.287 | dBm | met on the schematic |
-| rf | pa_match and the whole rf path | ss_bcs_hot | largest terminal voltage of any device over its rating, at full output | 0.70738 |  | met on the schematic |
-| rf | pa_match and the whole rf path | ss_bcs_hot | load power over the output stage supply power, inductor losses included | 43.28 | % | met on the schematic |
-| rf | pa_match and the whole rf path | ss_bcs_hot | P_out over the power available from the 50 ohm source | 12.287 | dB | met on the schematic |
-| rf | pa_match and the whole rf path | ss_bcs_hot | DC power while transmitting, both supplies | 20.433 | mW | met on the schematic (binds only at tt) |
-| rf | pa_match and the whole rf path | ss_bcs_hot | drain_efficiency_stretch | 43.28 | % | met on the schematic (stretch) (binds only at tt) |
-| rf | pa_match and the whole rf path | ff_wcs_cold | P_out at 2.44 GHz into 50 ohm, source available power -4 dBm | 10.739 | dBm | met on the schematic |
-| rf | pa_match and the whole rf path | ff_wcs_cold | largest terminal voltage of any device over its rating, at full output | 0.8115 |  | met on the schematic |
-| rf | pa_match and the whole rf path | ff_wcs_cold | load power over the output stage supply power, inductor losses included | 53.807 | % | met on the schematic |
-| rf | pa_match and the whole rf path | ff_wcs_cold | P_out over the power available from the 50 ohm source | 14.739 | dB | met on the schematic |
-| rf | pa_match and the whole rf path | ff_wcs_cold | DC power while transmitting, both supplies | 29.516 | mW | met on the schematic (binds only at tt) |
-| rf | pa_match and the whole rf path | ff_wcs_cold | drain_efficiency_stretch | 53.807 | % | met on the schematic (stretch) (binds only at tt) |
-| rf | pa_match and the whole rf path | ff_wcs_hot | P_out at 2.44 GHz into 50 ohm, source available power -4 dBm | 9.7395 | dBm | met on the schematic |
-| rf | pa_match and the whole rf path | ff_wcs_hot | largest terminal voltage of any device over its rating, at full output | 0.81574 |  | met on the schematic |
-| rf | pa_match and the whole rf path | ff_wcs_hot | load power over the output stage supply power, inductor losses included | 50.248 | % | met on the schematic |
-| rf | pa_match and the whole rf path | ff_wcs_hot | P_out over the power available from the 50 ohm source | 13.74 | dB | met on the schematic |
-| rf | pa_match and the whole rf path | ff_wcs_hot | DC power while transmitting, both supplies | 26.164 | mW | met on the schematic (binds only at tt) |
-| rf | pa_match and the whole rf path | ff_wcs_hot | drain_efficiency_stretch | 50.248 | % | met on the schematic (stretch) (binds only at tt) |
-| overlap_bound | the whole rf path on the overlap bound | ss_hv_cold | P_out on the extraction with pre_layout=1, a low bound | 10.302 | dBm | met on the schematic |
-| overlap_bound | the whole rf path on the overlap bound | ss_hv_cold | drain efficiency on the extraction with pre_layout=1, a low bound | 47.502 | % | met on the schematic |
-| overlap_bound | the whole rf path on the overlap bound | ss_hv_cold | DC power on the extraction with pre_layout=1, a high bound | 29.422 | mW | met on the schematic (binds only at tt) |
-| overlap_bound | the whole rf path on the overlap bound | ss_hv_hot | P_out on the extraction with pre_layout=1, a low bound | 9.217 | dBm | met on the schematic |
-| overlap_bound | the whole rf path on the overlap bound | ss_hv_hot | drain efficiency on the extraction with pre_layout=1, a low bound | 42.629 | % | met on the schematic |
-| overlap_bound | the whole rf path on the overlap bound | ss_hv_hot | DC power on the extraction with pre_layout=1, a high bound | 26.236 | mW | met on the schematic (binds only at tt) |
-| overlap_bound | the whole rf path on the overlap bound | ff_lv_cold | P_out on the extraction with pre_layout=1, a low bound | 9.2982 | dBm | met on the schematic |
-| overlap_bound | the whole rf path on the overlap bound | ff_lv_cold | drain efficiency on the extraction with pre_layout=1, a low bound | 47.017 | % | met on the schematic |
-| overlap_bound | the whole rf path on the overlap bound | ff_lv_cold | DC power on the extraction with pre_layout=1, a high bound | 24.8 | mW | met on the schematic (binds only at tt) |
-| overlap_bound | the whole rf path on the overlap bound | ff_lv_hot | P_out on the extraction with pre_layout=1, a low bound | 8.3934 | dBm | met on the schematic |
-| overlap_bound | the whole rf path on the overlap bound | ff_lv_hot | drain efficiency on the extraction with pre_layout=1, a low bound | 43.424 | % | met on the schematic |
-| overlap_bound | the whole rf path on the overlap bound | ff_lv_hot | DC power on the extraction with pre_layout=1, a high bound | 22.623 | mW | met on the schematic (binds only at tt) |
-| overlap_bound | the whole rf path on the overlap bound | ss_bcs_cold | P_out on the extraction with pre_layout=1, a low bound | 8.726 | dBm | met on the schematic |
-| overlap_bound | the whole rf path on the overlap bound | ss_bcs_cold | drain efficiency on the extraction with pre_layout=1, a low bound | 41.628 | % | met on the schematic |
-| overlap_bound | the whole rf path on the overlap bound | ss_bcs_cold | DC power on the extraction with pre_layout=1, a high bound | 22.534 | mW | met on the schematic (binds only at tt) |
-| overlap_bound | the whole rf path on the overlap bound | ss_bcs_hot | P_out on the extraction with pre_layout=1, a low bound | 7.6913 | dBm | met on the schematic |
-| overlap_bound | the whole rf path on the overlap bound | ss_bcs_hot | drain efficiency on the extraction with pre_layout=1, a low bound | 36.818 | % | met on the schematic |
-| overlap_bound | the whole rf path on the overlap bound | ss_bcs_hot | DC power on the extraction with pre_layout=1, a high bound | 20.729 | mW | met on the schematic (binds only at tt) |
-| overlap_bound | the whole rf path on the overlap bound | ff_wcs_cold | P_out on the extraction with pre_layout=1, a low bound | 10.56 | dBm | met on the schematic |
-| overlap_bound | the whole rf path on the overlap bound | ff_wcs_cold | drain efficiency on the extraction with pre_layout=1, a low bound | 50.568 | % | met on the schematic |
-| overlap_bound | the whole rf path on the overlap bound | ff_wcs_cold | DC power on the extraction with pre_layout=1, a high bound | 31.128 | mW | met on the schematic (binds only at tt) |
-| overlap_bound | the whole rf path on the overlap bound | ff_wcs_hot | P_out on the extraction with pre_layout=1, a low bound | 9.4953 | dBm | met on the schematic |
-| overlap_bound | the whole rf path on the overlap bound | ff_wcs_hot | drain efficiency on the extraction with pre_layout=1, a low bound | 47.03 | % | met on the schematic |
-| overlap_bound | the whole rf path on the overlap bound | ff_wcs_hot | DC power on the extraction with pre_layout=1, a high bound | 27.421 | mW | met on the schematic (binds only at tt) |
-| idle | the enabled amplifier, stability | ss_hv_cold | output with the RF input idle and terminated, amplifier enabled | -120.45 | dBm | met on the schematic |
-| idle | the enabled amplifier, stability | ss_hv_cold | ac power in the load, last 50 ns over the 50 ns before, rf input idle | -0.024612 | dB | met on the schematic |
-| idle | the enabled amplifier, stability | ss_hv_hot | output with the RF input idle and terminated, amplifier enabled | -122.58 | dBm | met on the schematic |
-| idle | the enabled amplifier, stability | ss_hv_hot | ac power in the load, last 50 ns over the 50 ns before, rf input idle | -0.014983 | dB | met on the schematic |
-| idle | the enabled amplifier, stability | ff_lv_cold | output with the RF input idle and terminated, amplifier enabled | -129.88 | dBm | met on the schematic |
-| idle | the enabled amplifier, stability | ff_lv_cold | ac power in the load, last 50 ns over the 50 ns before, rf input idle | -6.954e-05 | dB | met on the schematic |
-| idle | the enabled amplifier, stability | ff_lv_hot | output with the RF input idle and terminated, amplifier enabled | -129.82 | dBm | met on the schematic |
-| idle | the enabled amplifier, stability | ff_lv_hot | ac power in the load, last 50 ns over the 50 ns before, rf input idle | -0.00015574 | dB | met on the schematic |
-| idle | the enabled amplifier, stability | ss_bcs_cold | output with the RF input idle and terminated, amplifier enabled | -126.65 | dBm | met on the schematic |
-| idle | the enabled amplifier, stability | ss_bcs_cold | ac power in the load, last 50 ns over the 50 ns before, rf input idle | -0.0013035 | dB | met on the schematic |
-| idle | the enabled amplifier, stability | ss_bcs_hot | output with the RF input idle and terminated, amplifier enabled | -128.81 | dBm | met on the schematic |
-| idle | the enabled amplifier, stability | ss_bcs_hot | ac power in the load, last 50 ns over the 50 ns before, rf input idle | -0.0022357 | dB | met on the schematic |
-| idle | the enabled amplifier, stability | ff_wcs_cold | output with the RF input idle and terminated, amplifier enabled | -129 | dBm | met on the schematic |
-| idle | the enabled amplifier, stability | ff_wcs_cold | ac power in the load, last 50 ns over the 50 ns before, rf input idle | -3.7444e-05 | dB | met on the schematic |
-| idle | the enabled amplifier, stability | ff_wcs_hot | output with the RF input idle and terminated, amplifier enabled | -116.56 | dBm | met on the schematic |
-| idle | the enabled amplifier, stability | ff_wcs_hot | ac power in the load, last 50 ns over the 50 ns before, rf input idle | -0.047625 | dB | met on the schematic |
-| startup | the core's bias and start-up | ss_hv_cold | self-biased reference at 90% of its current, from enable and from a supply ramp | 4.9778 | ns | met on the schematic |
-| startup | the core's bias and start-up | ss_hv_hot | self-biased reference at 90% of its current, from enable and from a supply ramp | 11.47 | ns | met on the schematic |
-| startup | the core's bias and start-up | ff_lv_cold | self-biased reference at 90% of its current, from enable and from a supply ramp | 8.0798 | ns | met on the schematic |
-| startup | the core's bias and start-up | ff_lv_hot | self-biased reference at 90% of its current, from enable and from a supply ramp | 9.7302 | ns | met on the schematic |
-| startup | the core's bias and start-up | ss_bcs_cold | self-biased reference at 90% of its current, from enable and from a supply ramp | 6.0359 | ns | met on the schematic |
-| startup | the core's bias and start-up | ss_bcs_hot | self-biased reference at 90% of its current, from enable and from a supply ramp | 10.244 | ns | met on the schematic |
-| startup | the core's bias and start-up | ff_wcs_cold | self-biased reference at 90% of its current, from enable and from a supply ramp | 3.3018 | ns | met on the schematic |
-| startup | the core's bias and start-up | ff_wcs_hot | self-biased reference at 90% of its current, from enable and from a supply ramp | 3.7265 | ns | met on the schematic |
+| rf | pa_match and the whole rf path | ss_hv_cold | P_out at 2.44 GHz into 50 ohm, source available power -4 dBm | 10.148 | dBm | met on the schematic |
+| rf | pa_match and the whole rf path | ss_hv_cold | largest terminal voltage of any device over its rating, at full output | 0.80164 |  | met on the schematic |
+| rf | pa_match and the whole rf path | ss_hv_cold | load power over the output stage supply power, inductor losses included | 46.137 | % | met on the schematic |
+| rf | pa_match and the whole rf path | ss_hv_cold | P_out over the power available from the 50 ohm source | 14.148 | dB | met on the schematic |
+| rf | pa_match and the whole rf path | ss_hv_cold | DC power while transmitting, both supplies | 28.432 | mW | met on the schematic (binds only at tt) |
+| rf | pa_match and the whole rf path | ss_hv_cold | drain_efficiency_stretch | 46.137 | % | met on the schematic (stretch) (binds only at tt) |
+| rf | pa_match and the whole rf path | ss_hv_cold | second harmonic of the load voltage against its fundamental, 50 ohm load | -37.96 | dBc | met on the schematic |
+| rf | pa_match and the whole rf path | ss_hv_cold | third harmonic of the load voltage against its fundamental, 50 ohm load | -38.817 | dBc | met on the schematic |
+| rf | pa_match and the whole rf path | ss_hv_hot | P_out at 2.44 GHz into 50 ohm, source available power -4 dBm | 9.2334 | dBm | met on the schematic |
+| rf | pa_match and the whole rf path | ss_hv_hot | largest terminal voltage of any device over its rating, at full output | 0.80128 |  | met on the schematic |
+| rf | pa_match and the whole rf path | ss_hv_hot | load power over the output stage supply power, inductor losses included | 42.921 | % | met on the schematic |
+| rf | pa_match and the whole rf path | ss_hv_hot | P_out over the power available from the 50 ohm source | 13.233 | dB | met on the schematic |
+| rf | pa_match and the whole rf path | ss_hv_hot | DC power while transmitting, both supplies | 25.43 | mW | met on the schematic (binds only at tt) |
+| rf | pa_match and the whole rf path | ss_hv_hot | drain_efficiency_stretch | 42.921 | % | met on the schematic (stretch) (binds only at tt) |
+| rf | pa_match and the whole rf path | ss_hv_hot | second harmonic of the load voltage against its fundamental, 50 ohm load | -42.534 | dBc | met on the schematic |
+| rf | pa_match and the whole rf path | ss_hv_hot | third harmonic of the load voltage against its fundamental, 50 ohm load | -40.554 | dBc | met on the schematic |
+| rf | pa_match and the whole rf path | ff_lv_cold | P_out at 2.44 GHz into 50 ohm, source available power -4 dBm | 9.4386 | dBm | met on the schematic |
+| rf | pa_match and the whole rf path | ff_lv_cold | largest terminal voltage of any device over its rating, at full output | 0.72904 |  | met on the schematic |
+| rf | pa_match and the whole rf path | ff_lv_cold | load power over the output stage supply power, inductor losses included | 49.926 | % | met on the schematic |
+| rf | pa_match and the whole rf path | ff_lv_cold | P_out over the power available from the 50 ohm source | 13.439 | dB | met on the schematic |
+| rf | pa_match and the whole rf path | ff_lv_cold | DC power while transmitting, both supplies | 23.304 | mW | met on the schematic (binds only at tt) |
+| rf | pa_match and the whole rf path | ff_lv_cold | drain_efficiency_stretch | 49.926 | % | met on the schematic (stretch) (binds only at tt) |
+| rf | pa_match and the whole rf path | ff_lv_cold | second harmonic of the load voltage against its fundamental, 50 ohm load | -36.902 | dBc | met on the schematic |
+| rf | pa_match and the whole rf path | ff_lv_cold | third harmonic of the load voltage against its fundamental, 50 ohm load | -42.809 | dBc | met on the schematic |
+| rf | pa_match and the whole rf path | ff_lv_hot | P_out at 2.44 GHz into 50 ohm, source available power -4 dBm | 8.5759 | dBm | met on the schematic |
+| rf | pa_match and the whole rf path | ff_lv_hot | largest terminal voltage of any device over its rating, at full output | 0.73055 |  | met on the schematic |
+| rf | pa_match and the whole rf path | ff_lv_hot | load power over the output stage supply power, inductor losses included | 46.405 | % | met on the schematic |
+| rf | pa_match and the whole rf path | ff_lv_hot | P_out over the power available from the 50 ohm source | 12.576 | dB | met on the schematic |
+| rf | pa_match and the whole rf path | ff_lv_hot | DC power while transmitting, both supplies | 21.223 | mW | met on the schematic (binds only at tt) |
+| rf | pa_match and the whole rf path | ff_lv_hot | drain_efficiency_stretch | 46.405 | % | met on the schematic (stretch) (binds only at tt) |
+| rf | pa_match and the whole rf path | ff_lv_hot | second harmonic of the load voltage against its fundamental, 50 ohm load | -39.947 | dBc | met on the schematic |
+| rf | pa_match and the whole rf path | ff_lv_hot | third harmonic of the load voltage against its fundamental, 50 ohm load | -44.65 | dBc | met on the schematic |
+| rf | pa_match and the whole rf path | ss_bcs_cold | P_out at 2.44 GHz into 50 ohm, source available power -4 dBm | 9.1862 | dBm | met on the schematic |
+| rf | pa_match and the whole rf path | ss_bcs_cold | largest terminal voltage of any device over its rating, at full output | 0.72049 |  | met on the schematic |
+| rf | pa_match and the whole rf path | ss_bcs_cold | load power over the output stage supply power, inductor losses included | 47.308 | % | met on the schematic |
+| rf | pa_match and the whole rf path | ss_bcs_cold | P_out over the power available from the 50 ohm source | 13.186 | dB | met on the schematic |
+| rf | pa_match and the whole rf path | ss_bcs_cold | DC power while transmitting, both supplies | 21.953 | mW | met on the schematic (binds only at tt) |
+| rf | pa_match and the whole rf path | ss_bcs_cold | drain_efficiency_stretch | 47.308 | % | met on the schematic (stretch) (binds only at tt) |
+| rf | pa_match and the whole rf path | ss_bcs_cold | second harmonic of the load voltage against its fundamental, 50 ohm load | -38.118 | dBc | met on the schematic |
+| rf | pa_match and the whole rf path | ss_bcs_cold | third harmonic of the load voltage against its fundamental, 50 ohm load | -44.247 | dBc | met on the schematic |
+| rf | pa_match and the whole rf path | ss_bcs_hot | P_out at 2.44 GHz into 50 ohm, source available power -4 dBm | 8.2335 | dBm | met on the schematic |
+| rf | pa_match and the whole rf path | ss_bcs_hot | largest terminal voltage of any device over its rating, at full output | 0.71428 |  | met on the schematic |
+| rf | pa_match and the whole rf path | ss_bcs_hot | load power over the output stage supply power, inductor losses included | 42.525 | % | met on the schematic |
+| rf | pa_match and the whole rf path | ss_bcs_hot | P_out over the power available from the 50 ohm source | 12.233 | dB | met on the schematic |
+| rf | pa_match and the whole rf path | ss_bcs_hot | DC power while transmitting, both supplies | 20.17 | mW | met on the schematic (binds only at tt) |
+| rf | pa_match and the whole rf path | ss_bcs_hot | drain_efficiency_stretch | 42.525 | % | met on the schematic (stretch) (binds only at tt) |
+| rf | pa_match and the whole rf path | ss_bcs_hot | second harmonic of the load voltage against its fundamental, 50 ohm load | -40.769 | dBc | met on the schematic |
+| rf | pa_match and the whole rf path | ss_bcs_hot | third harmonic of the load voltage against its fundamental, 50 ohm load | -47.006 | dBc | met on the schematic |
+| rf | pa_match and the whole rf path | ff_wcs_cold | P_out at 2.44 GHz into 50 ohm, source available power -4 dBm | 10.295 | dBm | met on the schematic |
+| rf | pa_match and the whole rf path | ff_wcs_cold | largest terminal voltage of any device over its rating, at full output | 0.80658 |  | met on the schematic |
+| rf | pa_match and the whole rf path | ff_wcs_cold | load power over the output stage supply power, inductor losses included | 47.457 | % | met on the schematic |
+| rf | pa_match and the whole rf path | ff_wcs_cold | P_out over the power available from the 50 ohm source | 14.295 | dB | met on the schematic |
+| rf | pa_match and the whole rf path | ff_wcs_cold | DC power while transmitting, both supplies | 29.872 | mW | met on the schematic (binds only at tt) |
+| rf | pa_match and the whole rf path | ff_wcs_cold | drain_efficiency_stretch | 47.457 | % | met on the schematic (stretch) (binds only at tt) |
+| rf | pa_match and the whole rf path | ff_wcs_cold | second harmonic of the load voltage against its fundamental, 50 ohm load | -37.183 | dBc | met on the schematic |
+| rf | pa_match and the whole rf path | ff_wcs_cold | third harmonic of the load voltage against its fundamental, 50 ohm load | -37.974 | dBc | met on the schematic |
+| rf | pa_match and the whole rf path | ff_wcs_hot | P_out at 2.44 GHz into 50 ohm, source available power -4 dBm | 9.4041 | dBm | met on the schematic |
+| rf | pa_match and the whole rf path | ff_wcs_hot | largest terminal voltage of any device over its rating, at full output | 0.81192 |  | met on the schematic |
+| rf | pa_match and the whole rf path | ff_wcs_hot | load power over the output stage supply power, inductor losses included | 45.837 | % | met on the schematic |
+| rf | pa_match and the whole rf path | ff_wcs_hot | P_out over the power available from the 50 ohm source | 13.404 | dB | met on the schematic |
+| rf | pa_match and the whole rf path | ff_wcs_hot | DC power while transmitting, both supplies | 26.261 | mW | met on the schematic (binds only at tt) |
+| rf | pa_match and the whole rf path | ff_wcs_hot | drain_efficiency_stretch | 45.837 | % | met on the schematic (stretch) (binds only at tt) |
+| rf | pa_match and the whole rf path | ff_wcs_hot | second harmonic of the load voltage against its fundamental, 50 ohm load | -45.536 | dBc | met on the schematic |
+| rf | pa_match and the whole rf path | ff_wcs_hot | third harmonic of the load voltage against its fundamental, 50 ohm load | -39.608 | dBc | met on the schematic |
+| overlap_bound | the whole rf path on the overlap bound | ss_hv_cold | P_out on the extraction with pre_layout=1, a low bound | 10.037 | dBm | met on the schematic |
+| overlap_bound | the whole rf path on the overlap bound | ss_hv_cold | drain efficiency on the extraction with pre_layout=1, a low bound | 44.069 | % | met on the schematic |
+| overlap_bound | the whole rf path on the overlap bound | ss_hv_cold | DC power on the extraction with pre_layout=1, a high bound | 29.387 | mW | met on the schematic (binds only at tt) |
+| overlap_bound | the whole rf path on the overlap bound | ss_hv_hot | P_out on the extraction with pre_layout=1, a low bound | 9.0402 | dBm | met on the schematic |
+| overlap_bound | the whole rf path on the overlap bound | ss_hv_hot | drain efficiency on the extraction with pre_layout=1, a low bound | 40.738 | % | met on the schematic |
+| overlap_bound | the whole rf path on the overlap bound | ss_hv_hot | DC power on the extraction with pre_layout=1, a high bound | 26.047 | mW | met on the schematic (binds only at tt) |
+| overlap_bound | the whole rf path on the overlap bound | ff_lv_cold | P_out on the extraction with pre_layout=1, a low bound | 9.2731 | dBm | met on the schematic |
+| overlap_bound | the whole rf path on the overlap bound | ff_lv_cold | drain efficiency on the extraction with pre_layout=1, a low bound | 47.025 | % | met on the schematic |
+| overlap_bound | the whole rf path on the overlap bound | ff_lv_cold | DC power on the extraction with pre_layout=1, a high bound | 24.25 | mW | met on the schematic (binds only at tt) |
+| overlap_bound | the whole rf path on the overlap bound | ff_lv_hot | P_out on the extraction with pre_layout=1, a low bound | 8.3978 | dBm | met on the schematic |
+| overlap_bound | the whole rf path on the overlap bound | ff_lv_hot | drain efficiency on the extraction with pre_layout=1, a low bound | 44.222 | % | met on the schematic |
+| overlap_bound | the whole rf path on the overlap bound | ff_lv_hot | DC power on the extraction with pre_layout=1, a high bound | 21.907 | mW | met on the schematic (binds only at tt) |
+| overlap_bound | the whole rf path on the overlap bound | ss_bcs_cold | P_out on the extraction with pre_layout=1, a low bound | 8.8108 | dBm | met on the schematic |
+| overlap_bound | the whole rf path on the overlap bound | ss_bcs_cold | drain efficiency on the extraction with pre_layout=1, a low bound | 42.27 | % | met on the schematic |
+| overlap_bound | the whole rf path on the overlap bound | ss_bcs_cold | DC power on the extraction with pre_layout=1, a high bound | 22.117 | mW | met on the schematic (binds only at tt) |
+| overlap_bound | the whole rf path on the overlap bound | ss_bcs_hot | P_out on the extraction with pre_layout=1, a low bound | 7.8414 | dBm | met on the schematic |
+| overlap_bound | the whole rf path on the overlap bound | ss_bcs_hot | drain efficiency on the extraction with pre_layout=1, a low bound | 38.468 | % | met on the schematic |
+| overlap_bound | the whole rf path on the overlap bound | ss_bcs_hot | DC power on the extraction with pre_layout=1, a high bound | 20.129 | mW | met on the schematic (binds only at tt) |
+| overlap_bound | the whole rf path on the overlap bound | ff_wcs_cold | P_out on the extraction with pre_layout=1, a low bound | 10.238 | dBm | met on the schematic |
+| overlap_bound | the whole rf path on the overlap bound | ff_wcs_cold | drain efficiency on the extraction with pre_layout=1, a low bound | 46.23 | % | met on the schematic |
+| overlap_bound | the whole rf path on the overlap bound | ff_wcs_cold | DC power on the extraction with pre_layout=1, a high bound | 31.138 | mW | met on the schematic (binds only at tt) |
+| overlap_bound | the whole rf path on the overlap bound | ff_wcs_hot | P_out on the extraction with pre_layout=1, a low bound | 9.2922 | dBm | met on the schematic |
+| overlap_bound | the whole rf path on the overlap bound | ff_wcs_hot | drain efficiency on the extraction with pre_layout=1, a low bound | 44.55 | % | met on the schematic |
+| overlap_bound | the whole rf path on the overlap bound | ff_wcs_hot | DC power on the extraction with pre_layout=1, a high bound | 27.306 | mW | met on the schematic (binds only at tt) |
+| idle | the enabled amplifier, stability | ss_hv_cold | output with the RF input idle and terminated, amplifier enabled | -99.216 | dBm | met on the schematic |
+| idle | the enabled amplifier, stability | ss_hv_cold | ac power in the load, last 50 ns over the 50 ns before, rf input idle | -1.66 | dB | met on the schematic |
+| idle | the enabled amplifier, stability | ss_hv_hot | output with the RF input idle and terminated, amplifier enabled | -101.55 | dBm | met on the schematic |
+| idle | the enabled amplifier, stability | ss_hv_hot | ac power in the load, last 50 ns over the 50 ns before, rf input idle | -1.3469 | dB | met on the schematic |
+| idle | the enabled amplifier, stability | ff_lv_cold | output with the RF input idle and terminated, amplifier enabled | -122.79 | dBm | met on the schematic |
+| idle | the enabled amplifier, stability | ff_lv_cold | ac power in the load, last 50 ns over the 50 ns before, rf input idle | -0.0093999 | dB | met on the schematic |
+| idle | the enabled amplifier, stability | ff_lv_hot | output with the RF input idle and terminated, amplifier enabled | -121.48 | dBm | met on the schematic |
+| idle | the enabled amplifier, stability | ff_lv_hot | ac power in the load, last 50 ns over the 50 ns before, rf input idle | -0.021707 | dB | met on the schematic |
+| idle | the enabled amplifier, stability | ss_bcs_cold | output with the RF input idle and terminated, amplifier enabled | -107.71 | dBm | met on the schematic |
+| idle | the enabled amplifier, stability | ss_bcs_cold | ac power in the load, last 50 ns over the 50 ns before, rf input idle | -0.26778 | dB | met on the schematic |
+| idle | the enabled amplifier, stability | ss_bcs_hot | output with the RF input idle and terminated, amplifier enabled | -112.54 | dBm | met on the schematic |
+| idle | the enabled amplifier, stability | ss_bcs_hot | ac power in the load, last 50 ns over the 50 ns before, rf input idle | -0.36761 | dB | met on the schematic |
+| idle | the enabled amplifier, stability | ff_wcs_cold | output with the RF input idle and terminated, amplifier enabled | -114.59 | dBm | met on the schematic |
+| idle | the enabled amplifier, stability | ff_wcs_cold | ac power in the load, last 50 ns over the 50 ns before, rf input idle | -0.013097 | dB | met on the schematic |
+| idle | the enabled amplifier, stability | ff_wcs_hot | output with the RF input idle and terminated, amplifier enabled | -95.164 | dBm | met on the schematic |
+| idle | the enabled amplifier, stability | ff_wcs_hot | ac power in the load, last 50 ns over the 50 ns before, rf input idle | -1.6512 | dB | met on the schematic |
+| startup | the core's bias and start-up | ss_hv_cold | self-biased reference at 90% of its current, from enable and from a supply ramp | 4.9082 | ns | met on the schematic |
+| startup | the core's bias and start-up | ss_hv_hot | self-biased reference at 90% of its current, from enable and from a supply ramp | 11.103 | ns | met on the schematic |
+| startup | the core's bias and start-up | ff_lv_cold | self-biased reference at 90% of its current, from enable and from a supply ramp | 8.032 | ns | met on the schematic |
+| startup | the core's bias and start-up | ff_lv_hot | self-biased reference at 90% of its current, from enable and from a supply ramp | 9.6935 | ns | met on the schematic |
+| startup | the core's bias and start-up | ss_bcs_cold | self-biased reference at 90% of its current, from enable and from a supply ramp | 5.9842 | ns | met on the schematic |
+| startup | the core's bias and start-up | ss_bcs_hot | self-biased reference at 90% of its current, from enable and from a supply ramp | 10.02 | ns | met on the schematic |
+| startup | the core's bias and start-up | ff_wcs_cold | self-biased reference at 90% of its current, from enable and from a supply ramp | 3.2823 | ns | met on the schematic |
+| startup | the core's bias and start-up | ff_wcs_hot | self-biased reference at 90% of its current, from enable and from a supply ramp | 3.7014 | ns | met on the schematic |
 | pa_out_dc | pa_out | ss_hv_cold | output device drain current, gate at 1.48 V through 50 ohm, drain at the supply | 49.538 | mA | met |
 | pa_out_dc | pa_out | ss_hv_hot | output device drain current, gate at 1.48 V through 50 ohm, drain at the supply | 35.954 | mA | met |
 | pa_out_dc | pa_out | ff_lv_cold | output device drain current, gate at 1.48 V through 50 ohm, drain at the supply | 72.035 | mA | met |
@@ -123,14 +139,14 @@ This file is written by `make crossings` (scripts/crossings.py). It is not part 
 | pa_out_dc | pa_out | ss_bcs_hot | output device drain current, gate at 1.48 V through 50 ohm, drain at the supply | 35.604 | mA | met |
 | pa_out_dc | pa_out | ff_wcs_cold | output device drain current, gate at 1.48 V through 50 ohm, drain at the supply | 72.671 | mA | met |
 | pa_out_dc | pa_out | ff_wcs_hot | output device drain current, gate at 1.48 V through 50 ohm, drain at the supply | 50.51 | mA | met |
-| swing | pa_driver | ss_hv_cold | fundamental amplitude at the output gate, 2.44 GHz, -4 dBm available from 50 ohm | 0.68371 | V | met |
-| swing | pa_driver | ss_hv_hot | fundamental amplitude at the output gate, 2.44 GHz, -4 dBm available from 50 ohm | 0.6681 | V | met |
-| swing | pa_driver | ff_lv_cold | fundamental amplitude at the output gate, 2.44 GHz, -4 dBm available from 50 ohm | 0.60841 | V | met |
-| swing | pa_driver | ff_lv_hot | fundamental amplitude at the output gate, 2.44 GHz, -4 dBm available from 50 ohm | 0.60313 | V | met |
-| swing | pa_driver | ss_bcs_cold | fundamental amplitude at the output gate, 2.44 GHz, -4 dBm available from 50 ohm | 0.57773 | V | met |
-| swing | pa_driver | ss_bcs_hot | fundamental amplitude at the output gate, 2.44 GHz, -4 dBm available from 50 ohm | 0.56681 | V | met |
-| swing | pa_driver | ff_wcs_cold | fundamental amplitude at the output gate, 2.44 GHz, -4 dBm available from 50 ohm | 0.6934 | V | met |
-| swing | pa_driver | ff_wcs_hot | fundamental amplitude at the output gate, 2.44 GHz, -4 dBm available from 50 ohm | 0.686 | V | met |
+| swing | pa_driver | ss_hv_cold | fundamental amplitude at the output gate, 2.44 GHz, -4 dBm available from 50 ohm | 0.68268 | V | met |
+| swing | pa_driver | ss_hv_hot | fundamental amplitude at the output gate, 2.44 GHz, -4 dBm available from 50 ohm | 0.67082 | V | met |
+| swing | pa_driver | ff_lv_cold | fundamental amplitude at the output gate, 2.44 GHz, -4 dBm available from 50 ohm | 0.63025 | V | met |
+| swing | pa_driver | ff_lv_hot | fundamental amplitude at the output gate, 2.44 GHz, -4 dBm available from 50 ohm | 0.62839 | V | met |
+| swing | pa_driver | ss_bcs_cold | fundamental amplitude at the output gate, 2.44 GHz, -4 dBm available from 50 ohm | 0.5842 | V | met |
+| swing | pa_driver | ss_bcs_hot | fundamental amplitude at the output gate, 2.44 GHz, -4 dBm available from 50 ohm | 0.58231 | V | met |
+| swing | pa_driver | ff_wcs_cold | fundamental amplitude at the output gate, 2.44 GHz, -4 dBm available from 50 ohm | 0.71408 | V | met |
+| swing | pa_driver | ff_wcs_hot | fundamental amplitude at the output gate, 2.44 GHz, -4 dBm available from 50 ohm | 0.70885 | V | met |
 | pa_bias_feed | pa_bias | ss_hv_cold | current into the rep port held at 0.5 V, kick low, after a start-up pull on pb | 91.632 | uA | met |
 | pa_bias_feed | pa_bias | ss_hv_hot | current into the rep port held at 0.5 V, kick low, after a start-up pull on pb | 80.548 | uA | met |
 | pa_bias_feed | pa_bias | ff_lv_cold | current into the rep port held at 0.5 V, kick low, after a start-up pull on pb | 90.303 | uA | met |
@@ -156,4 +172,4 @@ This file is written by `make crossings` (scripts/crossings.py). It is not part 
 | pa_core_bias | the assembled core | ff_wcs_cold | output device drain current, core enabled, no RF, mean over the last 100 ns of 1 us | 11.461 | mA | met |
 | pa_core_bias | the assembled core | ff_wcs_hot | output device drain current, core enabled, no RF, mean over the last 100 ns of 1 us | 9.3499 | mA | met |
 
-Each run is `signoff sim CONFIG BENCH --corner CORNER --samples 0`, with its deck and log under build/crossings/, on the work tree of commit ecf849a-dirty.
+Each run is `signoff sim CONFIG BENCH --corner CORNER --samples 0`, with its deck and log under build/crossings/, on the work tree of commit 76c461e-dirty.

@@ -47,7 +47,7 @@ The enable bench is not faster at 10 ps, because its steps are set by the clock 
 
 ## Merged against Magic's netlist
 
-The rf bench at tt was run once on Magic's netlist of the whole core and once on the merged one, with pa_match on its schematic (`signoff sim` with a copy of signoff/pa.toml that names build/extracted/pa_core.spice as the core's extracted key, and `signoff sim signoff/pa.toml rf --corner tt`). Both ran outside CI on the layout whose driver strips, n-well ties and output gate bus were redrawn for current density (see the layout reference, Current density), with the pa_match of commit 4139cf6 (last changed in 7ff6fdc), not the changed output network that is in progress. The header of the copy's cells.spice also reads "pa_core, extracted by the project", because signoff labels every named extracted file so, but the cells it lists are Magic's, one device a finger.
+The rf bench at tt was run once on Magic's netlist of the whole core and once on the merged one, with pa_match on its schematic (`signoff sim` with a copy of signoff/pa.toml that names build/extracted/pa_core.spice as the core's extracted key, and `signoff sim signoff/pa.toml rf --corner tt`). Both ran outside CI on the layout whose driver strips, n-well ties and output gate bus were redrawn for current density (see the layout reference, Current density), with the earlier high-pass output network of pa_match (commit 4139cf6). The header of the copy's cells.spice also reads "pa_core, extracted by the project", because signoff labels every named extracted file so, but the cells it lists are Magic's, one device a finger.
 
 | Netlist | P_out (dBm) | drain efficiency (%) | DC power (mW) | run time (s) |
 |---|---|---|---|---|
@@ -75,22 +75,22 @@ Before the output gate was resonated, the bound met those limits at the five cor
 
 | Corner | P_out (dBm), extraction as signed off | P_out (dBm), bound | drain efficiency (%), extraction | drain efficiency (%), bound | DC power (mW), extraction | DC power (mW), bound |
 |---|---|---|---|---|---|---|
-| tt | 9.61 | 9.35 | 49.6 | 45.4 | 24.5 | 25.7 |
-| ss_cold | 9.44 | 8.99 | 49.7 | 43.8 | 22.2 | 22.7 |
-| ss_hot | 8.39 | 7.83 | 44.4 | 38.7 | 20.1 | 20.3 |
-| ff_cold | 10.50 | 10.33 | 52.7 | 48.9 | 29.2 | 31.0 |
-| ff_hot | 9.72 | 9.48 | 49.5 | 45.9 | 26.8 | 28.2 |
+| tt | 9.34 | 9.17 | 46.3 | 43.8 | 24.3 | 25.2 |
+| ss_cold | 9.08 | 8.82 | 44.7 | 41.8 | 22.4 | 22.6 |
+| ss_hot | 8.07 | 7.70 | 40.7 | 37.5 | 20.1 | 20.1 |
+| ff_cold | 10.44 | 10.30 | 51.6 | 49.0 | 29.0 | 30.3 |
+| ff_hot | 9.62 | 9.47 | 48.5 | 46.6 | 26.4 | 27.4 |
 
 The revision set its own design targets, which ease no limit of the specification. Each is met in that run and in the crossing record.
 
 | Target | Value | Figure | Source |
 |---|---|---|---|
-| P_out on the bound, every corner | at least 7.0 dBm | 7.83 dBm (ss_hot) | CI run |
-| P_out on the bound, every crossing | at least 6.5 dBm | 7.69 dBm (ss devices, bcs passives, 1.14 V, 85 C) | crossing record |
-| drain efficiency on the bound, every corner and crossing | at least 35% | 38.7% (ss_hot), 36.8% at the same crossing | CI run, crossing record |
-| DC power at tt, extraction as signed off | at most 25 mW | 24.5 mW | CI run |
-| DC power at tt, bound | at most 27 mW | 25.7 mW | CI run |
-| enable, every corner, extraction | at most 100 ns | 69.3 ns (ss_hot) | CI run |
+| P_out on the bound, every corner | at least 7.0 dBm | 7.70 dBm (ss_hot) | CI run |
+| P_out on the bound, every crossing | at least 6.5 dBm | 7.84 dBm (ss devices, bcs passives, 1.14 V, 85 C) | crossing record |
+| drain efficiency on the bound, every corner and crossing | at least 35% | 37.5% (ss_hot), 38.5% at the same crossing | CI run, crossing record |
+| DC power at tt, extraction as signed off | at most 25 mW | 24.3 mW | CI run |
+| DC power at tt, bound | at most 27 mW | 25.2 mW | CI run |
+| enable, every corner, extraction | at most 100 ns | 65.2 ns (ss_hot) | CI run |
 
 ## Supply decoupling
 

@@ -176,15 +176,15 @@ Beside each header the lower strip is also strapped in vdd. The supply plate is 
 | vdrv | 371.1 | vdd 193.7, vss 94.7, x3 42.5, drv_off 34.3 |
 | vfront | 142.7 | vdd 75.3, vss 33.2, drv_off 14.2, x2 13.8 |
 
-The block testbench drives pa_driver from the input network with -4 dBm available from 50 ohm and loads it with the output stage, whose gate, replica and kick replica are biased by pa_bias and pa_startup (both as schematics) connected as the core connects them, and with the core's wiring around the driver, taken from the core's extraction less the driver's own (193 fF on the gate and 1 fF on in, where the estimate before the core was drawn had 40 and 20 fF). bias_on and drv_on are held on from the operating point through sg13g2_buf_2 cells driven through 1 kohm and kick is held low through its own buffer, so the gate sits where the replica servo puts it (0.99 to 1.11 V over the corners), not at a fixed level. A reference that has not started prints no gate figure, which fails the row. It prints the fundamental at the output gate over the last ten carrier cycles of a 50 ns transient. The row asks for at least 0.36 V at every corner. The values for Magic's netlist come from `signoff run signoff/pa_driver.toml -j 2` on the layout with the redrawn strips, ahead of its CI run, which simulates Magic's netlist of the extracted layout and ends in SIGNOFF PASS with zero DRC errors and an LVS match. The schematic values come from `signoff sim signoff/pa_driver.toml swing --schematic` at the same five corners in the CI run named in the README, and the schematic has not changed since.
+The block testbench drives pa_driver from the input network with -4 dBm available from 50 ohm and loads it with the output stage, whose gate, replica and kick replica are biased by pa_bias and pa_startup (both as schematics) connected as the core connects them, and with the core's wiring around the driver, taken from the core's extraction less the driver's own (193 fF on the gate and 1 fF on in, where the estimate before the core was drawn had 40 and 20 fF). bias_on and drv_on are held on from the operating point through sg13g2_buf_2 cells driven through 1 kohm and kick is held low through its own buffer, so the gate sits where the replica servo puts it (0.99 to 1.11 V over the corners), not at a fixed level. A reference that has not started prints no gate figure, which fails the row. It prints the fundamental at the output gate over the last ten carrier cycles of a 50 ns transient. The row asks for at least 0.36 V at every corner. The values for Magic's netlist come from `signoff run signoff/pa_driver.toml` in the CI run named in the README, which simulates Magic's netlist of the extracted layout and ends in SIGNOFF PASS with zero DRC errors and an LVS match. The schematic values come from `signoff sim signoff/pa_driver.toml swing --schematic` at the same five corners on the same commit, outside CI.
 
 | Corner | Gate fundamental, Magic's netlist (V) | Gate fundamental, schematic (V) |
 |---|---|---|
-| tt | 0.639 | 0.638 |
-| ss_cold | 0.576 | 0.571 |
-| ss_hot | 0.568 | 0.564 |
-| ff_cold | 0.697 | 0.697 |
-| ff_hot | 0.688 | 0.687 |
+| tt | 0.653 | 0.651 |
+| ss_cold | 0.582 | 0.577 |
+| ss_hot | 0.578 | 0.573 |
+| ff_cold | 0.719 | 0.718 |
+| ff_hot | 0.714 | 0.712 |
 
 Magic's netlist reads higher than the schematic at the slow corners because it carries pre_layout=0 on every device, which removes part of the gate overlap capacitance from the card, and Magic does not extract that capacitance back. The overlap bound rows of the amplifier's sign-off put it back.
 
@@ -527,7 +527,7 @@ pa_bias and pa_startup are not computed. Their whole supply current is 0.21 mA w
 
 ### Results
 
-The figures after the redraw come from `make metal1-current` on the merged extraction of the redrawn core, with the low-pass output network (currents under pa_out, Currents). The figures before come from the same target on the previous drawing with the same output network, run before any change. Every peak comes from ff_cold and every figure from an extracted layout. Widths are in um and currents in mA. The rows are the elements that were redrawn and those still over the limit at the peak.
+The figures after the redraw come from `make metal1-current` on a fresh clone of commit 76c461e, outside CI, on the merged extraction of the redrawn core with the low-pass output network (currents under pa_out, Currents). That run fails, the check exiting with status 1, because nine elements, the Metal2 and Metal3 fingers of the driver's inverters, are over their limit at the peak (worst peak margin 0.31, worst mean margin 1.99); they stay in signoff/pending. The figures before come from the same target on the previous drawing with the same output network, run before any change. Every peak comes from ff_cold and every figure from an extracted layout. Widths are in um and currents in mA. The rows are the elements that were redrawn and those still over the limit at the peak.
 
 | Element | Width before / after | Mean / peak before | Limit before | Margin before, mean / peak | Mean / peak after | Limit after | Margin after, mean / peak |
 |---|---|---|---|---|---|---|---|

@@ -17,9 +17,19 @@ Each input comes from a block simulation on the netlists of the run, so the draw
 | drain load (r_load) | benches/model/network.sp | real part of the drain impedance at 2.44 GHz, with the core enabled at its bias point, the RF input idle and the gate port held at AC ground by 96 pF of MIM |
 | network loss | benches/model/network.sp | power into 50 ohm over the power into the drain, both at 2.44 GHz |
 
-The gate swing is measured with the drain held at the supply, so the driver sees no Miller feedback through the gate-drain capacitance. In the model bench at tt of the CI run named below the gate spans 1.557 V peak to peak in the drive deck and 1.358 V in its rf run, so with the resonated gate the drive deck reads about 15% high (5% before the gate was resonated).
+The gate swing is measured with the drain held at the supply, so the driver sees no Miller feedback through the gate-drain capacitance. In the model bench at tt of the CI run named below the gate spans 1.546 V peak to peak in the drive deck and 1.360 V in its rf run, so with the resonated gate the drive deck reads about 14% high (5% before the gate was resonated).
 
-The model's drain current (equation 1) is linear in the gate voltage and its harmonics are shorted at the drain. The network deck gives the drain's real impedance at the second and third harmonics as well (model.zr_h2, model.zr_h3, 22.7 and 13.4 ohm at tt in the same run), so neither is a short.
+The model's drain current (equation 1) is linear in the gate voltage and its harmonics are shorted at the drain. The second-harmonic trap of the output network now shorts the drain at 4.88 GHz, and the third harmonic sees a capacitive drain behind the series inductor. The network deck prints the drain impedance at both harmonics (model.zr_h2 and model.zm_h2, the real part and the magnitude at 4.88 GHz, and model.zr_h3 and model.zm_h3 at 7.32 GHz). In the run named below:
+
+| Corner | 4.88 GHz, real (ohm) | 4.88 GHz, magnitude (ohm) | 7.32 GHz, real (ohm) | 7.32 GHz, magnitude (ohm) |
+|---|---|---|---|---|
+| tt | 3.23 | 3.24 | 4.32 | 39.2 |
+| ss_cold | 4.50 | 9.04 | 3.13 | 33.3 |
+| ss_hot | 4.50 | 9.09 | 2.85 | 33.3 |
+| ff_cold | 2.89 | 7.61 | 7.57 | 48.6 |
+| ff_hot | 2.87 | 7.59 | 6.75 | 48.8 |
+
+With the earlier high-pass network the drain saw 22.7 and 13.4 ohm real at the two harmonics at tt, so neither was a short.
 
 ## Agreement
 
@@ -27,17 +37,17 @@ The figures come from the model bench of `bash .ci/run` in the fresh clone named
 
 | Corner | v_gb (V) | Gate swing (V) | Threshold (V) | Ron (ohm) | Saturation current (mA) | Quiescent current (mA) | Drain load (ohm) | Network loss (dB) | Transistors (dBm) | Model (dBm) | Error (dB) | Textbook (dBm) | Textbook error (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.061 | 0.752 | 0.628 | 4.69 | 88.3 | 13.0 | 55.6 | 0.79 | 9.61 | 9.68 | 0.07 | 10.99 | 1.37 |
-| ss_cold | 1.106 | 0.683 | 0.727 | 3.89 | 89.5 | 12.6 | 52.7 | 0.77 | 9.44 | 9.65 | 0.21 | 10.79 | 1.35 |
-| ss_hot | 1.107 | 0.661 | 0.629 | 6.65 | 60.2 | 11.3 | 53.3 | 0.70 | 8.39 | 8.75 | 0.36 | 10.61 | 2.22 |
-| ff_cold | 0.999 | 0.843 | 0.623 | 3.12 | 132.3 | 14.4 | 58.5 | 0.93 | 10.50 | 10.39 | 0.12 | 11.22 | 0.72 |
-| ff_hot | 0.993 | 0.822 | 0.528 | 5.37 | 86.3 | 12.3 | 59.6 | 0.81 | 9.72 | 9.79 | 0.08 | 11.18 | 1.47 |
+| tt | 1.061 | 0.750 | 0.628 | 4.70 | 88.0 | 13.0 | 55.8 | 1.18 | 9.34 | 9.28 | 0.06 | 10.58 | 1.25 |
+| ss_cold | 1.106 | 0.679 | 0.727 | 3.91 | 89.0 | 12.6 | 52.4 | 1.21 | 9.08 | 9.22 | 0.14 | 10.37 | 1.29 |
+| ss_hot | 1.107 | 0.659 | 0.629 | 6.67 | 60.0 | 11.3 | 53.0 | 1.15 | 8.07 | 8.30 | 0.22 | 10.17 | 2.09 |
+| ff_cold | 0.998 | 0.840 | 0.623 | 3.13 | 131.7 | 14.4 | 57.2 | 1.23 | 10.44 | 10.16 | 0.28 | 11.01 | 0.58 |
+| ff_hot | 0.993 | 0.820 | 0.528 | 5.38 | 86.0 | 12.3 | 58.4 | 1.13 | 9.62 | 9.53 | 0.09 | 10.94 | 1.32 |
 
 No corner is current-limited in the model, so the on-resistance sets the knee at every corner.
 
-The textbook model leaves out the on-resistance, so its drain swings to 0 V and it reads 0.7 to 2.2 dB high, most at ss_hot where Ron is largest. The on-resistance-aware model stays within 0.36 dB of the transistors. The aim of 0.25 dB is met at four corners and missed at ss_hot, where the model reads 0.36 dB high.
+The textbook model leaves out the on-resistance, so its drain swings to 0 V and it reads 0.6 to 2.1 dB high, most at ss_hot where Ron is largest. The on-resistance-aware model stays within 0.28 dB of the transistors. Its aim of 0.25 dB is met at four corners and missed at ff_cold, where the model reads 0.28 dB low. With the earlier high-pass network, whose drain was not shorted at the second harmonic, the same bench missed the aim at ss_hot (0.36 dB high) in the CI run of commit ecf849a, and with the network deck before the core was drawn it had missed it at ff_cold (0.48 dB, first row of the table below).
 
-The network deck holds the gate port at AC ground. Before the core was drawn, the deck put Cc from the gate to vss in place of the driver's last stage and left the gate on the interstage branch. In the core the far end of Cc is the idle last inverter, a linear amplifier at its trip point, and with the gate on the resonant branch the small-signal drain impedance became active (see the failure note on the idle driver in the network deck). The gate held at AC ground is one of the two decks that had been tried before (`signoff sim signoff/pa.toml model` on copies of the design before the core was drawn, not kept), and the CI run above gives the same errors as that trial to within 0.01 dB.
+The network deck holds the gate port at AC ground. Before the core was drawn, the deck put Cc from the gate to vss in place of the driver's last stage and left the gate on the interstage branch. In the core the far end of Cc is the idle last inverter, a linear amplifier at its trip point, and with the gate on the resonant branch the small-signal drain impedance became active (see the failure note on the idle driver in the network deck). The gate held at AC ground is one of the two decks that had been tried before (`signoff sim signoff/pa.toml model` on copies of the design before the core was drawn, not kept), and the CI run of commit ecf849a gave the same errors as that trial to within 0.01 dB.
 
 | Network deck, design before the core was drawn | tt | ss_cold | ss_hot | ff_cold | ff_hot | Largest error (dB) |
 |---|---|---|---|---|---|---|
@@ -51,4 +61,4 @@ The plot is drawn by `make plots` (scripts/plot_model.py) from the model bench's
 
 ## Planted fault
 
-The planted bias fault (a decimal slip in the reference resistor of pa_bias, typed into its schematic and its layout script alike, so that the drawn core still matches) is read by the model too. The reference and replica currents grow, vgb rises toward the supply and the quiescent current with it, and the bias point leaves the model's range. In the CI run the fault was caught by the model row, which missed at two corners, by up to 2.66 dB at ff_hot.
+The planted bias fault (a decimal slip in the reference resistor of pa_bias, typed into its schematic and its layout script alike, so that the drawn core still matches) is read by the model too. The reference and replica currents grow, vgb rises toward the supply and the quiescent current with it, and the bias point leaves the model's range. In the CI run the fault was caught by the model row, which missed at two corners, by up to 2.49 dB at ff_hot.

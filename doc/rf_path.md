@@ -68,7 +68,7 @@ At enable and at the servo's frequencies the inductor is a short and the last in
 | third-harmonic trap lt3, rt3, xct3 | 1.0 nH, 1.28 ohm, 0.473 pF (17.75 x 17.75 um) | series resonant at 7.32 GHz from the node after ls to vss |
 | DC block | 20 pF (four 58 x 58 um MIMs) | to rfout |
 
-The network is a low-pass L-section that steps the 50 ohm load up to the drain. Its shunt arm is the device's output capacitance, the feed, the drain MIM and the second-harmonic trap, and its series arm is ls with the DC block. Without the device it presents 55 + j18 ohm at 2.44 GHz (a hand calculation with the kit's MIM model and the Q = 12 resistances). With the device at its bias point the network deck of the model bench reads 52.7 to 58.3 ohm real at the drain over the corners. Every inductor is a lumped model with its Q = 12 resistance at 2.44 GHz, so the feed's DC drop (about 70 mV at 12 mA) counts against the drain swing, and every capacitor is a kit MIM.
+The network is a low-pass L-section that steps the 50 ohm load up to the drain. Its shunt arm is the device's output capacitance, the feed, the drain MIM and the second-harmonic trap, and its series arm is ls with the DC block. Without the device it presents 55 + j18 ohm at 2.44 GHz (a hand calculation with the kit's MIM model and the Q = 12 resistances). With the device at its bias point the network deck of the model bench reads 52.4 to 58.4 ohm real at the drain over the corners, and the network's loss from the drain to the load is 1.13 to 1.23 dB (0.70 to 0.93 dB with the earlier high-pass L, which passed the harmonics). Every inductor is a lumped model with its Q = 12 resistance at 2.44 GHz, so the feed's DC drop (about 70 mV at 12 mA) counts against the drain swing, and every capacitor is a kit MIM.
 
 The second-harmonic trap shorts the drain at 4.88 GHz, which the power model's Fourier terms assume. The third-harmonic trap sits after ls, so the third harmonic is kept from the load while the drain sees ls at 7.32 GHz. A third-harmonic trap at the drain flattens less of the drain's knee and costs efficiency. The traps are sized for the MIM corners. A 10% shift of a trap's MIM moves its resonance by 5%, which leaves about 0.1 of the inductor's reactance at the harmonic, so the third-harmonic trap uses a small inductor (about 5 ohm left at 7.32 GHz against 150 ohm of ls). The second-harmonic trap's inductor is set by the drain's third-harmonic impedance. Below about 2 nH, the trap's inductive reactance at 7.32 GHz brought the drain near a parallel resonance a little below 3f0 (see the failure note on the drain resonance near the third harmonic). Above 2.5 nH its residual at the MIM corners approaches 10 ohm at 4.88 GHz.
 
@@ -76,11 +76,11 @@ The drain impedance at the harmonics comes from the network deck of the model be
 
 | Corner | 4.88 GHz, real (ohm) | 4.88 GHz, magnitude (ohm) | 7.32 GHz, real (ohm) | 7.32 GHz, magnitude (ohm) |
 |---|---|---|---|---|
-| tt | 3.23 | 3.24 | 4.69 | 40.9 |
-| ss_cold | 4.45 | 8.99 | 3.37 | 34.5 |
-| ss_hot | 4.45 | 9.04 | 3.06 | 34.5 |
-| ff_cold | 2.92 | 7.65 | 8.40 | 51.1 |
-| ff_hot | 2.90 | 7.63 | 7.49 | 51.4 |
+| tt | 3.23 | 3.24 | 4.32 | 39.2 |
+| ss_cold | 4.50 | 9.04 | 3.13 | 33.3 |
+| ss_hot | 4.50 | 9.09 | 2.85 | 33.3 |
+| ff_cold | 2.89 | 7.61 | 7.57 | 48.6 |
+| ff_hot | 2.87 | 7.59 | 6.75 | 48.8 |
 
 The budget of at most 10 ohm at both harmonics (ginger-burst architecture, Harmonics at the load) is met at 4.88 GHz on the magnitude and at 7.32 GHz on the real part only. The magnitude at 7.32 GHz is that of the capacitive drain behind ls, as the trap's place after ls intends, and this stays in signoff/pending.
 
@@ -97,6 +97,6 @@ The values were tuned on copies of pa_match with the rf bench, the overlap bound
 | 2.5 and 1.0 | 53 + j13 | 9.57 | 46.8 | 25.1 | 37.6 | | | DC power budget missed at tt |
 | 2.5 and 1.0, as built | 55 + j18 | 9.36 | 46.7 | 24.2 | 38.1 | 0.82 (225 degrees) | -37.4 | every budget met |
 
-The worst H3 of each row is over the five corners and the crossings of device and MIM corners (ff devices with wcs MIMs, ss devices with bcs MIMs, tt with either), at 50 ohm. The design as built gave H2 of at most -34.9 dBc and H3 of at most -37.4 dBc over those crossings, both at ff devices, wcs MIMs, 1.26 V and -40 C.
+The worst H3 of each row is over the five corners and the crossings of device and MIM corners (ff devices with wcs MIMs, ss devices with bcs MIMs, tt with either), at 50 ohm. In those development runs the values as built gave H2 of at most -34.9 dBc and H3 of at most -37.4 dBc over those crossings, both at ff devices, wcs MIMs, 1.26 V and -40 C.
 
 The architecture's trial reported that two rf runs into 2:1 loads (40 + j30 ohm at tt and 100 ohm at ff_cold) stopped with 'timestep too small' at the gate node. Both were rerun on a copy with the trial's values and the datasheet's load form (a resistor with a parallel inductor or capacitor, which keeps rfout's DC path) and both finished (8.2 and 10.0 dBm into the load's resistance, stress 0.76 and 0.84), so the cause of the trial's stops was not reproduced here. Every point of the datasheet's rf and idle runs finishes on the network as built.

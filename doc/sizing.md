@@ -59,4 +59,4 @@ The model's current is linear in the gate voltage between the threshold and the 
 
 ## Design as built
 
-The amplifier keeps the plan's 140 fingers (700 um) rather than the model's 112, with a drain load of about 73 ohm. The margin matters because the transistor runs fall well short of the model. The model assumes a 0.55 V sine at the gate, while the inverter driver gives a trapezoid of about 0.45 V amplitude, and at the plan's 4 mA quiescent current the RF path gave 4.3 dBm at ss_hot against the model's 7.9 dBm for the same device. The quiescent current was therefore raised to about 13 mA at tt, and the driver enlarged, which brought the schematic to 6.62 dBm at ss_hot and 8.26 dBm at tt (`signoff run signoff/pa.toml`, rf bench, schematic, before the finger form of the simulation reference of the drawn core). The figures on the extraction are in the results table of the README. The model bench now feeds the model with the measured gate waveform, bias point, drain load and network loss at every corner, and compares it with the transistors (see the power model against the transistors).
+The amplifier keeps the plan's 140 fingers (700 um) rather than the model's 112, with a drain load of about 73 ohm. The output network has since become a low-pass section with harmonic traps, which presents 52 to 58 ohm at the drain (see the RF path reference, Output network). The margin matters because the transistor runs fall well short of the model. The model assumes a 0.55 V sine at the gate, while the inverter driver gives a trapezoid of about 0.45 V amplitude, and at the plan's 4 mA quiescent current the RF path gave 4.3 dBm at ss_hot against the model's 7.9 dBm for the same device. The quiescent current was therefore raised to about 13 mA at tt, and the driver enlarged, which brought the schematic to 6.62 dBm at ss_hot and 8.26 dBm at tt (`signoff run signoff/pa.toml`, rf bench, schematic, before the finger form of the simulation reference of the drawn core). The figures on the extraction are in the results table of the README. The model bench now feeds the model with the measured gate waveform, bias point, drain load and network loss at every corner, and compares it with the transistors (see the power model against the transistors).
