@@ -7,10 +7,19 @@ import subprocess
 from pathlib import Path
 
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 class SpiceLogError(RuntimeError):
     pass
+
+
+def spice_value(text):
+    """A number as a deck writes it, with its scale suffix and an optional unit of seconds."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?s?", text.strip().lower())
+    if not match:
+        raise SpiceLogError(f"unread value {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
 def bench_deck(deck, header, cells, root):

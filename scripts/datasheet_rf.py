@@ -15,6 +15,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import spice_log  # noqa: E402
 from spice_log import SpiceLogError, read_figures, signoff_corner_deck  # noqa: E402
 
 CARRIER = 2.44e9
@@ -41,7 +42,6 @@ STOP_LINE = re.compile(r"\berror\b|timestep too small|\baborted\b|\bfatal\b|\bme
                        re.IGNORECASE)
 REASON_LENGTH = 160
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 class DeckError(RuntimeError):
@@ -95,10 +95,10 @@ BENCHES = (RF, IDLE)
 # deck variants
 
 def spice_value(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text.strip().lower())
-    if not match:
-        raise DeckError(f"unread value {text!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    try:
+        return spice_log.spice_value(text)
+    except SpiceLogError as error:
+        raise DeckError(str(error)) from error
 
 
 def frequency_text(frequency):

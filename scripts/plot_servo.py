@@ -12,6 +12,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import spice_log  # noqa: E402
 from spice_log import SpiceLogError, read_figures, signoff_corner_deck  # noqa: E402
 
 import matplotlib  # noqa: E402
@@ -46,7 +47,6 @@ AGREEMENT_NS = 0.5
 
 PRINTED = ("before_v", "step_final_mv", "step_peak_mv", "overshoot_mv", "overshoot_pct", "band_mv", "settle_ns")
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 PLOT_SPAN_NS = (-50.0, 400.0)
 
 
@@ -55,10 +55,10 @@ class StepError(ValueError):
 
 
 def spice_value(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?s?", text.strip().lower())
-    if not match:
-        raise StepError(f"unread value {text!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    try:
+        return spice_log.spice_value(text)
+    except SpiceLogError as error:
+        raise StepError(str(error)) from error
 
 
 def step_time(deck):

@@ -1,0 +1,21 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from spice_log import SpiceLogError, spice_value  # noqa: E402
+
+
+@pytest.mark.parametrize("text, value", [
+    ("141.803n", 141.803e-9), ("150ns", 150e-9), ("2.44e9", 2.44e9), ("1meg", 1e6), ("1m", 1e-3),
+    ("20p", 20e-12), ("-4", -4.0), (".5u", 0.5e-6), ("2T", 2e12),
+])
+def test_spice_value_scales(text, value):
+    assert spice_value(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "n", "1x", "1.2.3n", "nan", "12 n"])
+def test_spice_value_refuses_garbled_text(text):
+    with pytest.raises(SpiceLogError):
+        spice_value(text)
