@@ -22,12 +22,18 @@ rrst rst_src rst_n 1k
 ven en_src 0 pwl(0 0 71.9n 0 72.1n {vdd} 379.15n {vdd} 379.35n 0 479.15n 0 479.35n {vdd} 779.15n {vdd} 779.35n 0)
 ren en_src en 1k
 
+* power level 3
+vpwr1 pwr1_src 0 {vdd}
+vpwr0 pwr0_src 0 {vdd}
+rpwr1 pwr1_src pwr1 1k
+rpwr0 pwr0_src pwr0 1k
+
 * 50 ohm source with -4 dBm available, 50 ohm load
 vsrc src 0 dc 0 sin(0 {vsig} {f0} 0)
 rsrc src rfin 50
 rload rfout 0 50
 
-xamp rfin rfout en clk rst_n ready vdd vdd_pa 0 ginger_burst
+xamp rfin rfout en pwr1 pwr0 clk rst_n ready vdd vdd_pa 0 ginger_burst
 xready ready 0 cparasitic c=20f
 
 .control

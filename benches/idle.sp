@@ -14,6 +14,15 @@ vkick kick_src 0 pwl(0 0 2n 0 2.2n {vdd} 97n {vdd} 97.2n 0)
 rkick kick_src kick_in 1k
 xbufk kick kick_in vdd 0 sg13g2_buf_2
 
+vlow low_src 0 0
+rlow low_src low_in 1k
+
+* power level 3, the main slice alone
+xbufs3 slice_on3 en_in vdd 0 sg13g2_buf_2
+xbufs2 slice_on2 low_in vdd 0 sg13g2_buf_2
+xbufs1 slice_on1 low_in vdd 0 sg13g2_buf_2
+xbufs0 slice_on0 low_in vdd 0 sg13g2_buf_2
+
 * idle input: source at 0 V behind 50 ohm
 vsrc src 0 0
 rsrc src rfin 50
@@ -22,7 +31,7 @@ rsrc src rfin 50
 rload rfout 0 50
 ikick 0 rfout pulse(0 2m 150n 50p 50p 100p 1)
 
-xpa rfin rfout bias_on drv_on kick vdd vdd_pa 0 pa_analog
+xpa rfin rfout bias_on drv_on kick slice_on3 slice_on2 slice_on1 slice_on0 vdd vdd_pa 0 pa_analog
 
 .control
 save v(rfout)

@@ -4,7 +4,8 @@ vsup vdd 0 {vdd}
 vsuppa vdd_pa 0 {vdd_pa}
 vlog dig 0 {vdd}
 
-* bias_on and drv_on rise through kit buffers as the sequencer drives them, kick held low
+* bias_on and drv_on rise through kit buffers as the sequencer drives them, kick held low,
+* the main slice enabled with drv_on as at power level 3
 von on_src 0 pulse(0 {vdd} 50n 200p 200p 10u 20u)
 ron on_src on_in 1k
 rdrv on_src drv_in 1k
@@ -13,7 +14,7 @@ xbon bias_on on_in dig 0 sg13g2_buf_2
 xbdrv drv_on drv_in dig 0 sg13g2_buf_2
 xbkick kick kick_in dig 0 sg13g2_buf_2
 
-xcore in gate drain bias_on drv_on kick vdd 0 pa_core
+xcore in gate drain bias_on drv_on kick drv_on 0 0 0 vdd 0 pa_core
 
 * ports loaded as pa_match loads them
 xcblk rf in cap_cmim w=40u l=40u

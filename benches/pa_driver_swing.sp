@@ -21,6 +21,14 @@ xbufd drv_on en_in vdd 0 sg13g2_buf_2
 xbufb bias_on on_in vdd 0 sg13g2_buf_2
 xbufk kick kick_in vdd 0 sg13g2_buf_2
 
+* power level 3, the main slice alone
+vlow low_src 0 0
+rlow low_src low_in 1k
+xbufs3 slice_on3 en_in vdd 0 sg13g2_buf_2
+xbufs2 slice_on2 low_in vdd 0 sg13g2_buf_2
+xbufs1 slice_on1 low_in vdd 0 sg13g2_buf_2
+xbufs0 slice_on0 low_in vdd 0 sg13g2_buf_2
+
 * 50 ohm source with -4 dBm available, 50 ohm load
 vsrc src 0 dc 0 sin(0 {vsig} {f0} 0.2n)
 rsrc src rfin 50
@@ -32,10 +40,13 @@ rload rfout 0 50
 xwin in 0 cparasitic c=1f
 xwgate gate 0 cparasitic c=193f
 
-* the driver and its load, with the bias blocks joined as in pa_core
+* the driver and its load, with the bias blocks joined as in pa_core. pa_out loads the
+* auxiliary outputs with their slices' gates, main_off with the hold device and each slice
+* bias with its gate resistor. No wiring of the auxiliary nets is added, because the core
+* has not been extracted with them yet
 xmatch rfin in gate drain rfout vdd_pa 0 pa_match
-xdut in gate drv_on vdd 0 pa_driver
-xout drain gate rep kick_rep vgb 0 pa_out
+xdut in gate gate_a gate_b gate_c main_off drv_on slice_on3 slice_on2 slice_on1 slice_on0 vgb vgb_m vgb_a vgb_b vgb_c vdd 0 pa_driver
+xout drain gate gate_a gate_b gate_c main_off rep kick_rep vgb vgb_m vgb_a vgb_b vgb_c 0 pa_out
 xbias rep kick_rep vgb nb pb kick vdd 0 pa_bias
 xstart bias_on nb pb vgb vdd 0 pa_startup
 

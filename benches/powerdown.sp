@@ -17,12 +17,17 @@ rrst rst_src rst_n 1k
 ven en_src 0 0
 ren en_src en 1k
 
+* power level 3 requested, so the level latch is open on a high input
+vpwr pwr_src 0 {vdd}
+rpwr1 pwr_src pwr1 1k
+rpwr0 pwr_src pwr0 1k
+
 * rf input idle behind 50 ohm, 50 ohm load
 vsrc src 0 0
 rsrc src rfin 50
 rload rfout 0 50
 
-xamp rfin rfout en clk rst_n ready vdd vdd_pa 0 ginger_burst
+xamp rfin rfout en pwr1 pwr0 clk rst_n ready vdd vdd_pa 0 ginger_burst
 xready ready 0 cparasitic c=20f
 
 .control

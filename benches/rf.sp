@@ -16,6 +16,15 @@ vkick kick_src 0 0
 rkick kick_src kick_in 1k
 xbufk kick kick_in vdd 0 sg13g2_buf_2
 
+vlow low_src 0 0
+rlow low_src low_in 1k
+
+* power level 3, the main slice alone
+xbufs3 slice_on3 en_in vdd 0 sg13g2_buf_2
+xbufs2 slice_on2 low_in vdd 0 sg13g2_buf_2
+xbufs1 slice_on1 low_in vdd 0 sg13g2_buf_2
+xbufs0 slice_on0 low_in vdd 0 sg13g2_buf_2
+
 * 50 ohm source with -4 dBm available, 50 ohm load
 vsrc src 0 dc 0 sin(0 {vsig} {f0} 0.2n)
 rsrc src rfin 50
@@ -24,14 +33,16 @@ rload rfout 0 50
 * the drawn core and its passive networks, as pa_analog joins them, written out so that
 * the driver's inner nodes can be probed on the core's extraction
 xmatch rfin in gate drain rfout vdd_pa 0 pa_match
-xcore in gate drain bias_on drv_on kick vdd 0 pa_core
+xcore in gate drain bias_on drv_on kick slice_on3 slice_on2 slice_on1 slice_on0 vdd 0 pa_core
 
 .control
-save v(rfout) v(drain) v(gate) v(in) v(xcore.xdrv.x1) v(xcore.xdrv.x2) v(xcore.xdrv.x3) v(xcore.vgb) i(vsup) i(vsuppa) v(vdd) v(vdd_pa)
+save v(rfout) v(drain) v(gate) v(xcore.gate_a) v(xcore.gate_b) v(xcore.gate_c) v(in) v(xcore.xdrv.x1) v(xcore.xdrv.x2) v(xcore.xdrv.x3)
++ v(xcore.xdrv.xa) v(xcore.xdrv.xb) v(xcore.xdrv.xc) v(xcore.xdrv.ya) v(xcore.xdrv.yb) v(xcore.xdrv.yc) v(xcore.vgb) i(vsup) i(vsuppa) v(vdd) v(vdd_pa)
 tran 10p 150n 0 10p
 
 * window: the last 20 carrier cycles, from 141.803 ns
-linearize v(rfout) v(drain) v(gate) v(in) v(xcore.xdrv.x1) v(xcore.xdrv.x2) v(xcore.xdrv.x3) i(vsup) i(vsuppa) v(vdd) v(vdd_pa)
+linearize v(rfout) v(drain) v(gate) v(xcore.gate_a) v(xcore.gate_b) v(xcore.gate_c) v(in) v(xcore.xdrv.x1) v(xcore.xdrv.x2) v(xcore.xdrv.x3)
++ v(xcore.xdrv.xa) v(xcore.xdrv.xb) v(xcore.xdrv.xc) v(xcore.xdrv.ya) v(xcore.xdrv.yb) v(xcore.xdrv.yc) i(vsup) i(vsuppa) v(vdd) v(vdd_pa)
 let t1 = 150n - 20/2.44e9
 let t2 = 150n
 
@@ -67,18 +78,23 @@ let pdc_mw = 1e3*(ppa_w + pcore_w)
 
 * stress: thick-oxide output device rated 3.3 V, thin-oxide devices 1.65 V
 * ngspice max() takes one vector, so pairs use (a + b + |a - b|)/2
-let vdg = v(drain) - v(gate)
 meas tran drain_max max v(drain) from=141.803n to=150n
-meas tran vdg_max max vdg from=141.803n to=150n
+let stress_hv = drain_max/3.3
+
+* every slice's gate against the drain and against vss, an off slice's gate sits near 0 V
+foreach node v(gate) v(xcore.gate_a) v(xcore.gate_b) v(xcore.gate_c)
+  let vdg = v(drain) - $node
+  let vgs = abs($node)
+  let hv_span = (vdg + vgs + abs(vdg - vgs))/2
+  meas tran hv_max max hv_span from=141.803n to=150n
+  let stress_hv = (stress_hv + hv_max/3.3 + abs(stress_hv - hv_max/3.3))/2
+end
 meas tran gate_max max v(gate) from=141.803n to=150n
 meas tran gate_min min v(gate) from=141.803n to=150n
-let hv_a = (drain_max + vdg_max + abs(drain_max - vdg_max))/2
-let hv_b = (gate_max - gate_min + abs(gate_max + gate_min))/2
-let stress_hv = (hv_a + hv_b + abs(hv_a - hv_b))/2/3.3
 
 * every thin-oxide node of the driver against both rails
 let lv_span = 0*time
-foreach node v(in) v(xcore.xdrv.x1) v(xcore.xdrv.x2) v(xcore.xdrv.x3)
+foreach node v(in) v(xcore.xdrv.x1) v(xcore.xdrv.x2) v(xcore.xdrv.x3) v(xcore.xdrv.xa) v(xcore.xdrv.xb) v(xcore.xdrv.xc) v(xcore.xdrv.ya) v(xcore.xdrv.yb) v(xcore.xdrv.yc)
   let above = $node
   let below = v(vdd) - $node
   let lv_span = (lv_span + above + abs(lv_span - above))/2

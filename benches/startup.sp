@@ -1,5 +1,5 @@
 bias start-up from enable and from a supply ramp, and the vgb servo after a load step
-* each case is the drawn core with pa_match on its in, gate and drain ports, rfin and rfout on
+* each case is the drawn core at power level 3 with pa_match on its in, gate and drain ports, rfin and rfout on
 * 50 ohm, so the servo drives rb into cc, the interstage block and the gate as in the amplifier
 
 * case a: supply steady, bias_on, drv_on and kick rise at 200 ns, kick falls at 300 ns
@@ -15,7 +15,7 @@ xbon_a on_a on_in_a dig_a 0 sg13g2_buf_2
 xbdrv_a drv_a drv_in_a dig_a 0 sg13g2_buf_2
 xbkick_a kick_a kick_in_a dig_a 0 sg13g2_buf_2
 
-xcore_a in_a gate_a drain_a on_a drv_a kick_a blk_a 0 pa_core
+xcore_a in_a gate_a drain_a on_a drv_a kick_a drv_a 0 0 0 blk_a 0 pa_core
 xmatch_a rfin_a in_a gate_a drain_a rfout_a pa_a 0 pa_match
 rsrc_a rfin_a 0 50
 rload_a rfout_a 0 50
@@ -29,7 +29,7 @@ xbon_b on_b on_in_b sup_b 0 sg13g2_buf_2
 xbdrv_b drv_b on_in_b sup_b 0 sg13g2_buf_2
 xbkick_b kick_b kick_in_b sup_b 0 sg13g2_buf_2
 
-xcore_b in_b gate_b drain_b on_b drv_b kick_b sup_b 0 pa_core
+xcore_b in_b gate_b drain_b on_b drv_b kick_b drv_b 0 0 0 sup_b 0 pa_core
 xmatch_b rfin_b in_b gate_b drain_b rfout_b pa_b 0 pa_match
 rsrc_b rfin_b 0 50
 rload_b rfout_b 0 50
@@ -45,7 +45,7 @@ xbon_c on_c on_in_c blk_c 0 sg13g2_buf_2
 xbdrv_c drv_c on_in_c blk_c 0 sg13g2_buf_2
 xbkick_c kick_c kick_in_c blk_c 0 sg13g2_buf_2
 
-xcore_c in_c gate_c drain_c on_c drv_c kick_c blk_c 0 pa_core
+xcore_c in_c gate_c drain_c on_c drv_c kick_c drv_c 0 0 0 blk_c 0 pa_core
 xmatch_c rfin_c in_c gate_c drain_c rfout_c pa_c 0 pa_match
 rsrc_c rfin_c 0 50
 rload_c rfout_c 0 50
@@ -56,7 +56,7 @@ rstep_c step_c gate_c 100k
 rkick_d on_src_c kick_in_d 1k
 xbkick_d kick_d kick_in_d blk_c 0 sg13g2_buf_2
 
-xcore_d in_d gate_d drain_d on_c drv_c kick_d blk_c 0 pa_core
+xcore_d in_d gate_d drain_d on_c drv_c kick_d drv_c 0 0 0 blk_c 0 pa_core
 xmatch_d rfin_d in_d gate_d drain_d rfout_d pa_c 0 pa_match
 rsrc_d rfin_d 0 50
 rload_d rfout_d 0 50

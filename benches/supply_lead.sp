@@ -19,6 +19,15 @@ vkick kick_src 0 0
 rkick kick_src kick_in 1k
 xbufk kick kick_in vdd 0 sg13g2_buf_2
 
+vlow low_src 0 0
+rlow low_src low_in 1k
+
+* power level 3, the main slice alone
+xbufs3 slice_on3 en_in vdd 0 sg13g2_buf_2
+xbufs2 slice_on2 low_in vdd 0 sg13g2_buf_2
+xbufs1 slice_on1 low_in vdd 0 sg13g2_buf_2
+xbufs0 slice_on0 low_in vdd 0 sg13g2_buf_2
+
 * one 50 ohm source with -4 dBm available for each amplifier, 50 ohm loads
 vsrc src 0 dc 0 sin(0 {vsig} {f0} 0.2n)
 rsrc_ideal src rfin_ideal 50
@@ -26,8 +35,8 @@ rsrc_lead src rfin_lead 50
 rload_ideal out_ideal 0 50
 rload_lead out_lead 0 50
 
-xideal rfin_ideal out_ideal bias_on drv_on kick vdd vdd_pa 0 pa_analog
-xlead rfin_lead out_lead bias_on drv_on kick vdd vdd_pa_lead 0 pa_analog
+xideal rfin_ideal out_ideal bias_on drv_on kick slice_on3 slice_on2 slice_on1 slice_on0 vdd vdd_pa 0 pa_analog
+xlead rfin_lead out_lead bias_on drv_on kick slice_on3 slice_on2 slice_on1 slice_on0 vdd vdd_pa_lead 0 pa_analog
 
 .control
 save v(out_ideal) v(out_lead)

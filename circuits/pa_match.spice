@@ -29,7 +29,7 @@ xcsup4 vdd_pa vss cap_cmim w=58u l=58u
 * low-pass section, 50 ohm up to 55 + j18 ohm at the drain without the device
 * the shunt arm is the device, lch, xcd and the 2f0 trap, the series arm ls. Tuned to 45 + j21
 * ohm the drain peaked at 0.97 of its rating into a 2:1 load at ff_cold
-xcd drain vss cap_cmim w=21.25u l=21.25u        ; 0.68 pF
+xcd drain vss cap_cmim w=16u l=16u                ; 0.39 pF, the off slices add about 0.3 pF
 
 * second harmonic trap at the drain
 * below about 2 nH the drain resonates with the traps near 3f0 (94 + j147 ohm at 3f0 with 1.8 nH),

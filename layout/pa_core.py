@@ -11,6 +11,12 @@ TEXT = {level: (layer, 25) for level, (layer, _) in METAL.items()}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 GRID = 0.005
 
+# nets from the driver's right edge to pa_out's bottom edge, with the driver port's metal
+SLICE_FEEDS = {"out_a": ("gate_a", 4), "out_b": ("gate_b", 4), "out_c": ("gate_c", 4), "main_off": ("main_off", 4),
+               "vgb": ("vgb", 3), "vgb_m": ("vgb_m", 3), "vgb_a": ("vgb_a", 3), "vgb_b": ("vgb_b", 3),
+               "vgb_c": ("vgb_c", 3)}
+SLICE_ENABLES = ("slice_on3", "slice_on2", "slice_on1", "slice_on0")
+
 # widths, um
 GATE_WIRE = 6.0
 GATE_PAD = (5.0, 3.5)
@@ -25,9 +31,15 @@ RAIL = 4.2
 RISER = 5.0
 START_VSS = 2.0
 
+# 2 mA/um for the slices' peak gate currents, 2.9 mA for a and b and 6.2 mA for c in a probed copy of
+# the rf_l2 bench at ff_cold on the merged extraction
+RF_WIRE = {"out_a": 3.0, "out_b": 3.0, "out_c": 4.0}
+
 # spaces, um
 TOP_SPACE = 1.7
 BAND_GAP = 1.0
+FEED_GAP = 1.0
+RF_SPACE = 1.2
 BLOCK_GAP = 12.0
 KICK_OFFSET = 3.0
 
@@ -211,9 +223,9 @@ def unique_cells(blocks):
                                  "each block's cells must carry its own prefix")
 
 
-def gate_wiring(draw, output, cc, stub_x):
+def gate_wiring(draw, output, cc, stub_x, top):
     # Cc to both ends of the gate bus
-    band = [cc[2] - GATE_WIRE, output.bbox[1] - BAND_GAP - GATE_WIRE, None, output.bbox[1] - BAND_GAP]
+    band = [cc[2] - GATE_WIRE, top - GATE_WIRE, None, top]
     if band[1] < cc[1]:
         raise SystemExit(f"{output.path}: pa_out would sit beside Cc's bottom, below its top plates")
     ends = []
@@ -281,6 +293,91 @@ def replica_wiring(draw, output, bias, band):
     for group in (rightward, leftward):
         for name, y in zip(group, levels):
             draw.dogleg(3, starts[name], goals[name], y)
+    return {name: (goal[0] - WIRE / 2, goal[0] + WIRE / 2) for name, goal in goals.items()}
+
+
+class Feed:
+    # one net from a port on the driver's right edge to pa_out
+    def __init__(self, driver, name):
+        self.name = name
+        self.target, self.level = SLICE_FEEDS[name]
+        self.end = driver.port(name, self.level).end("right")
+        self.width = RF_WIRE.get(name, WIRE)
+        self.track = self.row = None
+
+
+def space(first, second):
+    return RF_SPACE if first.name in RF_WIRE and second.name in RF_WIRE else WIRE_PITCH - WIRE
+
+
+def feed_channel(feeds, left):
+    """Place the tracks from left to right and return the right edge of the last.
+
+    Each net runs down on its driver port's metal. The lower a port, the further left its
+    track, so no lead crosses another track of its metal. The metal3 tracks come first."""
+    x, previous = left, None
+    for level in (3, 4):
+        for feed in sorted((feed for feed in feeds if feed.level == level), key=lambda feed: feed.end[1]):
+            if previous:
+                x += space(previous, feed)
+            feed.track = (x, x + feed.width)
+            x, previous = feed.track[1], feed
+    return x
+
+
+def feed_rows(feeds, top):
+    """Place the metal4 rows under pa_out from the top down and return the bottom of the last.
+
+    A metal4 track turns into its own row, so a track further right takes a higher row. The
+    metal3 tracks cross the rows freely and take the rows below."""
+    order = sorted(feeds, key=lambda feed: (feed.level == 3, -feed.track[0]))
+    y = top
+    for index, feed in enumerate(order):
+        if index:
+            y -= space(order[index - 1], feed)
+        feed.row = (y - feed.width, y)
+        y -= feed.width
+    return y
+
+
+def slice_wiring(draw, output, feeds, legs):
+    stubs = {feed.target: output.port(feed.target, 3).end("bottom") for feed in feeds if feed.target != "vgb"}
+    others = [(leg[0], leg[1], name) for name, leg in legs.items()]
+    others += [(stub[0], stub[2], name) for name, stub in stubs.items()]
+
+    for feed in feeds:
+        x0, x1 = feed.track
+        low, high = feed.row
+        _, y0, edge, y1 = feed.end
+
+        # lead, track and row. The rf leads keep their port's width, so metal3 doubles them
+        draw.metal(feed.level, feed.end[0], y0, x1, y1)
+        draw.metal(feed.level, x0, low, x1, y1)
+        if feed.level == 3:
+            draw.stack(3, 4, x0, low, x1, high)
+        if feed.name in RF_WIRE:
+            draw.metal(3, edge, y0, x1, y1)
+            draw.vias(3, edge, y0, edge + 2.0, y1)
+            draw.vias(3, x0, y0, x1, y1)
+
+        # up into pa_out's stub, widened to the left where there is room, or onto the vgb wire
+        if feed.target == "vgb":
+            left, right = legs["vgb"]
+        else:
+            stub = stubs[feed.target]
+            left, right = stub[0], stub[2]
+            for x_left, x_right, name in others:
+                if name != feed.target and max(left - x_right, x_left - right) < WIRE_PITCH - WIRE - 0.001:
+                    raise SystemExit(f"{output.path}: {feed.target} lands within 0.8 um of {name}")
+            if feed.name in RF_WIRE:
+                room = [x_right + WIRE_PITCH - WIRE for _, x_right, _ in others if x_right <= left]
+                left = max([right - feed.width, *room])
+            draw.metal(3, left, low, right, stub[1])
+            draw.metal(3, stub[0], low, right, stub[3])
+        if left < x1:
+            raise SystemExit(f"{output.path}: {feed.target} lies left of its track in the core's channel")
+        draw.metal(4, x0, low, right, high)
+        draw.stack(3, 4, left, low, right, high)
 
 
 def startup_wiring(draw, bias, startup):
@@ -346,6 +443,12 @@ def front_end_ports(draw, driver):
     draw.metal(3, edge, landing[1], landing[2], landing[3])
     draw.vias(2, *landing)
     draw.label("in", 3, edge + 0.3, (landing[1] + landing[3]) / 2)
+
+    # slice enables, already at the edge on metal2
+    for name in SLICE_ENABLES:
+        end = driver.port(name, 2).end("left")
+        draw.metal(2, *end)
+        draw.label(name, 2, edge + 0.3, (end[1] + end[3]) / 2)
 
 
 def driver_vdd(draw, driver):
@@ -420,17 +523,27 @@ def build(out):
     top = gdstk.Cell("pa_core")
     draw = Drawing(top)
 
-    # pa_out beside Cc, tops level
+    # pa_out beside Cc, tops level, with the slice channel between the gate stub and the vss spine
     cc = driver.port("out", 6).bbox
     stub_x = (cc[2] + TOP_SPACE, cc[2] + TOP_SPACE + GATE_STUB)
-    spine_x = (stub_x[1] + 0.5, stub_x[1] + 0.5 + SPINE)
+    feeds = [Feed(driver, name) for name in SLICE_FEEDS]
+    right = feed_channel(feeds, stub_x[1] + WIRE_PITCH - WIRE)
+    spine_x = (right + 1.0, right + 1.0 + SPINE)
     bus = output.port("vss", 3, "left").bbox
     output.place(spine_x[1] + 0.3 - bus[0], driver.bbox[3] - output.bbox[3])
     bus = output.port("vss", 3, "left").bbox
     far = output.port("vss", 3, "right").bbox
+    lowest = min(feeds, key=lambda feed: feed.end[1])
+    if lowest.end[1] < output.bbox[1]:
+        raise SystemExit(f"{driver.path}: {lowest.name} leaves the driver below pa_out's bottom edge")
+    lowest_rf = min(feed.end[1] for feed in feeds if feed.name in RF_WIRE)
+    if any(feed.end[3] + WIRE_PITCH - WIRE > lowest_rf for feed in feeds if feed.level == 3):
+        raise SystemExit(f"{driver.path}: the metal3 feeds must leave the driver below its rf outputs")
+    bottom = feed_rows(feeds, output.bbox[1] - FEED_GAP)
 
-    band = gate_wiring(draw, output, cc, stub_x)
-    replica_wiring(draw, output, bias, band)
+    band = gate_wiring(draw, output, cc, stub_x, bottom - BAND_GAP)
+    legs = replica_wiring(draw, output, bias, band)
+    slice_wiring(draw, output, feeds, legs)
     startup_wiring(draw, bias, startup)
     front_end_ports(draw, driver)
 
@@ -465,6 +578,12 @@ def build(out):
     draw.vias(3, far[2] + 0.3, right_m4[1], far[2] + RISER, right_m4[3])
     draw.label("vss", 3, (spine[0] + spine[2]) / 2, bus[3] - 0.5)
     draw.label("vss", 3, far[2] + RISER / 2, far[3] - 0.5)
+
+    # the left hold device's source drop, beside the spine
+    drop = output.inside(1, (spine[2], output.bbox[1], spine[2] + 0.5, bus[1]))
+    if drop is None or drop[3] - drop[1] < 1.0:
+        raise SystemExit(f"{output.path}: no Metal1 source drop beside the vss spine")
+    draw.metal(1, spine[2] - 0.5, drop[1], drop[2], drop[3])
 
     # vdd plate and spine
     vdd_plate = driver_vdd(draw, driver)

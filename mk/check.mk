@@ -34,6 +34,7 @@ test: test-python signoff
 plots: | $(VENV_READY)
 	$(PYTHON) scripts/plot_enable.py --out doc/plots/enable.png
 	$(PYTHON) scripts/plot_model.py --out doc/plots/model.png
+	$(PYTHON) scripts/plot_levels.py --out doc/plots/levels.png
 
 # outside ci: the rf bench against available input power at tt and the two extreme corners,
 # recorded in doc/drive_sweep.csv and doc/plots/drive_sweep.png

@@ -19,7 +19,7 @@ $(LOGIC_BUILD)/pa_ctrl_synth.v: $(LOGIC_RTL) scripts/synth_pa_ctrl.tcl | logic-c
 	TMPDIR=/tmp LIBERTY=$(LOGIC_LIBERTY) RTL_DIR=rtl SYNTH_NETLIST=$@ \
 	  yosys -q -l $(LOGIC_BUILD)/synth.log -c scripts/synth_pa_ctrl.tcl
 
-# bias_on, drv_on and kick switch the analog blocks and get the larger buffer
+# bias_on, drv_on, kick and slice_on switch the analog blocks and get the larger buffer
 $(LOGIC_BUILD)/pa_ctrl_cells.spice: $(LOGIC_BUILD)/pa_ctrl_synth.v scripts/verilog_to_spice.tcl | logic-check-kit
 	NETLIST=$< CELL_SPICE=$(LOGIC_SPICE) OUTPUT_BUFFERS="sg13g2_buf_4 ready=sg13g2_buf_2" SPICE_NETLIST=$@ \
 	  yosys -q -l $(LOGIC_BUILD)/spice.log -c scripts/verilog_to_spice.tcl

@@ -22,8 +22,12 @@ class StageInputs:
     v_th: float
     v_swing: float
     r_load: float
+    i_clip: float = None
 
     def __post_init__(self):
+        # a sinusoidal gate reaches v_gb + v_swing, so its current is not clipped below i_sat
+        if self.i_clip is None:
+            object.__setattr__(self, "i_clip", self.i_sat)
         for field in dataclasses.fields(self):
             value = getattr(self, field.name)
             if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -33,9 +37,11 @@ class StageInputs:
         for name in ("r_choke", "r_on"):
             if getattr(self, name) < 0:
                 raise ValueError(f"{name} must not be negative, got {getattr(self, name)!r}")
-        for name in ("v_supply", "i_sat", "v_swing", "r_load"):
+        for name in ("v_supply", "i_sat", "v_swing", "r_load", "i_clip"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive, got {getattr(self, name)!r}")
+        if self.i_clip > self.i_sat:
+            raise ValueError(f"i_clip {self.i_clip!r} exceeds i_sat {self.i_sat!r}")
         if self.v_gb + self.v_swing <= self.v_th:
             raise ValueError(
                 f"peak gate voltage {self.v_gb + self.v_swing:.3f} V does not reach "
@@ -44,13 +50,24 @@ class StageInputs:
     @classmethod
     def from_dict(cls, values):
         names = [field.name for field in dataclasses.fields(cls)]
-        missing = [name for name in names if name not in values]
+        missing = [name for name in names if name not in values and name != "i_clip"]
         if missing:
             raise ValueError(f"missing input field(s): {', '.join(missing)}")
         unknown = sorted(set(values) - set(names))
         if unknown:
             raise ValueError(f"unknown input field(s): {', '.join(unknown)}")
-        return cls(**{name: values[name] for name in names})
+        return cls(**{name: values[name] for name in names if name in values})
+
+
+def conducting(inputs, fraction):
+    """The stage with a fraction of the swept width conducting: the saturation current scales
+    with the width and the on-resistance with its inverse, at the same gate voltage."""
+    if isinstance(inputs, dict):
+        inputs = StageInputs.from_dict(inputs)
+    if isinstance(fraction, bool) or not isinstance(fraction, (int, float)) or not 0 < fraction <= 1:
+        raise ValueError(f"conducting fraction must be in (0, 1], got {fraction!r}")
+    return dataclasses.replace(inputs, i_sat=inputs.i_sat * fraction, i_clip=inputs.i_clip * fraction,
+                               r_on=inputs.r_on / fraction)
 
 
 def check_angles(alpha, beta):
@@ -74,8 +91,8 @@ def current_amplitude(alpha, i_peak):
     return i_peak / (1 - math.cos(alpha / 2))
 
 
-def knee_current(v_dq, r_load, r_on, i_sat):
-    return min(2 * v_dq / (r_load + 2 * r_on), i_sat)
+def knee_current(v_dq, r_load, r_on, i_clip):
+    return min(2 * v_dq / (r_load + 2 * r_on), i_clip)
 
 
 def clipping_angle(alpha, i_d, i_knee):
@@ -151,7 +168,9 @@ def performance(alpha, beta, i_d, v_dq, v_min, v_max):
 def stage_at(inputs, v_dq):
     alpha = conduction_angle(inputs.v_gb, inputs.v_th, inputs.v_swing)
     i_d = current_amplitude(alpha, inputs.i_sat)
-    i_knee = knee_current(v_dq, inputs.r_load, inputs.r_on, inputs.i_sat)
+    # a gate that clips below v_gb + v_swing, as a square drive does, clips the current at
+    # i_clip, the saturation current at the gate's own peak
+    i_knee = knee_current(v_dq, inputs.r_load, inputs.r_on, inputs.i_clip)
     if i_knee >= inputs.i_sat:
         beta = 0.0
     else:
@@ -182,7 +201,7 @@ def evaluate(inputs):
         raise ValueError("choke drop did not converge")
 
     result = stage_at(inputs, v_dq)
-    result["current_limited"] = result["i_knee"] >= inputs.i_sat
+    result["current_limited"] = result["i_knee"] >= inputs.i_clip
     result["voltage_limited_knee"] = 2 * v_dq / (inputs.r_load + 2 * inputs.r_on)
     return result
 
@@ -207,7 +226,7 @@ def main(argv=None):
     for name in names:
         parser.add_argument("--" + name.replace("_", "-"), type=float,
                             default=0.0 if name == "r_choke" else None,
-                            required=name != "r_choke")
+                            required=name not in ("r_choke", "i_clip"))
     args = parser.parse_args(argv)
 
     try:

@@ -546,7 +546,7 @@ DRIVER_STAGES = [
 ]
 DRIVER_TIE = "pa_driver_ntap1_312"
 DRIVER_HEADERS = [("pa_driver_pmos_5x120_l0p2", "hdr"), ("pa_driver_pmos_5x36_l0p2", "hdr2")]
-OUTPUT_CELL = "pa_out_nhv76"
+OUTPUT_CELL = "pa_out_nhv108"
 
 
 def core_elements(layout):

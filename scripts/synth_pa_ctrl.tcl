@@ -24,6 +24,9 @@ select -assert-count 1 w:clk %co1 c:* %i
 select -assert-count 1 w:clk %co1 t:sg13g2_lgcp_1 %i
 select -assert-max 12 t:sg13g2_df*
 
+# the power level is held in latches, one a bit
+select -assert-count 2 t:sg13g2_dlh* t:sg13g2_dll* %u
+
 check -assert
 tee -o [file rootname $::env(SYNTH_NETLIST)].stat stat -liberty $liberty
 write_verilog -noattr -noexpr -nohex -nodec $::env(SYNTH_NETLIST)

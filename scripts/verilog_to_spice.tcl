@@ -52,8 +52,41 @@ set top [lindex $modules 0]
 
 # unknown cells and pins stop here
 hierarchy -check -top $top
+
+# port order, a vector from its left index to its right
+# d_cosim maps a vector port to its vector in this order, most significant bit first
+set port_order {}
+set vector_bits {}
+foreach line [split [tee -q -s result.string portlist $top] "\n"] {
+    if {![regexp {^(?:input|output|inout) \[(\d+):(\d+)\] (\S+)$} $line -> left right name]} continue
+    if {$left == $right} {
+        lappend port_order $name
+        continue
+    }
+    set step [expr {$left > $right ? -1 : 1}]
+    for {set index $left} {$index != $right + $step} {incr index $step} {
+        lappend port_order $name$index
+        lappend vector_bits ${name}_$index $name$index
+        set vector_of($name$index) $name
+    }
+}
+if {![llength $port_order]} {
+    fail "$top has no ports"
+}
+
 splitnets -ports -format _
 yosys rename -unescape $top
+
+# ngspice takes brackets in a node name for an XSPICE vector, so a port bit is named
+# like pwr1 rather than pwr_1
+yosys cd $top
+foreach {split_name bit_name} $vector_bits {
+    if {[llength [selected w:$bit_name]]} {
+        fail "port bit $split_name cannot be named $bit_name, a net of that name exists"
+    }
+    yosys rename $split_name $bit_name
+}
+yosys cd ..
 
 # the netlist must come tie-mapped, so a constant on a pin is refused rather
 # than tied to a rail
@@ -92,6 +125,8 @@ foreach path [selected $top/o:*] {
     set port [object_name $path]
     if {[info exists buffer($port)]} {
         set cell $buffer($port)
+    } elseif {[info exists vector_of($port)] && [info exists buffer($vector_of($port))]} {
+        set cell $buffer($vector_of($port))
     } elseif {$default_buffer ne ""} {
         set cell $default_buffer
     } else {
@@ -135,3 +170,22 @@ yosys cd ..
 # of the Verilog netlist are lost
 setattr -mod -unset top $top
 write_spice -neg vss -pos vdd $::env(SPICE_NETLIST)
+
+# write_spice lists the bits of a split port least significant first
+set netlist [open $::env(SPICE_NETLIST)]
+set text [read $netlist]
+close $netlist
+set header_pattern "(?n)^\\.SUBCKT $top (.*)$"
+if {![regexp $header_pattern $text -> written]} {
+    file delete $::env(SPICE_NETLIST)
+    fail "no .SUBCKT $top line in the written netlist"
+}
+set wanted [concat $port_order vdd vss]
+if {[lsort $written] ne [lsort $wanted]} {
+    file delete $::env(SPICE_NETLIST)
+    fail "written ports ($written) differ from the module ports ($wanted)"
+}
+regsub $header_pattern $text ".SUBCKT $top [join $wanted]" text
+set netlist [open $::env(SPICE_NETLIST) w]
+puts -nonewline $netlist $text
+close $netlist

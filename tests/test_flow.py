@@ -66,6 +66,13 @@ def test_hold_worse_is_picked():
     assert flow.corner_slack(setup, hold) == -0.031
 
 
+def test_level_path_reports_are_not_read_as_worst():
+    # a slow-corner log of the flow with the pwr and slice_on path reports after the two worst paths
+    setup, hold = flow.worst_slacks(case("flow_sta_level_paths.log"))
+    assert (setup, hold) == (0.6012, 0.382)
+    assert flow.corner_slack(setup, hold) == 0.382
+
+
 def test_garbled_slack_fails():
     with pytest.raises(flow.FlowError, match="unparsed"):
         flow.worst_slacks(case("flow_sta_garbled.log"))

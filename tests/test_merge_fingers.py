@@ -10,6 +10,7 @@ CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "merge_fingers.py"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+SWAPPED = {"ad": "as", "as": "ad"}
 
 
 def run(netlist, output):
@@ -95,7 +96,7 @@ def test_pa_out_array(tmp_path):
     assert totals["sg13_hv_nmos", "w"] == pytest.approx(12 * 5e-6, rel=1e-9)
 
 
-@pytest.mark.parametrize("case", ["merge_pa_out.spice", "merge_driver.spice", "merge_pair.spice"])
+@pytest.mark.parametrize("case", ["merge_pa_out.spice", "merge_driver.spice", "merge_pair.spice", "merge_slices.spice"])
 def test_totals_and_parasitics_kept(tmp_path, case):
     output, _ = merged(tmp_path, CASES / case)
     before = junction_totals(CASES / case)
@@ -104,6 +105,23 @@ def test_totals_and_parasitics_kept(tmp_path, case):
     for key in before:
         assert after[key] == pytest.approx(before[key], rel=1e-6), key
     assert other_lines(output) == other_lines(CASES / case)
+
+
+def test_slices_stay_apart(tmp_path):
+    output, result = merged(tmp_path, CASES / "merge_slices.spice")
+    devices = instances(output)
+    assert {name: (nets[1], params.get("m")) for name, (nets, _, params) in devices.items()} == {
+        "X0": ("vss", None), "X1": ("gate", "4"), "X5": ("gate_c", "2"), "X7": ("gate_b", "2"),
+        "X9": ("gate_a", "2"), "X11": ("main_off", "2"), "X13": ("xdrv_off_a", "2"), "X15": ("xdrv_ya", "2")}
+    assert "17 devices in, 8 out" in result.stderr
+
+    # slice a ends on the island's outer source strip, slice c lies inside it
+    for name, source_area in (("X9", 0.95e-12 + 1.7e-12), ("X5", 2 * 0.95e-12)):
+        nets, _, params = devices[name]
+        source = "ad" if nets[0] == "vss" else "as"
+        drain = SWAPPED[source]
+        assert 2 * value(params[source]) == pytest.approx(source_area, rel=1e-6)
+        assert 2 * value(params[drain]) == pytest.approx(2 * 0.95e-12, rel=1e-6)
 
 
 def test_driver_with_m_and_continuation(tmp_path):
@@ -129,6 +147,7 @@ def test_equal_values_in_other_units_merge(tmp_path):
         ("w=1u", "w=1.5u"),
         ("l=0.13u", "l=0.2u"),
         ("out in vss vss", "rep in vss vss"),
+        ("out in vss vss", "out in_b vss vss"),
         ("in vss vss", "in vss vdd"),
         ("pre_layout=0", "pre_layout=1"),
         ("pre_layout=0", "pre_layout=0 rfmode=1"),

@@ -148,3 +148,28 @@ def test_unknown_field_raises():
 def test_angle_out_of_range_raises(alpha, beta):
     with pytest.raises(ValueError, match="alpha|beta"):
         pa_model.fourier_terms(alpha, beta, 0.02, 0.1, 2.0)
+
+
+# square drive and conducting width
+
+def test_clip_below_saturation_lowers_power():
+    free = pa_model.evaluate(dict(NOMINAL, i_sat=0.018))
+    clipped = pa_model.evaluate(dict(NOMINAL, i_sat=0.018, i_clip=0.012))
+    assert clipped["current_limited"]
+    assert clipped["i_knee"] == pytest.approx(0.012)
+    assert 0 < clipped["p_out"] < free["p_out"]
+
+
+def test_clip_above_saturation_fails():
+    with pytest.raises(ValueError, match="i_clip .* exceeds i_sat"):
+        pa_model.evaluate(dict(NOMINAL, i_clip=2 * NOMINAL["i_sat"]))
+
+
+def test_conducting_fraction():
+    half = pa_model.conducting(NOMINAL, 0.5)
+    assert half.i_sat == pytest.approx(NOMINAL["i_sat"] / 2)
+    assert half.i_clip == pytest.approx(NOMINAL["i_sat"] / 2)
+    assert half.r_on == pytest.approx(NOMINAL["r_on"] * 2)
+    for fraction in (0, 1.5, True, "half"):
+        with pytest.raises(ValueError, match="conducting fraction"):
+            pa_model.conducting(NOMINAL, fraction)

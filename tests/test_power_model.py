@@ -5,10 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 import power_model  # noqa: E402
 
-DRIVE = {"gate_dc": 1.0, "gate_swing": 0.6}
+DRIVE = {"gate_dc": 1.0, "gate_swing": 0.6, "gate_max": 1.6}
 NETWORK = {"iq": 0.010, "vsupply": 1.2, "vdrain_dc": 1.15, "zr": 60.0, "pload": 48.0}
 
 
@@ -83,7 +84,7 @@ def test_inputs_come_from_the_blocks():
 def test_gate_beyond_the_sweep_fails():
     sweep = power_model.read_sweep(sweep_text())
     with pytest.raises(power_model.ModelBenchError, match="outside"):
-        power_model.model_inputs(sweep, {"gate_dc": 1.5, "gate_swing": 0.6}, NETWORK)
+        power_model.model_inputs(sweep, {"gate_dc": 1.5, "gate_swing": 0.6, "gate_max": 2.1}, NETWORK)
 
 
 def test_active_network_fails():
@@ -118,3 +119,43 @@ def test_textbook_ignores_on_resistance():
     worse = power_model.compare(slower, efficiency, 0.0)
     assert worse["pout_dbm"] < result["pout_dbm"]
     assert worse["textbook_pout_dbm"] == pytest.approx(result["textbook_pout_dbm"])
+
+
+# slices and square drive
+
+def test_square_gate_clips_the_current():
+    sweep = power_model.read_sweep(sweep_text(threshold=0.5, gain=0.08, ron=6.0))
+    sine, _ = power_model.model_inputs(sweep, DRIVE, NETWORK)
+    square, _ = power_model.model_inputs(sweep, dict(DRIVE, gate_max=1.4), NETWORK)
+    assert sine["i_clip"] == pytest.approx(sine["i_sat"])
+    assert square["i_clip"] == pytest.approx(0.08 * 0.9 ** 2, rel=1e-3)
+    assert square["i_sat"] == pytest.approx(sine["i_sat"])
+
+
+def test_gate_peak_above_the_sine_does_not_raise_the_clip():
+    sweep = power_model.read_sweep(sweep_text(threshold=0.5, gain=0.08, ron=6.0))
+    inputs, _ = power_model.model_inputs(sweep, dict(DRIVE, gate_max=1.7), NETWORK)
+    assert inputs["i_clip"] == pytest.approx(inputs["i_sat"])
+
+
+def test_fraction_scales_width():
+    sweep = power_model.read_sweep(sweep_text(threshold=0.5, gain=0.08, ron=6.0))
+    full, _ = power_model.model_inputs(sweep, DRIVE, NETWORK)
+    quarter, _ = power_model.model_inputs(sweep, DRIVE, NETWORK, 0.25)
+    assert quarter["i_sat"] == pytest.approx(full["i_sat"] / 4)
+    assert quarter["i_clip"] == pytest.approx(full["i_clip"] / 4)
+    assert quarter["r_on"] == pytest.approx(full["r_on"] * 4)
+    assert quarter["v_swing"] == full["v_swing"] and quarter["r_load"] == full["r_load"]
+
+
+def test_drive_deck_at_a_lower_level_reads_slice_a():
+    text = (ROOT / "benches" / "model" / "drive.sp").read_text()
+    deck = power_model.level_text("drive", text, 0)
+    assert "v(gate)" not in deck and "v(xcore.gate_a)" in deck
+    assert "xbufs3 slice_on3 low_in" in deck and "xbufs0 slice_on0 en_in" in deck
+    assert power_model.level_text("drive", text, 3) == text
+
+
+def test_deck_without_level_block_fails():
+    with pytest.raises(power_model.LevelError, match="no power level 3 block"):
+        power_model.level_text("network", "title\nxcore a b pa_core\n", 1)

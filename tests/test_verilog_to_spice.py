@@ -53,6 +53,34 @@ def test_known_answer(cells, tmp_path):
     assert lines[1:] == (CASES / "v2s_known.spice").read_text().splitlines()[1:]
 
 
+def test_vector_ports_known_answer(cells, tmp_path):
+    output = tmp_path / "decoder.spice"
+    code, messages = run(CASES / "v2s_vector.v", cells, output, buffers="sg13g2_buf_2 hot=sg13g2_buf_4")
+    assert code == 0, messages
+    lines = output.read_text().splitlines()
+    assert lines[1:] == (CASES / "v2s_vector.spice").read_text().splitlines()[1:]
+
+
+def test_vector_ports_left_index_first(cells, tmp_path):
+    output = tmp_path / "decoder.spice"
+    assert run(CASES / "v2s_vector.v", cells, output)[0] == 0
+    header = next(line for line in output.read_text().splitlines() if line.startswith(".SUBCKT"))
+    assert header.split()[2:] == ["sel1", "sel0", "en", "pair0", "pair1", "hot2", "hot1", "hot0", "vdd", "vss"]
+
+
+def test_vector_bit_name_taken_fails(cells, tmp_path):
+    text = (CASES / "v2s_vector.v").read_text()
+    old = "  wire both;\n"
+    assert old in text
+    netlist = tmp_path / "v2s_vector.v"
+    netlist.write_text(text.replace(old, old + "  wire sel1;\n  sg13g2_inv_1 _5_ (.A(en), .Y(sel1));\n", 1))
+    output = tmp_path / "out.spice"
+    code, messages = run(netlist, cells, output)
+    assert code != 0
+    assert "port bit sel_1 cannot be named sel1" in messages
+    assert not output.exists()
+
+
 def test_pin_order_follows_kit(cells, tmp_path):
     output = tmp_path / "toggle.spice"
     assert run(CASES / "v2s_known.v", cells, output)[0] == 0
@@ -162,3 +190,32 @@ def test_wire_loads_refuse_bad_lines(tmp_path, line, message):
     assert result.returncode == 1
     assert message in result.stderr
     assert not output.exists()
+
+
+# both SPICE views of the sequencer must keep the port order that the analog side is built against
+PA_CTRL_PORTS = ["clk", "rst_n", "en", "pwr1", "pwr0", "bias_on", "drv_on", "kick", "ready",
+                 "slice_on3", "slice_on2", "slice_on1", "slice_on0", "vdd", "vss"]
+
+
+def test_pa_ctrl_views_share_ports(cells, tmp_path):
+    synthesised = tmp_path / "pa_ctrl_synth.v"
+    environment = dict(os.environ, TMPDIR="/tmp", RTL_DIR=str(ROOT / "rtl"), SYNTH_NETLIST=str(synthesised),
+                       LIBERTY=str(cells.parents[1] / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"))
+    result = subprocess.run(["yosys", "-q", "-c", str(ROOT / "scripts" / "synth_pa_ctrl.tcl")], env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    output = tmp_path / "pa_ctrl.spice"
+    code, messages = run(synthesised, cells, output, buffers="sg13g2_buf_4 ready=sg13g2_buf_2")
+    assert code == 0, messages
+    lines = output.read_text().splitlines()
+    header = next(line for line in lines if line.startswith(".SUBCKT"))
+    assert header.split()[1:] == ["pa_ctrl"] + PA_CTRL_PORTS
+
+    cosim = (ROOT / "circuits" / "pa_ctrl_cosim.spice").read_text().splitlines()
+    assert cosim[0].split()[1:] == ["pa_ctrl"] + PA_CTRL_PORTS
+
+    # every slice enable leaves through the larger buffer
+    for bit in range(4):
+        driver = [line.split() for line in lines if line.startswith("X") and line.split()[1] == f"slice_on{bit}"]
+        assert [words[-1] for words in driver] == ["sg13g2_buf_4"]

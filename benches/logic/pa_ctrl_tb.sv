@@ -10,12 +10,15 @@ module pa_ctrl_tb;
   logic clk = 1'b0;
   logic rst_n;
   logic en;
+  logic [1:0] pwr;
 
-  logic [3:0] dut_out[2];
-  logic [3:0] model_out[2];
+  // bits 7 to 4 are slice_on, 3 to 0 bias_on, drv_on, kick and ready
+  logic [7:0] dut_out[2];
+  logic [7:0] model_out[2];
 
   string scenario = "start";
   int scenario_start;
+  int scenarios;
   int failures;
   int mismatches;
   int checks;
@@ -30,23 +33,27 @@ module pa_ctrl_tb;
   // one sequencer and one model for each K, instance i with K = i + 1
   for (genvar i = 0; i < 2; i++) begin : k
     pa_ctrl #(.K((i + 1))) dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .en     (en),
-        .bias_on(dut_out[i][3]),
-        .drv_on (dut_out[i][2]),
-        .kick   (dut_out[i][1]),
-        .ready  (dut_out[i][0])
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .en      (en),
+        .pwr     (pwr),
+        .bias_on (dut_out[i][3]),
+        .drv_on  (dut_out[i][2]),
+        .kick    (dut_out[i][1]),
+        .ready   (dut_out[i][0]),
+        .slice_on(dut_out[i][7:4])
     );
 
     pa_ctrl_model #(.K((i + 1))) model (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .en     (en),
-        .bias_on(model_out[i][3]),
-        .drv_on (model_out[i][2]),
-        .kick   (model_out[i][1]),
-        .ready  (model_out[i][0])
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .en      (en),
+        .pwr     (pwr),
+        .bias_on (model_out[i][3]),
+        .drv_on  (model_out[i][2]),
+        .kick    (model_out[i][1]),
+        .ready   (model_out[i][0]),
+        .slice_on(model_out[i][7:4])
     );
 
     always @(negedge dut_out[i][1]) kick_fall[i] = $realtime;
@@ -58,7 +65,7 @@ module pa_ctrl_tb;
     if (!checking) return;
     checks++;
     for (int i = 0; i < 2; i++) begin
-      for (int bit_index = 0; bit_index < 4; bit_index++)
+      for (int bit_index = 0; bit_index < 8; bit_index++)
         if (dut_out[i][bit_index] !== model_out[i][bit_index]) begin
           mismatches++;
           failures++;
@@ -71,6 +78,10 @@ module pa_ctrl_tb;
 
   function automatic string output_name(int bit_index);
     case (bit_index)
+      7: return "slice_on[3] (main)";
+      6: return "slice_on[2] (c)";
+      5: return "slice_on[1] (b)";
+      4: return "slice_on[0] (a)";
       3: return "bias_on";
       2: return "drv_on";
       1: return "kick";
@@ -79,7 +90,7 @@ module pa_ctrl_tb;
   endfunction
 
   // every input or output change is compared once both sides have settled
-  always @(clk or rst_n or en or dut_out[0] or dut_out[1] or model_out[0] or model_out[1])
+  always @(clk or rst_n or en or pwr or dut_out[0] or dut_out[1] or model_out[0] or model_out[1])
     fork
       begin
         #(SETTLE);
@@ -97,11 +108,14 @@ module pa_ctrl_tb;
   endfunction
 
   // stimulus helpers
-  task automatic begin_scenario(string name);
+  // a scenario starts at the level given, or else at the next one from 3 down to 0 and round again
+  task automatic begin_scenario(string name, int level = -1);
     end_scenario();
     scenario = name;
     scenario_start = failures;
-    $display("%t  scenario: %s", $realtime, name);
+    pwr = (level < 0) ? 2'(3 - scenarios % 4) : 2'(level);
+    scenarios++;
+    $display("%t  scenario: %s, pwr = %0d", $realtime, name, pwr);
   endtask
 
   task automatic end_scenario();
@@ -166,10 +180,17 @@ module pa_ctrl_tb;
       if (dut_out[i][0] !== expected) fail($sformatf("K = %0d ready is %b", (i + 1), dut_out[i][0]));
   endtask
 
+  task automatic check_slices(logic [3:0] expected);
+    for (int i = 0; i < 2; i++)
+      if (dut_out[i][7:4] !== expected)
+        fail($sformatf("K = %0d slice_on is %b, expected %b", (i + 1), dut_out[i][7:4], expected));
+  endtask
+
   // scenarios
   initial begin
     $timeformat(-9, 2, " ns", 12);
     en = 1'b0;
+    pwr = 2'd3;
     #3 rst_n = 1'b0;
     #(SETTLE) checking = 1'b1;
     after_fall(4.0);
@@ -366,6 +387,171 @@ module pa_ctrl_tb;
         power_down(3);
       end
     end
+
+    // power levels, each checked against its slices as well as against the model
+    for (int level = 3; level >= 0; level--) begin
+      logic [3:0] expected;
+      case (level)
+        3: expected = 4'b1000;
+        2: expected = 4'b0111;
+        1: expected = 4'b0011;
+        default: expected = 4'b0001;
+      endcase
+      begin_scenario($sformatf("level %0d", level), level);
+      #(PERIOD);
+      check_slices(4'b0000);
+      after_fall(6.0);
+      enable();
+      #1.0 check_slices(expected);
+      check_burst_timing();
+      check_slices(expected);
+      power_down(1);
+      check_slices(4'b0000);
+      power_down(2);
+    end
+
+    begin_scenario("pwr changed during power-down");
+    for (int step = 0; step < 8; step++) begin
+      pwr = 2'(step);
+      #5.0 check_slices(4'b0000);
+    end
+    pwr = 2'd1;
+    #(PERIOD);
+    after_fall(6.0);
+    enable();
+    #1.0 check_slices(4'b0011);
+    power_down(3);
+
+    // a change during a burst waits for the next burst, both upwards and downwards
+    begin_scenario("pwr changed during a burst, 3 to 0", 3);
+    #(PERIOD);
+    after_fall(6.0);
+    enable();
+    after_rise(2.0);
+    pwr = 2'd2;
+    #1.0 check_slices(4'b1000);
+    repeat (2) @(posedge clk);
+    after_fall(HALF - 0.2);
+    pwr = 2'd1;
+    #1.0 check_slices(4'b1000);
+    #(6 * PERIOD);
+    check_ready(1'b1);
+    pwr = 2'd0;
+    #1.0 check_slices(4'b1000);
+    #(PERIOD);
+    power_down(1);
+    check_slices(4'b0000);
+    after_fall(6.0);
+    enable();
+    #1.0 check_slices(4'b0001);
+    power_down(3);
+
+    begin_scenario("pwr changed during a burst, 0 to 3", 0);
+    #(PERIOD);
+    after_fall(6.0);
+    enable();
+    after_rise(2.0);
+    pwr = 2'd3;
+    #1.0 check_slices(4'b0001);
+    #(7 * PERIOD);
+    check_ready(1'b1);
+    check_slices(4'b0001);
+    power_down(1);
+    after_fall(6.0);
+    enable();
+    #1.0 check_slices(4'b1000);
+    power_down(3);
+
+    // pwr must be stable 3 ns before en rises, and a change 3 ns after en waits
+    begin_scenario("pwr changed 3 ns before en rises, 0 to 2", 0);
+    #(PERIOD);
+    after_fall(3.0);
+    pwr = 2'd2;
+    #3.0 enable();
+    #1.0 check_slices(4'b0111);
+    check_burst_timing();
+    check_slices(4'b0111);
+    power_down(3);
+
+    begin_scenario("pwr changed 3 ns before en rises, 3 to 1", 3);
+    #(PERIOD);
+    after_rise(3.0);
+    pwr = 2'd1;
+    #3.0 enable();
+    #1.0 check_slices(4'b0011);
+    check_burst_timing();
+    check_slices(4'b0011);
+    power_down(3);
+
+    begin_scenario("pwr changed 3 ns after en rises, 1 to 3", 1);
+    #(PERIOD);
+    after_fall(3.0);
+    enable();
+    #3.0 pwr = 2'd3;
+    #1.0 check_slices(4'b0011);
+    check_burst_timing();
+    check_slices(4'b0011);
+    power_down(1);
+    after_fall(6.0);
+    enable();
+    #1.0 check_slices(4'b1000);
+    power_down(3);
+
+    begin_scenario("pwr changed 3 ns after en rises, 2 to 0", 2);
+    #(PERIOD);
+    after_rise(3.0);
+    enable();
+    #3.0 pwr = 2'd0;
+    #1.0 check_slices(4'b0111);
+    check_burst_timing();
+    check_slices(4'b0111);
+    power_down(1);
+    after_fall(6.0);
+    enable();
+    #1.0 check_slices(4'b0001);
+    power_down(3);
+
+    // a low glitch on en is a power-down, so it takes the new level
+    begin_scenario("pwr changed during a burst, then an en low glitch", 3);
+    #(PERIOD);
+    after_fall(6.0);
+    enable();
+    #(2 * PERIOD);
+    pwr = 2'd1;
+    #1.0 check_slices(4'b1000);
+    after_fall(4.0);
+    en = 1'b0;
+    #4.0;
+    enable();
+    #1.0 check_slices(4'b0011);
+    check_burst_timing();
+    power_down(3);
+
+    // rst_n low loads pwr, since a reset starts the burst again
+    begin_scenario("pwr changed during a burst, then a reset", 3);
+    #(PERIOD);
+    after_fall(6.0);
+    enable();
+    #(2 * PERIOD);
+    pwr = 2'd1;
+    #1.0 check_slices(4'b1000);
+    after_rise(5.0);
+    rst_n = 1'b0;
+    #1.0 check_slices(4'b0011);
+    pwr = 2'd0;
+    #1.0 check_slices(4'b0001);
+    after_fall(HALF - 1.0);
+    rst_n = 1'b1;
+    #3.0 pwr = 2'd2;
+    #1.0 check_slices(4'b0001);
+    #(7 * PERIOD);
+    check_ready(1'b1);
+    check_slices(4'b0001);
+    power_down(1);
+    after_fall(6.0);
+    enable();
+    #1.0 check_slices(4'b0111);
+    power_down(3);
 
     end_scenario();
     checking = 1'b0;

@@ -1,6 +1,7 @@
 ginger-burst output device, gate sweep at the supply and at a 50 mV drain
 * the core in power-down, so the clamp holds vgb low and the replicas and the driver are off;
-* the gate port is swept directly and only the output device conducts into the drain port
+* the main gate port is swept directly and only the main slice conducts into the drain port.
+* the hold device and the gate resistor load the gate source, not the drain
 .param ron_drain=0.05
 
 vsup vdd 0 {vdd}
@@ -14,8 +15,8 @@ roff off_src off 1k
 rin_sat in_sat 0 50
 rin_on in_on 0 50
 
-xsat in_sat g dsat off off off vdd 0 pa_core
-xon in_on g don off off off vdd 0 pa_core
+xsat in_sat g dsat off off off off off off off vdd 0 pa_core
+xon in_on g don off off off off off off off vdd 0 pa_core
 
 .control
 set num_threads=1

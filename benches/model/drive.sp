@@ -18,6 +18,15 @@ vkick kick_src 0 0
 rkick kick_src kick_in 1k
 xbufk kick kick_in vdd 0 sg13g2_buf_2
 
+vlow low_src 0 0
+rlow low_src low_in 1k
+
+* power level 3, the main slice alone
+xbufs3 slice_on3 en_in vdd 0 sg13g2_buf_2
+xbufs2 slice_on2 low_in vdd 0 sg13g2_buf_2
+xbufs1 slice_on1 low_in vdd 0 sg13g2_buf_2
+xbufs0 slice_on0 low_in vdd 0 sg13g2_buf_2
+
 * 50 ohm source with -4 dBm available
 vsrc src 0 dc 0 sin(0 {vsig} {f0} 0.2n)
 rsrc src rfin 50
@@ -27,7 +36,7 @@ xmatch rfin in gate match_drain rfout vdd_pa 0 pa_match
 vmatch match_drain 0 {vdd_pa}
 rload rfout 0 50
 
-xcore in gate drain bias_on drv_on kick vdd 0 pa_core
+xcore in gate drain bias_on drv_on kick slice_on3 slice_on2 slice_on1 slice_on0 vdd 0 pa_core
 
 .control
 set num_threads=1

@@ -14,11 +14,20 @@ vkick kick_src 0 0
 rkick kick_src kick_in 1k
 xbufk kick kick_in vdd 0 sg13g2_buf_2
 
+vlow low_src 0 0
+rlow low_src low_in 1k
+
+* power level 3, the main slice alone
+xbufs3 slice_on3 en_in vdd 0 sg13g2_buf_2
+xbufs2 slice_on2 low_in vdd 0 sg13g2_buf_2
+xbufs1 slice_on1 low_in vdd 0 sg13g2_buf_2
+xbufs0 slice_on0 low_in vdd 0 sg13g2_buf_2
+
 * the core enabled at its bias point with the rf input idle behind 50 ohm
 rrfin rfin 0 50
 xmatch rfin in gate drain rfout vdd_pa 0 pa_match
 rload rfout 0 50
-xcore in gate drain bias_on drv_on kick vdd 0 pa_core
+xcore in gate drain bias_on drv_on kick slice_on3 slice_on2 slice_on1 slice_on0 vdd 0 pa_core
 
 * gate held at ac ground, about 96 pF, -j0.7 ohm at 2.44 GHz
 * the idle driver is a linear amplifier whose output is far from the low impedance of its

@@ -4,7 +4,7 @@ The core is drawn as four blocks and one assembly. layout/ holds one gdstk scrip
 
 ## pa_out
 
-pa_out is one row of 153 fingers of 5 um at L = 0.6 um, 152.7 um long and 20.5 um high, made by `make gds-pa_out` into build/layout/pa_out.gds. The gate wiring, Rb and the replica drains lie below the row. The source and drain are collected above it, the vss bus on Metal1 to Metal4 over a substrate tie row and the drain on a TopMetal1 plate over the vss bus. Drain and gate therefore meet only at the fingers themselves.
+pa_out is one row of 217 fingers of 5 um at L = 0.6 um, 215.5 um long and 29.3 um high, made by `make gds-pa_out` into build/layout/pa_out.gds. The gate wiring, the gate resistors, the hold device and the replica drains lie below the row. The source and drain are collected above it, the vss bus on Metal1 to Metal4 over a substrate tie row and the drain on a TopMetal1 plate over the vss bus. Drain and gate therefore meet only at the fingers themselves.
 
 ### Finger order
 
@@ -12,27 +12,33 @@ From left to right, at a finger pitch of 0.98 um:
 
 | Island | Fingers | Device | Gate |
 |---|---|---|---|
-| 1 (76 fingers) | 1 | xmdum1 | vss |
-| | 70 | xmout | gate |
+| 1 (108 fingers) | 1 | xmdum1 | vss |
+| | 70 | xmout, main slice | gate |
+| | 16 | xmoutc, slice c | gate_c |
+| | 8 | xmoutb, slice b | gate_b |
+| | 8 | xmouta, slice a | gate_a |
 | | 5 | xmkick | vgb |
 | 2 (1 finger) | 1 | xmrep | vgb |
-| 3 (76 fingers) | 5 | xmkick | vgb |
-| | 70 | xmout | gate |
+| 3 (108 fingers) | 5 | xmkick | vgb |
+| | 8 | xmouta, slice a | gate_a |
+| | 8 | xmoutb, slice b | gate_b |
+| | 16 | xmoutc, slice c | gate_c |
+| | 70 | xmout, main slice | gate |
 | | 1 | xmdum2 | vss |
 
-Adjacent fingers share a source or drain strip. Each output half starts and ends on a source strip, but a group of five kick replica fingers ends on a kick_rep strip, and the single replica finger cannot share its rep strip with anything. The row is therefore cut into three diffusion islands, with the replica alone in the middle one. The breaks are 0.68 um of field, so every gate stays on the 0.98 um grid with one position left empty on each side of the replica. Each dummy has both strips on vss and its gate contacted to its outer source strip.
+Adjacent fingers share a source or drain strip. Each auxiliary slice is split into two equal halves mirrored about the replica, so a gradient along the row moves every slice alike, and each half has an even finger count. The plan put the slice boundaries on drain strips. With the dummy's vss strips at both ends and even halves, every boundary falls on a source strip instead, which keeps each slice's drain strips its own and shares only vss. Each output half starts and ends on a source strip, but a group of five kick replica fingers ends on a kick_rep strip, and the single replica finger cannot share its rep strip with anything. The row is therefore cut into three diffusion islands, with the replica alone in the middle one. The breaks are 0.68 um of field, so every gate stays on the 0.98 um grid with one position left empty on each side of the replica. Each dummy has both strips on vss and its gate contacted to its outer source strip.
 
 ### Gate, Rb and replica wiring
 
-Every finger has its own gate contact on a poly bar (0.46 um high) below the row, covered by a Metal1 bus 0.6 um high. The output gates of each half share one bar and bus, and the replica and kick replica gates share a third one across the centre, which is vgb. A Metal1 loop 0.6 um wide under the centre joins the inner ends of the two output halves. The gate port is labelled at both outer ends, so the bus is fed from both ends. The thick-oxide marker covers the row and the gate contacts and ends 0.15 um below the gate bus.
+Every finger has its own gate contact on a poly bar (0.46 um high) below the row, covered by a Metal1 bus 0.6 um high. Each slice's half has its own bar and bus, and the replica and kick replica gates share one across the centre, which is vgb. The two halves of each slice meet in nested Metal1 lanes 0.6 um high under the centre, without crossings: a at y = -3.9, b at -4.9, c at -5.9 and the main slice at -6.9. The main gate port is labelled at both outer ends, so its bus is fed from both ends. The thick-oxide marker covers the row and the gate contacts.
 
-Each end of the bus takes half of the gate's 2.44 GHz current, 18.8 mA peak and 8.6 mA rms at ff_cold, far beyond what 0.6 um of Metal1 may carry. Each output half's bus is therefore strapped by a sheet of Metal2, Metal3 and Metal4 4.05 um high (y = -4.4 to -0.35) that runs under the whole half. One Via1 between each pair of gate contacts joins the bus to the strap, and Via2 and Via3 arrays stitch the three levels, so the bus carries only the current of its own fingers between two vias. The core lands the gate on the strap's Metal4 at each outer end (see pa_core, Output gate). The strap adds 37 fF to the gate (172.5 fF against 135 fF before).
+Each end of the main bus takes half of the gate's 2.44 GHz current, 18.8 mA peak and 8.6 mA rms at ff_cold, far beyond what 0.6 um of Metal1 may carry. Each main half's bus is therefore strapped by a sheet of Metal2, Metal3 and Metal4 under the whole half. One Via1 between each pair of gate contacts joins the bus to the strap, and Via2 and Via3 arrays stitch the three levels, so the bus carries only the current of its own fingers between two vias. The core lands the gate on the strap's Metal4 at each outer end (see pa_core, Output gate).
 
-Rb (rppd, w = 1 um, l = 3.6 um) lies along the row under its centre, 2.9 um below the fingers and outside the thick-oxide marker. Its left end is taken up to the vgb bus and its right end down to the gate loop. The rep and kick_rep strips leave downward on Metal2 strips 0.38 um wide, and the six kick_rep strips are joined by a Metal3 bar under them.
+The hold device xmhold (10 fingers, five under the outer end of each main half) has its drains on 0.5 um Metal2 straight up into the main strap and its gates on a Metal1 main_off lane at y = -13.5. Its sources return through a Metal1 drop at each dummy and the outer source strip to the vss bus. The four gate resistors (rppd, w = 1 um, l = 3.6 um) stand upright below the lanes, outside the thick-oxide marker, with the gate end on Metal2 up to its lane and the bias end to its port. The rep and kick_rep strips leave downward on Metal2 strips 0.38 um wide, and the six kick_rep strips are joined by a Metal3 bar under them.
 
 ### Substrate ties
 
-One ptap1 of 152.2 um by 1 um runs along the top of the row, 1 um from the fingers, under the vss bus and tied to it. Every N+ diffusion of the row is within 6 um of it.
+One ptap1 runs along the top of the row, 1 um from the fingers, under the vss bus and tied to it. Every N+ diffusion of the row is within 6 um of it, and the hold device's within 16.8 um, inside the 20 um of LU.b.
 
 ### Source and drain metal
 
@@ -71,21 +77,25 @@ The mean channel current agrees with the supply current of vdd_pa within 0.5% in
 
 ### Extracted capacitance
 
-`signoff extract signoff/pa_out.toml pa_out` gives Magic's netlist, one device a finger (153), with these wiring capacitances. Magic writes pre_layout=0 on every device, so part of the gate and drain figures replaces the fringe capacitance that the model then leaves out.
+`signoff extract signoff/pa_out.toml pa_out` gives Magic's netlist, one device a finger, with these wiring capacitances. Magic writes pre_layout=0 on every device, so part of the gate and drain figures replaces the fringe capacitance that the model then leaves out.
 
-| Net | Total (fF) | To vss (fF) | Drain to gate (fF) |
-|---|---|---|---|
-| drain | 188.9 | 150.2 | 38.3 |
-| gate | 173.1 | 134.0 | 38.3 |
+| Net | Drawing with the slices, total (fF) | Drawing before the slices, total (fF) |
+|---|---|---|
+| drain | 270.9 | 188.9 |
+| gate | 189.1 | 173.1 |
 
-The figures come from the pex step of `signoff run signoff/pa_out.toml -j 2` on the layout with the 10 um vss bus. The taller bus with its Metal4 and the wider source strips raised the drain's total from 166.9 to 188.9 fF and its part to vss from 126.7 to 150.2 fF.
+The figures come from the pex step of `signoff run signoff/pa_out.toml -j 2` on each drawing. The 64 auxiliary fingers and the longer drain plate add 82 fF to the drain, and the drain MIM of pa_match was cut from 0.68 to 0.39 pF for them and for the devices' own capacitance (see the RF path reference, Output power control).
+
+The currents above were probed on the drawing before the slices. `make metal1-current` was not rerun on the redrawn blocks (see signoff/pending, driver_finger_current).
 
 ### Ports
 
 | Port | Layer | Place |
 |---|---|---|
 | drain | TopMetal1 | centre of the drain plate |
-| gate | Metal1 | both outer ends of the gate bus |
+| gate | Metal1 | both outer ends of the main gate bus |
+| gate_a, gate_b, gate_c | Metal3 | 1 um stubs to the bottom edge |
+| main_off, vgb_m, vgb_a, vgb_b, vgb_c | Metal3 | 1 um stubs to the bottom edge |
 | rep | Metal2 | lower end of the replica strip |
 | kick_rep | Metal3 | left end of the kick_rep bar |
 | vgb | Metal1 | left end of the vgb bus |
@@ -93,7 +103,7 @@ The figures come from the pex step of `signoff run signoff/pa_out.toml -j 2` on 
 
 ## pa_driver
 
-pa_driver is drawn as one signal row of inverters along the bottom of the block, with the two supply headers above the row, their decoupling MIMs above the headers and the coupling capacitor Cc as a column at the right-hand edge. The input enters at the left, and the port out is the top plate of Cc on the right-hand edge, which faces pa_out. The block is 360.6 um wide and 182.9 um tall (65,954 um2). layout/pa_driver.py writes it (`make gds-pa_driver`). Every device is the kit's PCell, and the script draws the gate contacts, wiring, ties and port labels in the top cell.
+pa_driver is drawn as one signal row of inverters along the bottom of the block, with the two supply headers above the row, their decoupling MIMs above the headers and the coupling capacitor Cc as a column at the right-hand edge. The input enters at the left, and the port out is the top plate of Cc on the right-hand edge, which faces pa_out. The block is 360.6 um wide and 230.3 um tall, with the slice control row and the three auxiliary segments above the decoupling. layout/pa_driver.py writes it (`make gds-pa_driver`). Every device is the kit's PCell, and the script draws the gate contacts, wiring, ties and port labels in the top cell.
 
 ### Floorplan
 
@@ -108,13 +118,17 @@ The rows are listed from the bottom up. The resistors and the AC coupling capaci
 | PMOS | 10 to 15.4 | xmen_p, xm1p, xm2p, xm3p |
 | n-well tie | 16.5 to 17.5 | ntap1 strip (vdd) |
 | header row A | 18.5 to 23.5 | first half of xmhdr2 and xmhdr |
-| drv_off channel | 23.7 to 25.3 | Metal1 gate line of both headers |
+| header gate channel | 23.7 to 25.3 | Metal1 gate lines, drv_off for xmhdr2 and main_off (fed from its right end at x = 315.4) for xmhdr |
 | header row B | 25.5 to 30.5 | second half of xmhdr2 and xmhdr |
 | n-well tie | 31.5 to 32.5 | ntap1 strip (vdd) |
 | supply bus | 34 to 37.6 | Metal2 to TopMetal1 stack, one for vfront and one for vdrv |
 | decoupling | 38.6 to 142 | vfront array (2 x 1) on the left, vdrv array (4 x 2) on the right |
+| slice control | 92 to 141.5, left | the four slice enable inverters, each beside its gate bias switch, and the four bias MIMs below them |
+| auxiliary segments | 143 to 189.4 | tiles a (x = 1 to 92.8), b (93.8 to 185.6) and c (186.6 to 339.3), each with its decoupling MIM, a device column and its coupling MIM |
 
 In the signal row the devices are placed from left to right in signal order: the enable inverter at x = 3 um, the input inverter at 9 um, the middle inverter at 47.5 um and the last inverter at 298.8 um, at the right-hand end of the row, under the end of the vdrv header and next to Cc. x2 runs on Metal2 along the gate channel height from the middle inverter to the last one, about 245 um. xrf lies below the input inverter, xc12 between the two resistors and xrf2 below the middle inverter.
+
+Each segment's device column holds, from the bottom, a substrate tie, an NMOS row (pre-inverter, last inverter, clamp), a PMOS row (pre-inverter, last inverter and the header), an n-well tie and the segment's supply plate. The segments use the last inverter's finger style, with Via1 columns on every strip and Metal3 on the NMOS, and each output goes up on Metal4 and Metal5 into its coupling MIM's bottom plate, as x3 does. x2 rises on Metal4 at x = 120 to the three pre-inverters, which doubles its wiring to 140 fF, and vdd rises on Metal4 at x = 228 to 232 from the upper n-well tie. The gate bias switches' PMOS sources share a Metal4 vgb bar. The main coupling capacitor's TopMetal1 sheet has a 6 um strip at its right-hand edge up to the block's top, so that the core's gate band can land at any height.
 
 ### Devices
 
@@ -162,6 +176,10 @@ Beside each header the lower strip is also strapped in vdd. The supply plate is 
 | in | Metal1 | gate channel of the input inverter, at its left end |
 | out | TopMetal1 | top-plate sheet of Cc, at the right-hand edge |
 | drv_on | Metal1 | gate channel of the enable inverter |
+| slice_on3, slice_on2, slice_on1, slice_on0 | Metal2 | 0.5 um lanes to the left-hand edge |
+| vgb, vgb_m, vgb_a, vgb_b, vgb_c | Metal3 | 0.8 um lanes to the right-hand edge |
+| main_off | Metal4 | right-hand edge |
+| out_a, out_b, out_c | Metal4 | right-hand edge, from each coupling MIM's top plate |
 | vdd | Metal1 | lower ntap1 strip |
 | vss | Metal1 | ptap1 strip |
 

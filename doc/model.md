@@ -59,6 +59,20 @@ The network deck holds the gate port at AC ground. Before the core was drawn, th
 
 The plot is drawn by `make plots` (scripts/plot_model.py) from the model bench's output of the same run.
 
+## Power levels
+
+The output device is split into slices (see the RF path reference, Output power control): level 3 is the 140-finger main slice with its resonated gate, and levels 2, 1 and 0 are 64, 32 and 16 fingers of auxiliary slices, each driven by its own inverter segment without a tank. The model takes a level as a conducting width and its drive. The device deck sweeps the main slice's 140 fingers, so at a level with N fingers on, the saturation current is scaled by N/140 and the on-resistance by 140/N at the same gate voltage, since every finger is the same 5/0.6 um device in the same array.
+
+The auxiliary gates are driven through their coupling capacitors by square edges, so their waveform is flat-topped. Its fundamental (0.51 V at tt) is 25% larger than its peak above the mean (0.41 V), and a cosine gate of that fundamental would reach a current the device never sees. The drive is therefore two figures of the drive deck: the fundamental sets the conduction angle and the unclipped peak, and the gate's own peak sets a clip current i_clip, the saturation current at that peak. The knee current becomes the smaller of the on-resistance line's value and i_clip, so a square drive enters equation 1 as a cosine pulse clipped flat at i_clip. For the resonated main gate, whose waveform is a sine, i_clip equals the saturation current at v_gb + v_swing and the model is unchanged. With the fundamental alone the model read 1.42 dB high at level 2 and 1.45 dB high at level 0 at tt on the schematic, and with the peak alone 0.83 dB low at level 2. With both it reads 0.27 and 0.31 dB high.
+
+The model bench runs at each level as its own bench (model_l2, model_l1, model_l0, from benches/power_model.py with --level), with the drive deck reading slice a's gate, which is on at every lower level, and the network deck and the rf bench set to the level.
+
+### Four-level table
+
+The table in the power level table reference (doc/level_table.md, written by `make level-table`) was made on the schematic of the core before the slices were drawn, at the five corners and the eight crossings, and the slice widths were taken from it. The model ranks thermometer slices in fours by the smallest distance of any step from its 2 to 8 dB window, or of the range from its 12 dB floor, over all thirteen corners. Level 2 at 64 fingers is the best width: its worst margin, 0.32 dB, is set by the model's step from level 3 to level 2, 2.32 dB at ff_cold and 7.12 dB at ss_hot, and no width moves one end without the other. Among the splits of 64 fingers, 16, 16 and 32 gives steps of 20 log(64/32) and 20 log(32/16), both 6 dB in the model's scaling, with 1.98 dB to the top of the window. The split 20, 16 and 28 would leave 2.89 dB, and was not taken because the transistors' lower steps at 16, 16 and 32 already sit 2 dB or more inside it (4.9 to 6.0 dB). On the schematic the model and the transistors agree within 0.92 dB at every level, corner and crossing, and every step and range holds in both.
+
+The plan wanted every level below 3 limited by its current at every corner. With the square drive the model puts the knee on the on-resistance line at level 2 at ss_hot, at levels 2 and 1 at ss_hv_cold, at level 0 at ff_cold and at levels 1 and 0 at ff_wcs_cold, because the slices' on-resistance at their lower peak gate voltage brings the on-resistance line's knee below i_clip there. The steps hold at those corners too.
+
 ## Planted fault
 
 The planted bias fault (a decimal slip in the reference resistor of pa_bias, typed into its schematic and its layout script alike, so that the drawn core still matches) is read by the model too. The reference and replica currents grow, vgb rises toward the supply and the quiescent current with it, and the bias point leaves the model's range. In the CI run the fault was caught by the model row, which missed at two corners, by up to 2.49 dB at ff_hot.
