@@ -23,9 +23,10 @@ xmstart pb start 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 
 xdut rep_bias kick_rep vgb nb pb kick vdd 0 pa_bias
 
-* vgb loaded as built: the replica gates and Rb of pa_out, the coupling capacitor to the
-* driver's low-impedance output, and pa_match on the gate and drain
-xout drain gate rep kick_rep vgb 0 pa_out
+* vgb loaded as built at power level 3: the replica gates and the main slice's Rb of pa_out,
+* whose bias switch is on and drawn as a wire, the coupling capacitor to the driver's
+* low-impedance output, and pa_match on the gate and drain. the auxiliary slices are off
+xout drain gate gate_a gate_b gate_c 0 rep kick_rep vgb vgb 0 0 0 0 pa_out
 xcc1 gate 0 cap_cmim w=40u l=40u
 xcc2 gate 0 cap_cmim w=40u l=40u
 xcc3 gate 0 cap_cmim w=40u l=40u

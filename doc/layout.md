@@ -430,22 +430,37 @@ pb sets the figure at every corner, because xmcp is the weakest clamp. On the sc
 
 ## pa_core
 
-pa_core is the drawn core that a transceiver team places. It holds pa_driver, pa_out, pa_bias and pa_startup, each placed as its own GDS cell, and the wires between them, which are straight Metal rectangles and via arrays drawn in the top cell. layout/pa_core.py reads the four block GDS files from build/layout and finds every block port it wires from the block's own labels, so a change inside a block moves the wires with it. The script stops with a message naming the block when a label it needs is missing or a stub does not reach the edge it should. `make gds-pa_core` writes build/layout/pa_core.gds after making the four blocks. The core keeps the driver's coordinates. Its outline runs from (0.6, -40.9) to (531.27, 142.0), 530.7 um wide and 182.9 um tall (97,060 um2). The inductors and matching capacitors stay outside it in pa_match, which joins the ports in, gate and drain.
+pa_core is the drawn core that a transceiver team places. It holds pa_driver, pa_out, pa_bias and pa_startup, each placed as its own GDS cell, and the wires between them, which are straight Metal rectangles and via arrays drawn in the top cell. layout/pa_core.py reads the four block GDS files from build/layout and finds every block port it wires from the block's own labels, so a change inside a block moves the wires with it. The script stops with a message naming the block when a label it needs is missing or a stub does not reach the edge it should. `make gds-pa_core` writes build/layout/pa_core.gds after making the four blocks. The core keeps the driver's coordinates. Its outline runs from (0.6, -40.9) to (618.49, 189.4), 617.9 um wide and 230.3 um tall (142,300 um2). The inductors and matching capacitors stay outside it in pa_match, which joins the ports in, gate and drain.
 
 ### Floorplan
 
-pa_out sits to the right of Cc with its top edge level with the driver's, so the drain plate and both ends of the vss bus lie on the core's top edge. A column 12.9 um wide between Cc and pa_out holds the gate port stub and the vss spine. pa_bias is centred under the replica landings of pa_out, and pa_startup sits beside it on the right with its vdd rail level with pa_bias's.
+pa_out sits to the right of Cc with its top edge level with the driver's, so the drain plate and both ends of the vss bus lie on the core's top edge. Between Cc and pa_out a column holds the gate port stub, a 24 um channel for the power-control nets (x = 366.07 to 389.27) and the vss spine (x = 390.27 to 398.27). pa_bias is centred under the replica landings of pa_out, and pa_startup sits beside it on the right with its vdd rail level with pa_bias's.
 
 | Block | Origin | Outline |
 |---|---|---|
-| pa_driver | (0, 0) | (0.6, -40.9) to (361.2, 142.0) |
-| pa_out | (374.07, 126.7) | (373.8, 121.5) to (526.54, 142.0) |
-| pa_bias | (402.22, 36.0) | (402.22, 36.0) to (492.22, 107.3) |
-| pa_startup | (504.22, 88.65) | (504.22, 88.65) to (519.22, 107.25) |
+| pa_driver | (0, 0) | (0.6, -40.9) to (361.2, 189.4) |
+| pa_out | (398.57, 174.1) | (398.3, 160.1) to (613.76, 189.4) |
+| pa_bias | (458.08, 50.4) | (458.08, 50.4) to (548.08, 121.7) |
+| pa_startup | (560.08, 103.05) | (560.08, 103.05) to (575.08, 121.65) |
+
+### Power-control wires
+
+Each power-control net leaves the driver's right-hand edge on its port's own metal, runs down its own track in the channel, turns into its own Metal4 row under pa_out and rises on Metal3 into pa_out's stub through a Via3 stack. The tracks are ordered so that no wire crosses another on the same level. The driver's vgb row ends on the vgb wire from pa_bias, and the hold device's source drop is joined to the vss spine on Metal1.
+
+| Net | Track x, level | Row y | Riser into pa_out, x |
+|---|---|---|---|
+| gate_b (out_b) | 386.27 to 389.27, Metal4 | 156.1 to 159.1 | 491.23 to 494.23 |
+| gate_a (out_a) | 382.07 to 385.07, Metal4 | 151.9 to 154.9 | 506.84 to 508.63 |
+| gate_c (out_c) | 376.87 to 380.87, Metal4 | 146.7 to 150.7 | 511.23 to 515.23 |
+| main_off | 375.07 to 376.07, Metal4 | 144.9 to 145.9 | 487.03 to 488.03 |
+| vgb_c, vgb_b, vgb_a, vgb_m | 373.27 down to 366.07, Metal3, 1 um at a 1.8 um pitch | 143.1 down to 137.7 | at each stub, 1 um |
+| vgb, to the driver | 366.07 to 367.07, Metal3 | 135.9 to 136.9 | onto the vgb wire from pa_bias |
+
+The three rf wires are 3 um wide for a and b and 4 um for c, about 170 to 205 um long, and carry 2.84, 2.88 and 6.23 mA peak at level 2, ff_cold (a copy of rf_l2 with 0 V probes in series with the slice gates, on the merged extraction). pa_out's 1 um gate stubs and the driver's out_a and out_b leads do not hold those peaks (see signoff/pending, slice_gate_current). Magic gives gate_a 83 fF, gate_b 73 fF and gate_c 89 fF of wiring.
 
 ### Output gate
 
-The TopMetal1 sheet over Cc's top plates continues as a band 6 um wide, 1 um below pa_out, from Cc to the right end of the output gate bus (170.8 um). At each end of the gate bus a TopMetal1 riser comes up from the band onto a landing of 5 by 3.35 um on the Metal4 of pa_out's gate strap, with 70 Via4 and 15 TopVia1. The strap's own Via3, Via2 and the Via1 row take the current down to the bus. The gate is therefore fed from both ends, as the pa_out drawing assumes. layout/pa_core.py stops if pa_out has no Metal4 strap under a landing. The band is TopMetal1 so that the replica wires cross under it on Metal3 without a via near them.
+The TopMetal1 sheet over Cc's top plates continues as a band 6 um wide (y = 128.9 to 134.9), below the power-control rows, from Cc to the right end of the output gate bus. At each end of the gate bus a TopMetal1 riser comes up from the band onto a landing of 5 by 3.35 um on the Metal4 of pa_out's gate strap, with 70 Via4 and 15 TopVia1. The strap's own Via3, Via2 and the Via1 row take the current down to the bus. The gate is therefore fed from both ends, as the pa_out drawing assumes. layout/pa_core.py stops if pa_out has no Metal4 strap under a landing. The band is TopMetal1 so that the replica wires cross under it on Metal3 without a via near them.
 
 The gate port is a TopMetal1 stub 3.4 um wide that rises from the band to the top edge between Cc and pa_out, where the interstage inductor connects. The tank's reactive current enters there. The probed rf run at ff_cold on the merged extraction gives 37.7 mA peak and 17.2 mA rms into the output device's gates, so each end of the band carries 18.8 mA peak against its 90 mA. The 70 Via4 of a landing hold 28 mA and its 15 TopVia1 21 mA.
 
@@ -463,7 +478,7 @@ nb, pb and vgb run from the right-hand edge of pa_bias to the left-hand edge of 
 
 ### Supplies
 
-Every strap is sized for the current-density limits quoted under pa_out (SG13G2 Process Specification, section 2.15). The currents come from these runs:
+Every strap is sized for the current-density limits quoted under pa_out (SG13G2 Process Specification, section 2.15). The currents come from these runs, all on the core before output power control. The straps were kept as drawn when the blocks were redrawn, and the probed runs were not repeated on the new drawing. The x positions in the strap table are those of the previous drawing, where pa_out started 24.5 um further left.
 
 | Current | Mean (mA) | Peak (mA) | Source |
 |---|---|---|---|
@@ -500,16 +515,17 @@ Every strap holds the peak of the currents it was sized for, and the sum of the 
 |---|---|---|
 | in | Metal3 | left edge, y = 8.0 to 9.6, through Via2 on the Metal2 under the driver's in label |
 | drv_on | Metal1 | left edge, y = 7.7 to 8.3, the enable inverter's gate channel carried out |
+| slice_on3, slice_on0, slice_on1, slice_on2 | Metal2 | left edge, the driver's 0.5 um stubs at y = 119.5, 120.3, 121.1 and 121.9 |
 | vdd | Metal3 | left edge, y = 18.0 to 31.0, the vdd port strap |
 | gate | TopMetal1 | top edge, x = 361.87 to 365.27, the stub from the band |
-| drain | TopMetal1 | top edge, on pa_out's drain plate, label at x = 450.17 |
-| vss | Metal3 | top edge, on the left riser (x = 365.77 to 375.07) and the right riser (x = 525.27 to 531.27) |
-| kick | Metal3 | bottom edge, x = 398.22 to 399.22 |
-| bias_on | Metal3 | bottom edge, x = 522.22 to 523.22 |
+| drain | TopMetal1 | top edge, x = 504.03 to 508.03 on pa_out's drain plate |
+| vss | Metal3 | top edge, on the left riser (x = 390.27 to 399.57) and the right riser (x = 612.49 to 618.49) |
+| kick | Metal3 | bottom edge, x = 454.08 to 455.08 |
+| bias_on | Metal3 | bottom edge, x = 578.08 to 579.08 |
 
 ### Sign-off
 
-signoff/pa_core.toml compares the flattened core with the schematic list of circuits/pa_core.spice and the four blocks' own files. LVS reports 65 devices and 8 ports matching, with parallel fingers merged. Its one bench, pa_core_bias, enables the core with no RF. bias_on and drv_on rise through sg13g2_buf_2 cells driven through 1 kohm with 200 ps edges while kick is held low, and the ports are loaded as pa_match loads them. in sees the 2.4 pF input DC block (a 40 um MIM) and 50 ohm, gate the interstage inductor (2.0 nH and 2.56 ohm) and its 10 pF MIM block, and drain the choke (4.6 nH and 5.88 ohm) from vdd_pa. The figure is the mean vdd_pa current over the last 100 ns of a 1 us transient, and the row asks for 9 to 17 mA at every corner. The amplifier's rows were met with 11.3 to 14.4 mA, and the row holds that within about 20%. The figures below come from `signoff run signoff/pa_core.toml` in the CI run named in the README.
+signoff/pa_core.toml compares the flattened core with the schematic list of circuits/pa_core.spice and the four blocks' own files. LVS reports 117 devices and 12 ports matching, with parallel fingers merged. Its one bench, pa_core_bias, enables the core with no RF. bias_on and drv_on rise through sg13g2_buf_2 cells driven through 1 kohm with 200 ps edges while kick is held low, and the ports are loaded as pa_match loads them. in sees the 2.4 pF input DC block (a 40 um MIM) and 50 ohm, gate the interstage inductor (2.0 nH and 2.56 ohm) and its 10 pF MIM block, and drain the choke (4.6 nH and 5.88 ohm) from vdd_pa. The figure is the mean vdd_pa current over the last 100 ns of a 1 us transient, and the row asks for 9 to 17 mA at every corner. The amplifier's rows were met with 11.3 to 14.4 mA, and the row holds that within about 20%. The figures below come from `signoff run signoff/pa_core.toml` in the CI run named in the README.
 
 | Corner | Quiescent current, Magic's netlist (mA) | vgb (V) |
 |---|---|---|
@@ -521,7 +537,7 @@ signoff/pa_core.toml compares the flattened core with the schematic list of circ
 
 The operating point at t = 0, with bias_on and drv_on low, can need ngspice's transient fallback (ss_cold did), so the figure is taken 850 ns after the enable edge and not from the operating point.
 
-The planted fault tests/faults/pa_core_vgb_short.patch stops the vgb wire from pa_bias below the band, so the replica gates and the vgb end of Rb lose their bias. LVS of the core catches it as a vgb net split in two.
+The planted fault tests/faults/pa_core_vgb_short.patch stops the vgb wire from pa_bias below the band, so the replica gates and the driver's gate bias switches lose their bias. LVS of the core catches it as a vgb net split three ways.
 
 ### Extraction
 

@@ -14,7 +14,7 @@ A 2.4 pF MIM blocks DC at rfin. A 5 nH inductor (Q = 12 at 2.44 GHz, 6.39 ohm se
 | middle inverter | 22 / 49 | AC-coupled, self-biased through its own 20 kohm rppd | last inverter |
 | last inverter | 70 / 148 | DC-coupled | Cc, 7.3 pF MIM, to the output gate |
 
-The first two stages are fed from vfront and the last from vdrv. Each has its own thin-oxide PMOS header to vdd (360 um and 1200 um, L = 0.2 um), on while drv_on is high, and its own MIM decoupling (7.5 pF and 30 pF) for the carrier-frequency current peaks. The longer header channel keeps the power-down leakage at ff_hot near a quarter of what L = 0.13 um would give. In power-down the headers are off and the stages discharge toward ground.
+The first two stages are fed from vfront and the last from vdrv. Each has its own thin-oxide PMOS header to vdd (360 um and 1200 um, L = 0.2 um), the first on while drv_on is high and the second while the main slice is on (slice_on3), and its own MIM decoupling (7.5 pF and 30 pF) for the carrier-frequency current peaks. The longer header channel keeps the power-down leakage at ff_hot near a quarter of what L = 0.13 um would give. In power-down the headers are off and the stages discharge toward ground.
 
 The middle stage is AC-coupled because a DC-coupled chain has no defined idle state. With the input idle it rests on a trip point, and the last stage's crowbar current through a shared supply closes a slow relaxation loop. The separate vfront keeps that current away from the first two stages (see the failure notes on the idle driver and on the driver supply loop).
 
@@ -62,7 +62,7 @@ At enable and at the servo's frequencies the inductor is a short and the last in
 |---|---|---|
 | feed lch, rch | 4.6 nH, 5.88 ohm series | DC feed from vdd_pa and part of the drain's shunt arm |
 | supply decoupling | 20 pF (four 58 x 58 um MIMs) | AC ground at the feed's supply end, so the network does not depend on the supply lead |
-| drain MIM xcd | 0.68 pF (21.25 x 21.25 um) | shunt arm at the drain |
+| drain MIM xcd | 0.39 pF (16 x 16 um) | shunt arm at the drain, 0.68 pF before the 64 auxiliary fingers added about 0.3 pF |
 | second-harmonic trap lt2, rt2, xct2 | 2.5 nH, 3.19 ohm, 0.425 pF (16.84 x 16.84 um) | series resonant at 4.88 GHz from the drain to vss, capacitive at 2.44 GHz |
 | series inductor ls, rls | 3.30 nH, 4.22 ohm | series arm toward the load |
 | third-harmonic trap lt3, rt3, xct3 | 1.0 nH, 1.28 ohm, 0.473 pF (17.75 x 17.75 um) | series resonant at 7.32 GHz from the node after ls to vss |
@@ -100,3 +100,22 @@ The values were tuned on copies of pa_match with the rf bench, the overlap bound
 The worst H3 of each row is over the five corners and the crossings of device and MIM corners (ff devices with wcs MIMs, ss devices with bcs MIMs, tt with either), at 50 ohm. In those development runs the values as built gave H2 of at most -34.9 dBc and H3 of at most -37.4 dBc over those crossings, both at ff devices, wcs MIMs, 1.26 V and -40 C.
 
 The architecture's trial reported that two rf runs into 2:1 loads (40 + j30 ohm at tt and 100 ohm at ff_cold) stopped with 'timestep too small' at the gate node. Both were rerun on a copy with the trial's values and the datasheet's load form (a resistor with a parallel inductor or capacitor, which keeps rfout's DC path) and both finished (8.2 and 10.0 dBm into the load's resistance, stress 0.76 and 0.84), so the cause of the trial's stops was not reproduced here. Every point of the datasheet's rf and idle runs finishes on the network as built.
+
+## Output power control
+
+The amplifier has four output power levels, set by pwr[1:0] and held by pa_ctrl for each burst (see the sequencer reference). Level 3 is the full-power amplifier described above. The lower levels switch the main slice off and turn on auxiliary slices of the same output array, which share its drain, with their own gates and drive:
+
+| Level (pwr) | Slices on | Fingers of 5/0.6 um | slice_on[3:0] |
+|---|---|---|---|
+| 3 | main | 140 | 1000 |
+| 2 | a, b, c | 64 | 0111 |
+| 1 | a, b | 32 | 0011 |
+| 0 | a | 16 | 0001 |
+
+At full power the stage is limited by its on-resistance, so removing width at full drive moves P_out by only about 1 dB. Each lower level therefore removes both the width and its drive, and its P_out follows the slices' current, about 20 log of the finger ratio from one level to the next. The slice widths were chosen with the power model before the layout (see the model reference, Power levels, and the power level table).
+
+Each auxiliary slice has its own gate, a 1 kohm gate resistor, a coupling MIM of about four times its gate capacitance (1.05 pF for a and b, 2.1 pF for c) and a drive segment in pa_driver fed from the middle inverter's output x2: a pre-inverter and a last inverter (10/25.5 um for a and b, 20/51 um for c) on a supply of its own behind a PMOS header, with 2.4 to 4.9 pF of decoupling. The auxiliary gates have no tank, so their waveform is flat-topped, about 0.41 V above its mean at tt against a fundamental of 0.51 V.
+
+A slice is off with its gate at 0 V. Its segment's header is off, an NMOS clamps the segment's output to vss, and its gate bias switch returns the gate resistor to vss in place of vgb. Each switch is a PMOS from vgb and an NMOS to vss with a MIM on the resistor's far end, and the replica sets vgb for every slice that is on, so the quiescent current falls with the level. The main slice's bias switch and header follow slice_on3, and a 10-finger thick-oxide device on the main gate, switched by main_off, damps the main gate's tank while the main slice is off. Without it the tank rang from the drain through Cgd, and the idle last inverter's output followed it to -0.25 V at level 2, ff_cold, which put 1.51 V across a thin oxide (see the failure note on the idle slices).
+
+The plan had level 3 as all the slices together. The auxiliary gates, driven without a tank, run about 100 degrees from the resonated main gate, and with them on at level 3 the schematic gave 8.14 dBm and 29.8% at tt against 9.32 dBm and 46.6% without them (see the failure note on the slice phase). Level 3 is therefore the main slice alone, with the 140 fingers, driver and gate of the amplifier before output power control, and the 64 auxiliary fingers are added to the array. Off at level 3 they add about 0.3 pF to the drain, and the drain MIM is cut from 0.68 to 0.39 pF for them.
