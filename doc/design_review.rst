@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of ginger-burst was reviewed before any circuit was designed, and a second set of cases (C1 and C2) was raised later against the same plan. Each row below is a fault that was shown with a concrete failing case, the fix taken in the design, and the bench or test that now covers it. Rows D1 to D4 are faults that only simulations of the whole amplifier showed. Their notes are in doc/failures. Rows S1 to S4 come from a review of the design as built on the schematic, rows R1 to R5 from a review of the plan for the drawn core, rows F1 to F4 from a review of the resonated output gate, and rows H1 to H5 from a review of the plans for the harmonics at the load and for output power control. Row D5 is the miss on the overlap bound that led to it, and row D6 a bench that the assembled core broke.
+The plan of ginger-burst was reviewed before any circuit was designed, and a second set of cases (C1 and C2) was raised later against the same plan. Each row below is a fault that was shown with a concrete failing case, the fix taken in the design, and the bench or test that now covers it. Rows D1 to D4 are faults that only simulations of the whole amplifier showed. Their notes are in doc/failures. Rows S1 to S4 come from a review of the design as built on the schematic, rows R1 to R5 from a review of the plan for the drawn core, rows F1 to F4 from a review of the resonated output gate, and rows H1 to H5 from a review of the plans for the harmonics at the load and for output power control. Row D5 is the miss on the overlap bound that led to it, row D6 a bench that the assembled core broke, and rows D7 and D8 faults that the simulations of the power levels showed.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +165,8 @@ The plan of ginger-burst was reviewed before any circuit was designed, and a sec
    * - H1
      - Power levels set by conducting width alone at full drive: the stage is limited by its on-resistance at every corner, so half the width moves P_out by only 0.9 to 1.6 dB, and no width ratio keeps the first step within a 4 dB window over the corners.
      - fatal
-     - Each level below full power removes both width and its drive, so it is current-limited at every corner. Not built yet: output power control is listed in signoff/pending.
-     - not built yet (the model's four-level table at every corner, then rf at each level and corner)
+     - Each level below full power removes the main slice and its drive and turns on auxiliary slices with their own drive segments (64, 32 and 16 fingers), chosen from the model's four-level table on the schematic at the five corners and the eight crossings (power level table, model reference Power levels). In the CI run named in the README the steps are 3.38 to 7.34, 5.09 to 6.06 and 5.91 to 6.35 dB and level 0 is at least 14.38 dB below level 3. With a square drive the model puts the knee on the on-resistance line at some lower levels and corners, and the steps hold there too.
+     - levels at every corner (level_step_3_2, level_step_2_1, level_step_1_0, level_range), the model benches at every level (model_agreement and level_*_model_agreement), ``make level-table`` at the crossings
    * - H2
      - A second-harmonic trap alone leaves the drain near a parallel resonance between 2.75 and 3.3 f0, and the low-pass section alone gives about 5 dB at 3f0, so H3 would stay near -20 dBc and the larger third-harmonic drain voltage adds to the stress.
      - serious
@@ -180,10 +180,20 @@ The plan of ginger-burst was reviewed before any circuit was designed, and a sec
    * - H4
      - Slices switched at their sources with a shared gate conduct whenever the gate is high and the drain low, so an off slice's floating source bus is a switched capacitance on the drain.
      - serious
-     - A slice is off only with its gate low. Not built yet: output power control is listed in signoff/pending.
-     - not built yet (rf and stress at each level and corner)
+     - A slice is off only with its gate at 0 V: its segment's header is off, its segment's output is clamped to vss and its gate resistor is switched from vgb to vss. A hold device on the main gate damps the main tank while the main slice is off (doc/failures/idle-slice-feedthrough.md). The stress ratio is at most 0.83 at every level and corner in the CI run.
+     - rf, rf_l2, rf_l1 and rf_l0 at every corner (level_3_stress to level_0_stress)
    * - H5
      - Slicing 140 fingers 1 : 1 : 2 : 4 needs fractional fingers, and slices placed about the replica need an even count in each half with boundaries on drain strips.
      - serious
-     - Slice widths from the model's table in even finger groups per half. Not built yet: output power control is listed in signoff/pending.
-     - not built yet (LVS and DRC of pa_out, every row on the new extraction, overlap_bound)
+     - The main slice keeps its 140 fingers and the auxiliary slices are 64 more (16, 16 and 32), each split into two even halves mirrored about the replica, so the replica and kick ratios to the main slice are unchanged. With the dummies' vss strips at both ends and even halves, the slice boundaries fall on source strips (layout reference, pa_out). The drain MIM was cut from 0.68 to 0.39 pF for the added drain capacitance.
+     - LVS and DRC of pa_out and pa_core, every row on the new extraction, overlap_bound
+   * - D7
+     - The auxiliary gates, driven without a tank, ran 85 to 127 degrees from the resonated main gate, so with every slice on at full power the schematic gave 8.14 dBm and 29.8% at tt against 9.32 dBm and 46.6%.
+     - fatal
+     - Level 3 is the main slice alone, and the auxiliary slices are added to the array for the lower levels (doc/failures/aux-slice-phase.md).
+     - rf at every corner, levels
+   * - D8
+     - An off slice's gate, held only through its gate resistor, followed the drain through Cgd, and an idle segment's output and the idle main last inverter's output followed it below vss, 1.51 V across a thin oxide at level 2, ff_cold.
+     - serious
+     - Output clamps on the segments and a hold device on the main gate (doc/failures/idle-slice-feedthrough.md).
+     - rf and the level decks at every corner (stress rows)

@@ -7,14 +7,15 @@ ginger-burst is a 2.44 GHz class-AB power amplifier driver on IHP SG13G2 for a d
         vdd           |                                                                 |
          |            |                                                                 |
 rfin --[input   ]-- in --[pa_driver]--Cc--+-- gate --[pa_out]-- drain --------------------+--+
-        [network]     | three inverters   |          700 um HV NMOS CS                  |  |
-                      |                   Rb---vgb                                      |  |
+        [network]     | three inverters   |          main slice, 140 x 5 um HV NMOS     |  |
+                      |   |               Rb---vgb   slices a, b, c: 16, 16, 32 fingers |  |
+                      |   +--segments a, b, c--Cc--- their own gates, Rb and switches   |  |
                       |                   |         [pa_bias: reference, replica servo] |  |
                       |                   |         [pa_startup: start-up, clamps]      |  |
                       +-------------------|------------------^--------------------------+  |
-                                       gate port             | bias_on, drv_on, kick       |
-                               Lg, Cblk to vss               |                             |
- clk, en, rst_n --------------------------------------[pa_ctrl]-- ready                    |
+                                       gate port             | bias_on, drv_on, kick,      |
+                               Lg, Cblk to vss               | slice_on[3:0]               |
+ clk, en, rst_n, pwr[1:0] ----------------------------[pa_ctrl]-- ready                    |
                                                                                            |
             vdd_pa --Lch--+-------+-------+------------------------------------------------+
                           |       |       |
@@ -25,40 +26,56 @@ rfin --[input   ]-- in --[pa_driver]--Cc--+-- gate --[pa_out]-- drain ----------
                                                 vss
 ```
 
+pwr[1:0] selects one of four output power levels for each burst. Level 3 is the full-power amplifier, the main slice with its resonated gate, and levels 2, 1 and 0 switch it off and turn on auxiliary slices of the same output array with their own drive segments, 64, 32 and 16 fingers, about 5 to 6 dB apart (see the RF path reference, Output power control).
+
 The passive networks (input network, interstage inductor Lg and its block, and the output network: the feed Lch, Cd, the second-harmonic trap Lt2-Ct2 at the drain, the series inductor Ls, the third-harmonic trap Lt3-Ct3 after it and the DC block Cb) are pa_match, outside the drawn core, and pa_analog joins the two.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 76c461e, with /usr/bin (the distribution's python3) first on PATH and an empty HOME. Its `signoff run signoff/pa.toml` writes the same figures to build/signoff/pa/spec/table.md. Every analog block but the passive networks is drawn and extracted: the core (pa_driver, pa_out, pa_bias and pa_startup with the wires between them) is simulated from its extracted layout, Magic's netlist of the whole core with parallel fingers merged (see the simulation reference of the drawn core), and only pa_match and the kit's logic cells from their schematics. signoff labels every row "on the schematic" because pa_match stays schematic; the header of each run's cells.spice names pa_core as "extracted by the project". The corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C) and ff_cold and ff_hot (1.26 V, -40 and 85 C).
+Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 6cbcd31, with /usr/bin (the distribution's python3) first on PATH and an empty HOME. Its `signoff run signoff/pa.toml` writes the same figures to build/signoff/pa/spec/table.md. Every analog block but the passive networks is drawn and extracted: the core (pa_driver, pa_out, pa_bias and pa_startup with the wires between them) is simulated from its extracted layout, Magic's netlist of the whole core with parallel fingers merged (see the simulation reference of the drawn core), and only pa_match and the kit's logic cells from their schematics. signoff labels every row "on the schematic" because pa_match stays schematic; the header of each run's cells.spice names pa_core as "extracted by the project". The corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C) and ff_cold and ff_hot (1.26 V, -40 and 85 C).
 
 | Figure | Limit | Worst | Corner | Range over the corners |
 |---|---|---|---|---|
-| P_out at 2.44 GHz, -4 dBm available from 50 ohm (rf.pout_dbm) | at least 6 dBm | 8.07 dBm | ss_hot | 8.07 to 10.44 dBm |
-| power gain (rf.gain_db) | at least 8 dB | 12.07 dB | ss_hot | 12.07 to 14.44 dB |
-| drain efficiency, inductor losses included (rf.de_pct) | at least 25% | 40.7% | ss_hot | 40.7 to 51.6% |
-| drain efficiency, stretch (rf.de_pct) | at least 35% at tt | 46.3% | tt | |
-| DC power while transmitting (rf.pdc_mw) | at most 32 mW at tt | 24.3 mW | tt | |
-| device stress over rating (rf.stress_ratio) | at most 1 | 0.81 | ff_hot | 0.71 to 0.81 |
-| second harmonic of the load voltage (rf.h2_dbc) | at most -30 dBc | -36.8 dBc | ff_cold | -46.3 to -36.8 dBc |
-| third harmonic of the load voltage (rf.h3_dbc) | at most -30 dBc | -40.0 dBc | ss_cold | -45.7 to -40.0 dBc |
-| enable to within 1 dB of final P_out (enable.settle_ns) | at most 200 ns | 65.2 ns | ss_hot | 29.1 to 65.2 ns |
-| final P_out after enable by the sequencer (enable.pout_dbm) | at least 6 dBm | 8.07 dBm | ss_hot | 8.07 to 10.45 dBm, 9.34 dBm at tt |
-| power-down current, clock running (powerdown.idd_ua) | at most 3 uA at ff_hot | 1.93 uA | ff_hot | |
-| load power with the input idle (idle.out_dbm) | at most -40 dBm | -90.9 dBm | ss_cold | -127.4 to -90.9 dBm |
-| growth of the idle load power (idle.growth_db) | at most 1 dB | -0.004 dB | ff_cold | -3.73 to -0.004 dB |
-| reference start-up (startup.start_ns) | at most 50 ns | 12.8 ns | ss_hot | 3.6 to 12.8 ns |
-| P_out, ten mismatch samples at tt | at least 6 dBm | 9.31 dBm | tt | 9.31 to 9.35 dBm |
-| drain efficiency, ten mismatch samples at tt | at least 25% | 46.0% | tt | 46.0 to 46.7% |
-| P_out moved by 1 nH and 0.2 ohm in the vdd_pa lead (supply_lead.shift_db) | at most 0.3 dB at tt | 0.046 dB | tt | |
-| P_out, low bound with the cards' gate overlap put back (overlap_bound.pout_dbm) | at least 6 dBm | 7.70 dBm | ss_hot | 7.70 to 10.30 dBm |
-| drain efficiency, low bound with the gate overlap put back (overlap_bound.de_pct) | at least 25% | 37.5% | ss_hot | 37.5 to 49.0% |
-| DC power, high bound with the cards' gate overlap put back (overlap_bound.pdc_mw) | at most 32 mW at tt | 25.2 mW | tt | |
-| model P_out against the transistors (model.pout_error_db) | at most 1.5 dB | 0.28 dB | ff_cold | 0.06 to 0.28 dB |
-| zero-Ron textbook model against the transistors (model.textbook_error_db), printed only | | 2.09 dB | ss_hot | 0.58 to 2.09 dB |
+| P_out at 2.44 GHz, -4 dBm available from 50 ohm (rf.pout_dbm) | at least 6 dBm | 7.98 dBm | ss_hot | 7.98 to 10.44 dBm |
+| power gain (rf.gain_db) | at least 8 dB | 11.98 dB | ss_hot | 11.98 to 14.44 dB |
+| drain efficiency, inductor losses included (rf.de_pct) | at least 25% | 40.5% | ss_hot | 40.5 to 52.6% |
+| drain efficiency, stretch (rf.de_pct) | at least 35% at tt | 46.7% | tt | |
+| DC power while transmitting (rf.pdc_mw) | at most 32 mW at tt | 24.2 mW | tt | |
+| device stress over rating (rf.stress_ratio) | at most 1 | 0.83 | ff_cold | 0.75 to 0.83 |
+| second harmonic of the load voltage (rf.h2_dbc) | at most -30 dBc | -36.6 dBc | ff_cold | -46.2 to -36.6 dBc |
+| third harmonic of the load voltage (rf.h3_dbc) | at most -30 dBc | -39.8 dBc | ss_cold | -45.6 to -39.8 dBc |
+| enable to within 1 dB of final P_out (enable.settle_ns) | at most 200 ns | 82.4 ns | ss_hot | 35.7 to 82.4 ns |
+| final P_out after enable by the sequencer (enable.pout_dbm) | at least 6 dBm | 7.99 dBm | ss_hot | 7.99 to 10.46 dBm, 9.32 dBm at tt |
+| power-down current, clock running (powerdown.idd_ua) | at most 3 uA at ff_hot | 2.21 uA | ff_hot | |
+| load power with the input idle (idle.out_dbm) | at most -40 dBm | -79.3 dBm | ss_cold | -127.0 to -79.3 dBm |
+| growth of the idle load power (idle.growth_db) | at most 1 dB | -0.004 dB | ff_cold | -3.97 to -0.004 dB |
+| reference start-up (startup.start_ns) | at most 50 ns | 13.1 ns | ss_hot | 3.6 to 13.1 ns |
+| P_out, ten mismatch samples at tt | at least 6 dBm | 9.28 dBm | tt | 9.28 to 9.32 dBm |
+| drain efficiency, ten mismatch samples at tt | at least 25% | 46.6% | tt | 46.6 to 47.2% |
+| P_out moved by 1 nH and 0.2 ohm in the vdd_pa lead (supply_lead.shift_db) | at most 0.3 dB at tt | 0.049 dB | tt | |
+| P_out, low bound with the cards' gate overlap put back (overlap_bound.pout_dbm) | at least 6 dBm | 7.52 dBm | ss_hot | 7.52 to 10.27 dBm |
+| drain efficiency, low bound with the gate overlap put back (overlap_bound.de_pct) | at least 25% | 36.7% | ss_hot | 36.7 to 49.0% |
+| DC power, high bound with the cards' gate overlap put back (overlap_bound.pdc_mw) | at most 32 mW at tt | 25.1 mW | tt | |
+| model P_out against the transistors (model.pout_error_db) | at most 1.5 dB | 0.28 dB | ff_cold | 0.08 to 0.28 dB |
+| zero-Ron textbook model against the transistors (model.textbook_error_db), printed only | | 2.02 dB | ss_hot | 0.59 to 2.02 dB |
 | sequencer testbench failures against its reference model (logic.failures) | at most 0 | 0 | | run once |
 | sequencer outputs unknown after reset, Icarus (logic.unknown_outputs) | at most 0 | 0 | | run once |
 | sequencer routing and DRC violations after the stock flow (flow.violations) | at most 0 | 0 | | run once |
-| sequencer worst setup or hold slack, 5% derate (flow.slack_slow_ns, flow.slack_fast_ns) | at least 0 ns | 0.133 ns | fast | 0.387 ns at slow |
+| sequencer worst setup or hold slack, 5% derate (flow.slack_slow_ns, flow.slack_fast_ns) | at least 0 ns | 0.131 ns | fast | 0.382 ns at slow |
+
+The power levels, on the same run and netlists. Their rows are the project's own, not locked, and gate CI like the others.
+
+| Figure | Limit | Worst | Corner | Range over the corners |
+|---|---|---|---|---|
+| P_out at levels 2, 1 and 0 (rf_l2, rf_l1, rf_l0 .pout_dbm) | | | | 0.64 to 7.07, -5.43 to 1.98 and -11.77 to -3.94 dBm, 4.37, -1.33 and -7.44 dBm at tt |
+| step from level 3 to 2 (levels.step_32_db) | 2 to 8 dB | 7.34 dB | ss_hot | 3.38 to 7.34 dB |
+| step from level 2 to 1 (levels.step_21_db) | 2 to 8 dB | 6.06 dB | ss_hot | 5.09 to 6.06 dB |
+| step from level 1 to 0 (levels.step_10_db) | 2 to 8 dB | 6.35 dB | ss_hot | 5.91 to 6.35 dB |
+| level 3 over level 0 (levels.range_db) | at least 12 dB | 14.38 dB | ff_cold | 14.38 to 19.75 dB |
+| DC power falling with each level (levels.pdc_fall_32_mw, _21_mw, _10_mw) | above 0 at tt | 3.91 mW | tt | 24.16, 17.63, 10.18 and 6.27 mW at tt |
+| stress ratio at every level (rf, rf_l2, rf_l1, rf_l0 .stress_ratio) | at most 0.9 | 0.83 | ff_cold | 0.70 to 0.83 |
+| enable at level 0 (enable_l0.settle_ns) | at most 200 ns | 73.0 ns | ss_hot | 11.5 to 73.0 ns |
+| model against the transistors at levels 2, 1, 0 (model_l2, model_l1, model_l0 .pout_error_db) | at most 1.5 dB | 0.65 dB | ff_cold, level 2 | 0.01 to 0.65 dB |
 
 The two harmonic rows are the project's own, not locked, and gate CI like the others.
 
@@ -67,14 +84,16 @@ The drawn blocks and the core pass their own sign-off in the same run, each SIGN
 | Configuration | Row | Limit | Range over the corners |
 |---|---|---|---|
 | signoff/pa_out.toml | saturation current of the output device at a 1.48 V gate (pa_out_dc.id_out_ma) | at least 28 mA | 35.6 to 72.7 mA |
-| signoff/pa_driver.toml | gate fundamental at 2.44 GHz, the output gate biased by pa_bias and pa_startup (swing.gate_v) | at least 0.36 V | 0.578 to 0.719 V |
+| signoff/pa_driver.toml | gate fundamental at 2.44 GHz, the output gate biased by pa_bias and pa_startup (swing.gate_v) | at least 0.36 V | 0.561 to 0.711 V |
 | signoff/pa_bias.toml | replica feed into rep held at 0.5 V (pa_bias_feed.rep_ua) | 68 to 102 uA | 76.3 to 92.2 uA |
 | signoff/pa_startup.toml | worst power-down clamp error on pb, nb and vgb (pa_startup_clamp.clamp_mv) | at most 50 mV | 8.2 to 11.2 mV |
 | signoff/pa_core.toml | quiescent drain current of the core, enabled with no RF (pa_core_bias.iq_ma) | 9 to 17 mA | 11.3 to 14.4 mA |
 
-The output network in pa_match is a low-pass L-section with a second-harmonic trap at the drain and a third-harmonic trap after its series inductor (see the RF path reference, Output network). Its budgets, which are the project's own and ease no limit, are met: on the overlap bound P_out is at least 7.70 dBm and drain efficiency at least 37.5% at every corner (budgets 7.0 dBm and 35%); on the extraction as signed off DC power at tt is 24.3 mW (budget 25 mW) and the stress ratio at most 0.81 (budget 0.9). Outside CI, `make datasheet-rf` on a fresh clone of the same commit ran every point to its end. Into a 2:1 load at eight phases at tt, ss_hot and ff_cold, P_out is at least 6.69 dBm (budget 6.0 dBm), H2 and H3 at most -29.9 and -37.0 dBc (budget -25 dBc) and the stress ratio at most 0.82. Into 50 ohm both harmonics are at most -34.5 dBc at the band edges and the carrier. P_out moves by at most 0.09 dB across 2.400 to 2.4835 GHz (budget 0.3 dB). The idle bench into the same eight loads at tt and ff_cold grows at no point. At the crossings of the ranges (doc/crossings.md, `make crossings` on the same fresh clone after the run, outside CI, whose work tree held only the plots that `make plots` had just redrawn, so the record names it 76c461e-dirty) the bound gives at least 7.84 dBm and 38.5% (budgets 6.5 dBm and 35%) and the extraction as signed off at least 8.23 dBm, both at ss devices, bcs passives, 1.14 V and 85 C, and both harmonics stay at or below -36.9 dBc. One row of the project's own is missed there, as before: the replica feed of pa_bias gives 59.0 uA at ff devices, wcs passives, 1.26 V and 85 C against its 68 uA floor, while at that crossing the amplifier meets every row that the crossings run (see the failure note on the replica feed at a crossing). The miss is listed in signoff/pending.
+The output network in pa_match is a low-pass L-section with a second-harmonic trap at the drain and a third-harmonic trap after its series inductor (see the RF path reference, Output network). Its budgets, which are the project's own and ease no limit, are met at level 3: on the overlap bound P_out is at least 7.52 dBm and drain efficiency at least 36.7% at every corner (budgets 7.0 dBm and 35%); on the extraction as signed off DC power at tt is 24.2 mW (budget 25 mW) and the stress ratio at most 0.83 (budget 0.9). The output power control budgets (steps of 2 to 8 dB, at least 12 dB from level 3 to level 0, stress at most 0.9 and enable within 200 ns at every level, the model within 1.5 dB at every level) are the level rows above. The slice widths were chosen with the model's four-level table on the schematic before the layout (doc/level_table.md, `make level-table`, outside CI), where every step and range holds at the five corners and the eight crossings, in the model and in the transistors.
 
-The planted faults are all caught in the same run: in signoff/pa.toml the feed's series resistance by output_power (2.11 dBm at ss_hot), a decimal slip in the reference resistor of pa_bias, typed into its schematic and its layout script alike, by model_agreement (2.49 dB at ff_hot, because the bias point leaves the model's range), and the kick counter started a cycle early by logic_bench (1413 failures); a kick replica drain left open in pa_out by LVS of signoff/pa_out.toml, and the vgb wire left short of pa_out by LVS of signoff/pa_core.toml. The model row compares the power model, fed from block simulations on the same netlists at each corner, with the rf bench of that corner, and is the model's figure. The sequencer rows come from Icarus and from the kit's stock OpenROAD flow, whose DRC count leaves out the 15 global density and coverage findings of a 110 um block (see the sequencer reference).
+Outside CI, the datasheet's band, 2:1 load and idle points (`make datasheet-rf`), the drive sweep and the crossing record (`make crossings`) were last run on commit 76c461e, the drawing before output power control, and were not rerun on this drawing. Their level 3 differs from this one only by the off auxiliary slices on the drain and the smaller drain MIM, and P_out at the five corners moved by at most 0.09 dB. On that drawing, into a 2:1 load at eight phases at tt, ss_hot and ff_cold, P_out was at least 6.69 dBm (budget 6.0 dBm), H2 and H3 at most -29.9 and -37.0 dBc (budget -25 dBc) and the stress ratio at most 0.82, P_out moved by at most 0.09 dB across 2.400 to 2.4835 GHz (budget 0.3 dB), and the idle bench into the same eight loads grew at no point. At the crossings the bound gave at least 7.84 dBm and 38.5% and the replica feed of pa_bias missed its own row at one crossing (see signoff/pending).
+
+The planted faults are all caught in the same run: in signoff/pa.toml the feed's series resistance by output_power (2.08 dBm at ss_hot), a decimal slip in the reference resistor of pa_bias, typed into its schematic and its layout script alike, by model_agreement (2.59 dB at ff_hot, because the bias point leaves the model's range), the kick counter started a cycle early by logic_bench (1640 failures) and the enables of slices a and b swapped in the level decode by logic_bench (2306 failures); a kick replica drain left open in pa_out by LVS of signoff/pa_out.toml, and the vgb wire left short of pa_out by LVS of signoff/pa_core.toml. The model rows compare the power model, fed from block simulations on the same netlists at each corner and level, with the rf bench of that corner and level, and are the model's figures. The sequencer rows come from Icarus and from the kit's stock OpenROAD flow, whose DRC count leaves out the 15 global density and coverage findings of a 110 um block (see the sequencer reference).
 
 ![Output power per carrier cycle after enable](doc/plots/enable.png)
 
@@ -82,16 +101,17 @@ The plot shows the output power of each carrier cycle after en rises, for both b
 
 ![Drawn core](doc/plots/core.png)
 
-The drawn core, 531 x 183 um: pa_driver on the left with its decoupling and coupling MIMs, pa_out at the top right, pa_bias below it and pa_startup at its right, with the wires between them. It is generated by `make layout-plot` (scripts/plot_layout.py) from the GDS of the same commit.
+The drawn core, 618 x 230 um: pa_driver on the left with its decoupling and coupling MIMs and the auxiliary segments along its top, pa_out at the top right, pa_bias below it and pa_startup at its right, with the wires between them. It is generated by `make layout-plot` (scripts/plot_layout.py) from the GDS of the same commit.
 
 In that run all six configurations end in SIGNOFF PASS. signoff/pending, which CI prints, holds these rows:
 - the extraction's missing gate overlap, a limit of the sign-off's extraction, for which the overlap bound rows stand in
-- the peak current in the Metal2 and Metal3 fingers of the driver's inverters, over the kit's limit at the peak though within it on the mean (`make metal1-current`, outside CI); every other metal element, contact and via of the core holds its peak
+- the peak current in the Metal2 and Metal3 fingers of the driver's inverters, over the kit's limit at the peak though within it on the mean on the drawing before output power control (`make metal1-current`, outside CI, not rerun on this drawing)
+- the peak current in the auxiliary slices' rf leads at pa_out's gate stubs and the driver's out_a, out_b and out_c, a few percent to three times over the kit's limit at level 2, ff_cold
 - the replica feed of pa_bias below its own row at one crossing, outside CI
-- the drain impedance at 3f0, within the budget of 10 ohm on its real part but not on its magnitude
-- output power control and the second band, which the specification names for later and which are not built yet
+- the drain impedance at 3f0, over the budget of 10 ohm on its magnitude at every corner and on its real part at the ff corners (10.5 and 11.6 ohm)
+- the second band, which the specification names for later and which is not built yet
 
-The datasheet (doc/datasheet.md) gives every row at every corner, the curves against input drive, the band edges, the 2:1 load at eight phases with the harmonics and the idle runs, the enable transient and the model against the transistors.
+The datasheet (doc/datasheet.md) gives every row at every corner, the curves against input drive, the band edges, the 2:1 load at eight phases with the harmonics and the idle runs, the enable transient, the model against the transistors and the power levels.
 
 ## Running it
 
@@ -105,7 +125,7 @@ Run the tests, which are the model and script tests and the whole sign-off at ev
 
     make test
 
-Outside CI, `make crossings` runs each block's shortest bench and the overlap bound at the crossings of the ranges and writes doc/crossings.md, `make datasheet-rf` runs the rf bench at the band edges and into a 2:1 load at eight phases at tt, ss_hot and ff_cold, and the idle bench into the same loads at tt and ff_cold, and writes doc/datasheet_rf.csv and doc/datasheet_idle.csv (a point whose run stops is written as failed and fails the target), `make servo-step` plots vgb after the servo's load step at tt, ss_hot and ff_cold into doc/plots/servo_step.png, `make metal1-current` computes the current in every metal element, contact and via of the drawn core from probed rf runs at ff_hot and ff_cold and fails on any peak over the kit's limit, `make drive-sweep` runs the rf bench against available input power at tt, ss_hot and ff_cold and writes doc/drive_sweep.csv and doc/plots/drive_sweep.png, `make plots` draws the enable and model plots from the last sign-off run in build/, and `make layout-plot` draws doc/plots/core.png from the GDS.
+Outside CI, `make crossings` runs each block's shortest bench and the overlap bound at the crossings of the ranges and writes doc/crossings.md, `make datasheet-rf` runs the rf bench at the band edges and into a 2:1 load at eight phases at tt, ss_hot and ff_cold, and the idle bench into the same loads at tt and ff_cold, and writes doc/datasheet_rf.csv and doc/datasheet_idle.csv (a point whose run stops is written as failed and fails the target), `make servo-step` plots vgb after the servo's load step at tt, ss_hot and ff_cold into doc/plots/servo_step.png, `make metal1-current` computes the current in every metal element, contact and via of the drawn core from probed rf runs at ff_hot and ff_cold and fails on any peak over the kit's limit, `make drive-sweep` runs the rf bench against available input power at tt, ss_hot and ff_cold and writes doc/drive_sweep.csv and doc/plots/drive_sweep.png, `make level-table` runs the model benches at every power level at the five corners and the eight crossings and writes doc/level_table.md, `make level-decks` writes the rf benches at levels 2, 1 and 0 and the enable bench at level 0 from benches/rf.sp and benches/enable.sp (a test fails when they are out of date), `make plots` draws the enable, model and power level plots from the last sign-off run in build/, and `make layout-plot` draws doc/plots/core.png from the GDS.
 
 `bash .ci/run` does both on a fresh clone.
 
@@ -116,10 +136,10 @@ Outside CI, `make crossings` runs each block's shortest bench and the overlap bo
 | circuits/ | one SPICE subcircuit a block: pa_out, pa_driver, pa_bias, pa_startup, pa_match, the drawn core pa_core, the analog top pa_analog that joins the core to pa_match, the top ginger_burst, and the d_cosim view of pa_ctrl |
 | layout/ | one gdstk script a drawn block (pa_out, pa_driver, pa_bias, pa_startup), the assembly of the core (pa_core), and the helper that draws one kit PCell in its own process |
 | rtl/ | pa_ctrl in SystemVerilog |
-| benches/ | ngspice benches rf, enable, powerdown, idle, startup and supply_lead, the block benches pa_out_dc, pa_driver_swing, pa_bias_feed and pa_startup_clamp, the core bench pa_core_bias, the settling script of the enable bench, the model bench (power_model.py with its block decks in benches/model/), the overlap bound, the sequencer's testbench and reset test (logic.py, benches/logic/) and the flow script (flow.py) |
+| benches/ | ngspice benches rf, enable, powerdown, idle, startup and supply_lead, the rf benches at power levels 2, 1 and 0 (rf_l2, rf_l1, rf_l0) and the enable bench at level 0 (enable_l0), written from rf and enable, the levels bench (levels.py) and the power levels' slice settings (power_levels.py), the block benches pa_out_dc, pa_driver_swing, pa_bias_feed and pa_startup_clamp, the core bench pa_core_bias, the settling script of the enable bench, the model bench (power_model.py with its block decks in benches/model/), the overlap bound, the sequencer's testbench and reset test (logic.py, benches/logic/) and the flow script (flow.py) |
 | flow/pa_ctrl/ | design configuration, constraints and timing script of the stock OpenROAD flow on the sequencer |
 | model/ | the power model |
-| scripts/ | device tables, output sizing, sequencer synthesis and its SPICE netlist (Yosys write_spice and the wire loads), the finger merge of the extraction, the plots, the drive sweep, the datasheet rf and idle figures, the servo step, the metal current check and the crossing runs |
+| scripts/ | device tables, output sizing, sequencer synthesis and its SPICE netlist (Yosys write_spice and the wire loads), the finger merge of the extraction, the plots, the drive sweep, the datasheet rf and idle figures, the servo step, the metal current check, the crossing runs, the level decks and the power level table |
 | signoff/ | the configurations (pa for the amplifier, pa_out, pa_driver, pa_bias and pa_startup for the drawn blocks, pa_core for the assembled core), the locked limits and the pending list |
 | crossings/ | the crossing corners and the configurations that `make crossings` runs, outside CI |
 | tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
@@ -129,7 +149,7 @@ Outside CI, `make crossings` runs each block's shortest bench and the overlap bo
 
 | Document | Subject |
 |---|---|
-| doc/rf_path.md | input network, driver, interstage network and the output network with its harmonic traps |
+| doc/rf_path.md | input network, driver, interstage network, the output network with its harmonic traps, and output power control |
 | doc/bias.md | reference, replica servo, kick and start-up |
 | doc/sequencer.md | pa_ctrl, its timing, synthesis, testbench, stock flow and the two SPICE views |
 | doc/datasheet.md | the IP's pins, operating conditions, every row at every corner, and its main curves |
@@ -138,5 +158,6 @@ Outside CI, `make crossings` runs each block's shortest bench and the overlap bo
 | doc/layout.md | floorplans, finger order, matching, metal and current densities of the four blocks, and the core's floorplan, wires and supply straps |
 | doc/extraction.md | the core's extraction, device form, time step, the merged extraction against Magic's netlist, supply decoupling |
 | doc/crossings.md | each block's shortest bench at the crossings of the ranges, written by `make crossings` |
+| doc/level_table.md | the power model's four-level table at the five corners and the eight crossings, written by `make level-table` |
 | doc/design_review.rst | faults found in the plan and in the first simulations, with their fixes and runs |
 | doc/failures/ | one note for each design failure met, with cause and fix |

@@ -194,17 +194,18 @@ Beside each header the lower strip is also strapped in vdd. The supply plate is 
 | vdrv | 371.1 | vdd 193.7, vss 94.7, x3 42.5, drv_off 34.3 |
 | vfront | 142.7 | vdd 75.3, vss 33.2, drv_off 14.2, x2 13.8 |
 
-The block testbench drives pa_driver from the input network with -4 dBm available from 50 ohm and loads it with the output stage, whose gate, replica and kick replica are biased by pa_bias and pa_startup (both as schematics) connected as the core connects them, and with the core's wiring around the driver, taken from the core's extraction less the driver's own (193 fF on the gate and 1 fF on in, where the estimate before the core was drawn had 40 and 20 fF). bias_on and drv_on are held on from the operating point through sg13g2_buf_2 cells driven through 1 kohm and kick is held low through its own buffer, so the gate sits where the replica servo puts it (0.99 to 1.11 V over the corners), not at a fixed level. A reference that has not started prints no gate figure, which fails the row. It prints the fundamental at the output gate over the last ten carrier cycles of a 50 ns transient. The row asks for at least 0.36 V at every corner. The values for Magic's netlist come from `signoff run signoff/pa_driver.toml` in the CI run named in the README, which simulates Magic's netlist of the extracted layout and ends in SIGNOFF PASS with zero DRC errors and an LVS match. The schematic values come from `signoff sim signoff/pa_driver.toml swing --schematic` at the same five corners on the same commit, outside CI.
+The block testbench drives pa_driver from the input network with -4 dBm available from 50 ohm and loads it with the output stage, whose gate, replica and kick replica are biased by pa_bias and pa_startup (both as schematics) connected as the core connects them, and with the core's wiring around the driver, taken from the core's extraction less the driver's own (193 fF on the gate and 1 fF on in, where the estimate before the core was drawn had 40 and 20 fF). bias_on and drv_on are held on from the operating point through sg13g2_buf_2 cells driven through 1 kohm and kick is held low through its own buffer, so the gate sits where the replica servo puts it (0.99 to 1.11 V over the corners), not at a fixed level. A reference that has not started prints no gate figure, which fails the row. It prints the fundamental at the output gate over the last ten carrier cycles of a 50 ns transient. The row asks for at least 0.36 V at every corner. The values for Magic's netlist come from `signoff run signoff/pa_driver.toml` in the CI run named in the README, which simulates Magic's netlist of the extracted layout and ends in SIGNOFF PASS with zero DRC errors and an LVS match, and those of the previous drawing from the CI run of commit 76c461e.
 
-| Corner | Gate fundamental, Magic's netlist (V) | Gate fundamental, schematic (V) |
+| Corner | Gate fundamental, Magic's netlist (V) | Drawing before output power control, Magic's netlist (V) |
 |---|---|---|
-| tt | 0.653 | 0.651 |
-| ss_cold | 0.582 | 0.577 |
-| ss_hot | 0.578 | 0.573 |
-| ff_cold | 0.719 | 0.718 |
-| ff_hot | 0.714 | 0.712 |
+| tt | 0.643 | 0.653 |
+| ss_cold | 0.561 | 0.582 |
+| ss_hot | 0.562 | 0.578 |
+| ff_cold | 0.711 | 0.719 |
+| ff_hot | 0.707 | 0.714 |
 
-Magic's netlist reads higher than the schematic at the slow corners because it carries pre_layout=0 on every device, which removes part of the gate overlap capacitance from the card, and Magic does not extract that capacitance back. The overlap bound rows of the amplifier's sign-off put it back.
+The bench now loads the driver with pa_out's own schematic, so the auxiliary gates, the hold device and the gate resistors sit on their ports as in the core, with slice_on3 high and the other enables low through kit buffers. Most of the drop comes from the three pre-inverters on x2 and their wiring, which doubles x2's wiring capacitance to 140 fF. The bench's estimated gate wiring (193 fF) is still the previous core's.
+
 
 ## pa_bias
 

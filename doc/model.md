@@ -19,15 +19,15 @@ Each input comes from a block simulation on the netlists of the run, so the draw
 
 The gate swing is measured with the drain held at the supply, so the driver sees no Miller feedback through the gate-drain capacitance. In the model bench at tt of the CI run named below the gate spans 1.546 V peak to peak in the drive deck and 1.360 V in its rf run, so with the resonated gate the drive deck reads about 14% high (5% before the gate was resonated).
 
-The model's drain current (equation 1) is linear in the gate voltage and its harmonics are shorted at the drain. The second-harmonic trap of the output network now shorts the drain at 4.88 GHz, and the third harmonic sees a capacitive drain behind the series inductor. The network deck prints the drain impedance at both harmonics (model.zr_h2 and model.zm_h2, the real part and the magnitude at 4.88 GHz, and model.zr_h3 and model.zm_h3 at 7.32 GHz). In the run named below:
+The model's drain current (equation 1) is linear in the gate voltage and its harmonics are shorted at the drain. The second-harmonic trap of the output network now shorts the drain at 4.88 GHz, and the third harmonic sees a capacitive drain behind the series inductor. The network deck prints the drain impedance at both harmonics (model.zr_h2 and model.zm_h2, the real part and the magnitude at 4.88 GHz, and model.zr_h3 and model.zm_h3 at 7.32 GHz). In the run named below (level 3, with the 64 auxiliary fingers off on the drain and the drain MIM at 0.39 pF), the real part at 7.32 GHz rose to 10.5 and 11.6 ohm at the ff corners, from at most 7.57 ohm before the slices:
 
 | Corner | 4.88 GHz, real (ohm) | 4.88 GHz, magnitude (ohm) | 7.32 GHz, real (ohm) | 7.32 GHz, magnitude (ohm) |
 |---|---|---|---|---|
-| tt | 3.23 | 3.24 | 4.32 | 39.2 |
-| ss_cold | 4.50 | 9.04 | 3.13 | 33.3 |
-| ss_hot | 4.50 | 9.09 | 2.85 | 33.3 |
-| ff_cold | 2.89 | 7.61 | 7.57 | 48.6 |
-| ff_hot | 2.87 | 7.59 | 6.75 | 48.8 |
+| tt | 3.22 | 3.24 | 6.92 | 48.2 |
+| ss_cold | 4.23 | 8.76 | 5.21 | 41.7 |
+| ss_hot | 4.23 | 8.81 | 4.77 | 41.6 |
+| ff_cold | 2.99 | 7.74 | 11.55 | 58.7 |
+| ff_hot | 2.97 | 7.72 | 10.46 | 59.1 |
 
 With the earlier high-pass network the drain saw 22.7 and 13.4 ohm real at the two harmonics at tt, so neither was a short.
 
@@ -37,15 +37,15 @@ The figures come from the model bench of `bash .ci/run` in the fresh clone named
 
 | Corner | v_gb (V) | Gate swing (V) | Threshold (V) | Ron (ohm) | Saturation current (mA) | Quiescent current (mA) | Drain load (ohm) | Network loss (dB) | Transistors (dBm) | Model (dBm) | Error (dB) | Textbook (dBm) | Textbook error (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.061 | 0.750 | 0.628 | 4.70 | 88.0 | 13.0 | 55.8 | 1.18 | 9.34 | 9.28 | 0.06 | 10.58 | 1.25 |
-| ss_cold | 1.106 | 0.679 | 0.727 | 3.91 | 89.0 | 12.6 | 52.4 | 1.21 | 9.08 | 9.22 | 0.14 | 10.37 | 1.29 |
-| ss_hot | 1.107 | 0.659 | 0.629 | 6.67 | 60.0 | 11.3 | 53.0 | 1.15 | 8.07 | 8.30 | 0.22 | 10.17 | 2.09 |
-| ff_cold | 0.998 | 0.840 | 0.623 | 3.13 | 131.7 | 14.4 | 57.2 | 1.23 | 10.44 | 10.16 | 0.28 | 11.01 | 0.58 |
-| ff_hot | 0.993 | 0.820 | 0.528 | 5.38 | 86.0 | 12.3 | 58.4 | 1.13 | 9.62 | 9.53 | 0.09 | 10.94 | 1.32 |
+| tt | 1.060 | 0.737 | 0.628 | 4.75 | 86.2 | 13.0 | 56.3 | 1.19 | 9.31 | 9.23 | 0.09 | 10.54 | 1.22 |
+| ss_cold | 1.104 | 0.655 | 0.727 | 3.99 | 85.6 | 12.6 | 54.0 | 1.22 | 8.99 | 9.08 | 0.08 | 10.22 | 1.23 |
+| ss_hot | 1.106 | 0.636 | 0.629 | 6.80 | 57.9 | 11.3 | 54.7 | 1.16 | 7.98 | 8.13 | 0.15 | 10.00 | 2.02 |
+| ff_cold | 0.997 | 0.828 | 0.623 | 3.16 | 129.4 | 14.4 | 56.7 | 1.24 | 10.44 | 10.17 | 0.28 | 11.03 | 0.59 |
+| ff_hot | 0.991 | 0.808 | 0.528 | 5.43 | 84.5 | 12.3 | 57.9 | 1.14 | 9.61 | 9.52 | 0.08 | 10.96 | 1.36 |
 
 No corner is current-limited in the model, so the on-resistance sets the knee at every corner.
 
-The textbook model leaves out the on-resistance, so its drain swings to 0 V and it reads 0.6 to 2.1 dB high, most at ss_hot where Ron is largest. The on-resistance-aware model stays within 0.28 dB of the transistors. Its aim of 0.25 dB is met at four corners and missed at ff_cold, where the model reads 0.28 dB low. With the earlier high-pass network, whose drain was not shorted at the second harmonic, the same bench missed the aim at ss_hot (0.36 dB high) in the CI run of commit ecf849a, and with the network deck before the core was drawn it had missed it at ff_cold (0.48 dB, first row of the table below).
+The textbook model leaves out the on-resistance, so its drain swings to 0 V and it reads 0.6 to 2.0 dB high, most at ss_hot where Ron is largest. The on-resistance-aware model stays within 0.28 dB of the transistors. Its aim of 0.25 dB is met at four corners and missed at ff_cold, where the model reads 0.28 dB low. These figures are for level 3, the main slice alone, in the CI run of commit 6cbcd31. With the earlier high-pass network, whose drain was not shorted at the second harmonic, the same bench missed the aim at ss_hot (0.36 dB high) in the CI run of commit ecf849a, and with the network deck before the core was drawn it had missed it at ff_cold (0.48 dB, first row of the table below).
 
 The network deck holds the gate port at AC ground. Before the core was drawn, the deck put Cc from the gate to vss in place of the driver's last stage and left the gate on the interstage branch. In the core the far end of Cc is the idle last inverter, a linear amplifier at its trip point, and with the gate on the resonant branch the small-signal drain impedance became active (see the failure note on the idle driver in the network deck). The gate held at AC ground is one of the two decks that had been tried before (`signoff sim signoff/pa.toml model` on copies of the design before the core was drawn, not kept), and the CI run of commit ecf849a gave the same errors as that trial to within 0.01 dB.
 
@@ -69,7 +69,7 @@ The model bench runs at each level as its own bench (model_l2, model_l1, model_l
 
 ### Four-level table
 
-The table in the power level table reference (doc/level_table.md, written by `make level-table`) was made on the schematic of the core before the slices were drawn, at the five corners and the eight crossings, and the slice widths were taken from it. The model ranks thermometer slices in fours by the smallest distance of any step from its 2 to 8 dB window, or of the range from its 12 dB floor, over all thirteen corners. Level 2 at 64 fingers is the best width: its worst margin, 0.32 dB, is set by the model's step from level 3 to level 2, 2.32 dB at ff_cold and 7.12 dB at ss_hot, and no width moves one end without the other. Among the splits of 64 fingers, 16, 16 and 32 gives steps of 20 log(64/32) and 20 log(32/16), both 6 dB in the model's scaling, with 1.98 dB to the top of the window. The split 20, 16 and 28 would leave 2.89 dB, and was not taken because the transistors' lower steps at 16, 16 and 32 already sit 2 dB or more inside it (4.9 to 6.0 dB). On the schematic the model and the transistors agree within 0.92 dB at every level, corner and crossing, and every step and range holds in both.
+The table in the power level table reference (doc/level_table.md, written by `make level-table`) was made on the schematic of the core before the slices were drawn, at the five corners and the eight crossings, and the slice widths were taken from it. The model ranks thermometer slices in fours by the smallest distance of any step from its 2 to 8 dB window, or of the range from its 12 dB floor, over all thirteen corners. Level 2 at 64 fingers is the best width: its worst margin, 0.32 dB, is set by the model's step from level 3 to level 2, 2.32 dB at ff_cold and 7.12 dB at ss_hot, and no width moves one end without the other. Among the splits of 64 fingers, 16, 16 and 32 gives steps of 20 log(64/32) and 20 log(32/16), both 6 dB in the model's scaling, with 1.98 dB to the top of the window. The split 20, 16 and 28 would leave 2.89 dB, and was not taken because the transistors' lower steps at 16, 16 and 32 already sit 2 dB or more inside it (4.9 to 6.0 dB). On the schematic the model and the transistors agree within 0.92 dB at every level, corner and crossing, and every step and range holds in both. On the extraction, in the CI run of commit 6cbcd31, the model benches at levels 2, 1 and 0 agree with the transistors within 0.65, 0.32 and 0.47 dB (aim 0.5 dB, missed at level 2, ff_cold), and there the model finds every lower level limited by its current except level 1 at ff_cold. At the lower levels the zero-Ron textbook model gives the same P_out as the model, because a current-limited stage does not reach its on-resistance line. The model's drain DC current reads 20 to 30% above the transistors' at level 3, so its efficiency in the power level table reads low; the table's P_out is the figure the widths were chosen on.
 
 The plan wanted every level below 3 limited by its current at every corner. With the square drive the model puts the knee on the on-resistance line at level 2 at ss_hot, at levels 2 and 1 at ss_hv_cold, at level 0 at ff_cold and at levels 1 and 0 at ff_wcs_cold, because the slices' on-resistance at their lower peak gate voltage brings the on-resistance line's knee below i_clip there. The steps hold at those corners too.
 
