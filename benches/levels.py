@@ -2,12 +2,11 @@
 """The rf bench at the four power levels, and the steps between them."""
 
 import argparse
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from spice_log import SpiceLogError, bench_deck, extracted_cells, flat_probes, read_figures, signoff_paths
+from spice_log import SpiceLogError, bench_deck, extracted_cells, flat_probes, read_figures, run_ngspice, signoff_paths
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = {3: "benches/rf.sp", 2: "benches/rf_l2.sp", 1: "benches/rf_l1.sp", 0: "benches/rf_l0.sp"}
@@ -17,13 +16,7 @@ FIGURES = ("pout_dbm", "de_pct", "pdc_mw", "stress_ratio")
 def run_level(level, header, cells, run_dir, flat):
     name = f"rf_l{level}"
     deck = bench_deck(flat_probes((ROOT / DECKS[level]).read_text(), flat), header, cells, ROOT)
-    (run_dir / f"{name}.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (run_dir / f"{name}.log").write_text(log)
-    if run.returncode != 0:
-        raise SpiceLogError(f"ngspice exited with {run.returncode} at level {level}, see {run_dir / (name + '.log')}")
-    return read_figures(log, FIGURES)
+    return read_figures(run_ngspice(name, deck, run_dir), FIGURES)
 
 
 def steps(figures):

@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import pa_model  # noqa: E402
 from power_levels import MAIN_FINGERS, LevelError, fingers, level_gate, set_level  # noqa: E402
-from spice_log import SpiceLogError, bench_deck, extracted_cells, flat_probes, read_figures, signoff_paths  # noqa: E402
+from spice_log import (SpiceLogError, bench_deck, extracted_cells, flat_probes, read_figures,  # noqa: E402
+                       run_ngspice, signoff_paths)
 
 RON_DRAIN = 0.05
 
@@ -135,13 +136,7 @@ def compare(inputs, efficiency, rf_pout_dbm):
 
 def run_deck(name, path, header, cells, run_dir, root, flat=(), level=3):
     deck = bench_deck(flat_probes(level_text(name, (root / path).read_text(), level), flat), header, cells, root)
-    (run_dir / f"{name}.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (run_dir / f"{name}.log").write_text(log)
-    if run.returncode != 0:
-        raise ModelBenchError(f"ngspice exited with {run.returncode} on {name}, see {run_dir / (name + '.log')}")
-    return log
+    return run_ngspice(name, deck, run_dir)
 
 
 def main():

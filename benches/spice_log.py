@@ -90,6 +90,17 @@ def read_figures(log, names):
     return figures
 
 
+def run_ngspice(name, deck, run_dir):
+    """Write the deck as name.sp in the run folder, run ngspice in batch there and return its log."""
+    (run_dir / f"{name}.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (run_dir / f"{name}.log").write_text(log)
+    if run.returncode != 0:
+        raise SpiceLogError(f"ngspice exited with {run.returncode} on {name}, see {run_dir / (name + '.log')}")
+    return log
+
+
 def signoff_paths(environment=None):
     """Header, netlist and run folder that signoff gives a command bench."""
     environment = os.environ if environment is None else environment

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import spice_log  # noqa: E402
 from spice_log import SpiceLogError, spice_value  # noqa: E402
 
 
@@ -19,3 +20,16 @@ def test_spice_value_scales(text, value):
 def test_spice_value_refuses_garbled_text(text):
     with pytest.raises(SpiceLogError):
         spice_value(text)
+
+
+def test_run_ngspice_writes_deck_and_log(tmp_path):
+    deck = "divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    log = spice_log.run_ngspice("divider", deck, tmp_path)
+    assert (tmp_path / "divider.sp").read_text() == deck
+    assert (tmp_path / "divider.log").read_text() == log
+    assert "1.5" in log
+
+
+def test_run_ngspice_failure_raises(tmp_path):
+    with pytest.raises(spice_log.SpiceLogError, match="ngspice exited"):
+        spice_log.run_ngspice("broken", "broken\n.include /nonexistent/nokit.lib\n.control\nquit 3\n.endc\n.end\n", tmp_path)
