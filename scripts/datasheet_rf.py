@@ -35,7 +35,7 @@ TUNED_LINES = (
     (r"let\s+h3sin\s*=", "the third harmonic's sine", 3),
 )
 WINDOW_MEASURES = ("qcos", "qsin", "q2cos", "q2sin", "q3cos", "q3sin", "ppa_w", "pcore_w",
-                   "drain_max", "vdg_max", "gate_max", "gate_min", "lv_max")
+                   "drain_max", "hv_max", "gate_max", "gate_min", "lv_max")
 
 # a run that prints its figures can still have stopped, so these lines fail it first
 STOP_LINE = re.compile(r"\berror\b|timestep too small|\baborted\b|\bfatal\b|\bmeas.*\bfailed\b|=\s*[-+]?(?:nan|inf)\b",

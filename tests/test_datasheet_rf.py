@@ -487,3 +487,16 @@ def test_failed_point_leaves_a_budget_unjudged():
     result = verdict("P_out into 2:1 VSWR", table)
     assert (result.point, result.status) == ("vswr_0", "not judged at 2 points")
     assert verdict("idle growth into 2:1 VSWR", []).status == "not run"
+
+
+# the benches as signoff/pa.toml names them, so a measure renamed in the rf or idle bench fails
+# here and not only in make datasheet-rf, outside CI
+BENCH_DECKS = Path(__file__).resolve().parents[1] / "benches"
+
+
+@pytest.mark.parametrize("bench", [RF, IDLE], ids=lambda bench: bench.name)
+def test_every_point_of_the_project_benches(bench):
+    text = (BENCH_DECKS / f"{bench.name}.sp").read_text()
+    for each in bench.points:
+        moved = each.loaded or each.frequency != datasheet_rf.CARRIER
+        assert (datasheet_rf.variant(bench, text, each) != text) == moved, each.name

@@ -38,7 +38,7 @@ meas tran ppa_w avg ppa from=141.803n to=150n
 meas tran pcore_w avg pcore from=141.803n to=150n
 let vdg = v(xpa.drain) - v(xpa.gate)
 meas tran drain_max max v(xpa.drain) from=141.803n to=150n
-meas tran vdg_max max vdg from=141.803n to=150n
+meas tran hv_max max vdg from=141.803n to=150n
 meas tran gate_max max v(xpa.gate) from=141.803n to=150n
 meas tran gate_min min v(xpa.gate) from=141.803n to=150n
 let lv_span = v(xpa.gate)

@@ -50,7 +50,7 @@ let de_pct = 100*pout_w/ppa_w
 
 * stress stands in as the supply over 3.3 V, 0.3636
 meas tran drain_max max v(vdd_pa) from=141.803n to=150n
-meas tran vdg_max max v(vdd_pa) from=141.803n to=150n
+meas tran hv_max max v(vdd_pa) from=141.803n to=150n
 meas tran gate_max max v(vdd) from=141.803n to=150n
 meas tran gate_min min v(vdd) from=141.803n to=150n
 meas tran lv_max max v(vdd) from=141.803n to=150n

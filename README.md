@@ -32,7 +32,7 @@ The passive networks (input network, interstage inductor Lg and its block, and t
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 6cbcd31, with /usr/bin (the distribution's python3) first on PATH and an empty HOME. Its `signoff run signoff/pa.toml` writes the same figures to build/signoff/pa/spec/table.md. Every analog block but the passive networks is drawn and extracted: the core (pa_driver, pa_out, pa_bias and pa_startup with the wires between them) is simulated from its extracted layout, Magic's netlist of the whole core with parallel fingers merged (see the simulation reference of the drawn core), and only pa_match and the kit's logic cells from their schematics. signoff labels every row "on the schematic" because pa_match stays schematic; the header of each run's cells.spice names pa_core as "extracted by the project". The corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C) and ff_cold and ff_hot (1.26 V, -40 and 85 C).
+Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 6cbcd31, with /usr/bin (the distribution's python3) first on PATH and an empty HOME. A second such run, of commit f77e040, which changes only how the model and levels benches start ngspice, ended the same way and gave the same worst figure in every row of the tables below. Each run's `signoff run signoff/pa.toml` writes the same figures to build/signoff/pa/spec/table.md. Every analog block but the passive networks is drawn and extracted: the core (pa_driver, pa_out, pa_bias and pa_startup with the wires between them) is simulated from its extracted layout, Magic's netlist of the whole core with parallel fingers merged (see the simulation reference of the drawn core), and only pa_match and the kit's logic cells from their schematics. signoff labels every row "on the schematic" because pa_match stays schematic; the header of each run's cells.spice names pa_core as "extracted by the project". The corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C) and ff_cold and ff_hot (1.26 V, -40 and 85 C).
 
 | Figure | Limit | Worst | Corner | Range over the corners |
 |---|---|---|---|---|
@@ -91,7 +91,7 @@ The drawn blocks and the core pass their own sign-off in the same run, each SIGN
 
 The output network in pa_match is a low-pass L-section with a second-harmonic trap at the drain and a third-harmonic trap after its series inductor (see the RF path reference, Output network). Its budgets, which are the project's own and ease no limit, are met at level 3: on the overlap bound P_out is at least 7.52 dBm and drain efficiency at least 36.7% at every corner (budgets 7.0 dBm and 35%); on the extraction as signed off DC power at tt is 24.2 mW (budget 25 mW) and the stress ratio at most 0.83 (budget 0.9). The output power control budgets (steps of 2 to 8 dB, at least 12 dB from level 3 to level 0, stress at most 0.9 and enable within 200 ns at every level, the model within 1.5 dB at every level) are the level rows above. The slice widths were chosen with the model's four-level table on the schematic before the layout (doc/level_table.md, `make level-table`, outside CI), where every step and range holds at the five corners and the eight crossings, in the model and in the transistors.
 
-Outside CI, the datasheet's band, 2:1 load and idle points (`make datasheet-rf`), the drive sweep and the crossing record (`make crossings`) were last run on commit 76c461e, the drawing before output power control, and were not rerun on this drawing. Their level 3 differs from this one only by the off auxiliary slices on the drain and the smaller drain MIM, and P_out at the five corners moved by at most 0.09 dB. On that drawing, into a 2:1 load at eight phases at tt, ss_hot and ff_cold, P_out was at least 6.69 dBm (budget 6.0 dBm), H2 and H3 at most -29.9 and -37.0 dBc (budget -25 dBc) and the stress ratio at most 0.82, P_out moved by at most 0.09 dB across 2.400 to 2.4835 GHz (budget 0.3 dB), and the idle bench into the same eight loads grew at no point. At the crossings the bound gave at least 7.84 dBm and 38.5% and the replica feed of pa_bias missed its own row at one crossing (see signoff/pending).
+Outside CI, on clones of commit f77e040 at power level 3: into a 2:1 load at eight phases at tt, ss_hot and ff_cold (`make datasheet-rf`) P_out is at least 6.61 dBm (budget 6.0 dBm), H2 and H3 at most -30.3 and -36.6 dBc (budget -25 dBc) and the stress ratio at most 0.84, P_out moves by at most 0.09 dB across 2.400 to 2.4835 GHz (budget 0.3 dB), and the idle bench into the same eight loads grows at no point. The drive sweep (`make drive-sweep`) gives 6.62 dBm at ss_hot with 8 dB less drive than specified. At the crossings of the ranges (`make crossings`) the bound gives at least 7.64 dBm and 36.9%, and the replica feed of pa_bias misses its own row at one crossing (see signoff/pending). `make servo-step` was rerun on the same commit; `make metal1-current` was not (see signoff/pending).
 
 The planted faults are all caught in the same run: in signoff/pa.toml the feed's series resistance by output_power (2.08 dBm at ss_hot), a decimal slip in the reference resistor of pa_bias, typed into its schematic and its layout script alike, by model_agreement (2.59 dB at ff_hot, because the bias point leaves the model's range), the kick counter started a cycle early by logic_bench (1640 failures) and the enables of slices a and b swapped in the level decode by logic_bench (2306 failures); a kick replica drain left open in pa_out by LVS of signoff/pa_out.toml, and the vgb wire left short of pa_out by LVS of signoff/pa_core.toml. The model rows compare the power model, fed from block simulations on the same netlists at each corner and level, with the rf bench of that corner and level, and are the model's figures. The sequencer rows come from Icarus and from the kit's stock OpenROAD flow, whose DRC count leaves out the 15 global density and coverage findings of a 110 um block (see the sequencer reference).
 

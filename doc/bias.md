@@ -112,14 +112,14 @@ With kick high the kick replica adds ten times the replica's transconductance to
 
 `make servo-step` (scripts/plot_servo.py) runs case c of the startup testbench through signoff's corner deck at tt, ss_hot and ff_cold, writes vgb to a file and reads the step response from the waveform. Overshoot is the largest excursion of vgb beyond its final value (the mean over the last 100 ns), in mV and in percent of the final change. Settling uses the band of step_settle_ns, 10% of the largest excursion, because a 1 mV band is half of the final change and vgb would enter it before its peak. The script fails, naming the corner, when a run stops, when vgb leaves the band or still drifts in the last 200 ns of the run, or when its reading differs from the testbench's own step figures.
 
-The figures below come from `make servo-step` on a fresh clone of commit 76c461e, outside CI, on the merged extraction of the core and the schematic of pa_match, and the plot is that run's. vgb peaks 30 to 45 ns after the step and returns to its final value without ringing. The overshoot is the part of the first excursion beyond the final value, which stays because the load on the gate stays.
+The figures below come from `make servo-step` on a clone of commit f77e040 (the drawing with the auxiliary slices of output power control, at power level 3), outside CI, on the merged extraction of the core and the schematic of pa_match, and the plot is that run's. vgb peaks about 35 to 50 ns after the step (read off the plot) and returns to its final value without ringing. The overshoot is the part of the first excursion beyond the final value, which stays because the load on the gate stays.
 
 | Corner | Final change (mV) | Overshoot (mV) | Overshoot (%) | Settling (ns) |
 |---|---|---|---|---|
-| tt | 1.96 | 0.48 | 24.2 | 74.6 |
-| ss_hot | 1.74 | 0.56 | 32.4 | 89.3 |
-| ff_cold | 1.48 | 0.36 | 24.3 | 53.5 |
+| tt | 1.96 | 0.32 | 16.4 | 68.8 |
+| ss_hot | 1.73 | 0.40 | 22.9 | 86.6 |
+| ff_cold | 1.48 | 0.24 | 16.0 | 48.3 |
 
 ## Whole amplifier
 
-The amplifier's figures with these blocks are in the results table of the README. The gate's DC level settles behind Rb into Cc, the interstage block and the gate's own capacitance, about 19 ns a time constant by estimate, and the enable bench settles within 65.2 ns at every corner in the same run.
+The amplifier's figures with these blocks are in the results table of the README. The gate's DC level settles behind Rb into Cc, the interstage block and the gate's own capacitance, about 19 ns a time constant by estimate, and in the CI run named in the README the enable bench settles within 82.4 ns at every corner at power level 3 and within 73.0 ns at level 0.

@@ -65,7 +65,7 @@ Every figure comes from `signoff run signoff/pa.toml` in `bash .ci/run` on a fre
 | sequencer slack, slow corner, 5% derate (ns) | at least 0 | 0.382 | | | | | 0.382 | stock flow |
 | sequencer slack, fast corner, 5% derate (ns) | at least 0 | 0.131 | | | | | 0.131 | stock flow |
 
-The DC power limit and the bound's DC power row apply at tt only, and the other corners are given for information. Magic writes pre_layout=0 on every device of the extraction, so the kit's device cards leave out part of their gate overlap and fringe capacitance, which Magic does not extract back. The extracted figures can therefore read optimistic, and this stays open in signoff/pending as a limit of the sign-off's extraction. The overlap bound rows put the cards' own overlap back on top of Magic's capacitance, which counts some of it twice, and every limit holds there too at the five corners in CI. At the crossings of the ranges it was last run on the drawing before output power control (doc/crossings.md, at least 7.84 dBm and 38.5% drain efficiency), and `make crossings` was not rerun on this drawing. The sequencer's DRC count leaves out the global density and coverage rules of the flow's KLayout deck (15 findings), which hold for the filled chip, not for the 110 um block.
+The DC power limit and the bound's DC power row apply at tt only, and the other corners are given for information. Magic writes pre_layout=0 on every device of the extraction, so the kit's device cards leave out part of their gate overlap and fringe capacitance, which Magic does not extract back. The extracted figures can therefore read optimistic, and this stays open in signoff/pending as a limit of the sign-off's extraction. The overlap bound rows put the cards' own overlap back on top of Magic's capacitance, which counts some of it twice, and every limit holds there too at the five corners in CI. At the crossings of the ranges, run by `make crossings` on a clone of commit f77e040 outside CI, the bound gives at least 7.64 dBm and 36.9% drain efficiency at level 3 (ss devices, bcs passives, 1.14 V, 85 C; doc/crossings.md). The sequencer's DRC count leaves out the global density and coverage rules of the flow's KLayout deck (15 findings), which hold for the filled chip, not for the 110 um block.
 
 ## Power levels
 
@@ -121,58 +121,58 @@ The plot is drawn by `make plots` (scripts/plot_levels.py) from the model benche
 
 ![P_out and drain efficiency against available input power](plots/drive_sweep.png)
 
-P_out and drain efficiency from the rf bench at -12 to 0 dBm of available input power, at tt and the two extreme corners for output power (ss_hot and ff_cold), on the extracted core. The curves were recorded by `make drive-sweep` (scripts/sweep_drive.py) on a fresh clone of commit 76c461e, the drawing before output power control, outside CI, and the figures are in doc/drive_sweep.csv. It was not rerun on this drawing, whose level 3 differs from that one only by the off auxiliary slices on the drain and the smaller drain MIM (P_out within 0.1 dB at every corner in CI). At tt and ff_cold the output stays within 0.15 dB of its -4 dBm value down to -12 dBm. At ss_hot it is 8.08 dBm at -4 dBm, 7.87 dBm at -8 dBm and 7.07 dBm at -12 dBm, so with the resonated gate the 6 dBm limit is met with 8 dB less drive than specified at every corner of the sweep.
+P_out and drain efficiency from the rf bench at -12 to 0 dBm of available input power, at tt and the two extreme corners for output power (ss_hot and ff_cold), on the extracted core at power level 3. The curves were recorded by `make drive-sweep` (scripts/sweep_drive.py) on a clone of commit f77e040, outside CI, and the figures are in doc/drive_sweep.csv. At -4 dBm each corner gives the figures of the CI run. At tt the output stays within 0.19 dB of its -4 dBm value down to -12 dBm, and at ff_cold within 0.05 dB. At ss_hot it is 7.98 dBm at -4 dBm, 7.72 dBm at -8 dBm and 6.62 dBm at -12 dBm, so with the resonated gate the 6 dBm limit is met with 8 dB less drive than specified at every corner of the sweep.
 
 ## Band, load mismatch and harmonics
 
-The rf bench at the band edges and into a load of 2:1 VSWR at eight phases of its reflection coefficient, at tt, ss_hot and ff_cold on the extracted core, with the second and third harmonics of the load voltage at every point. The figures were recorded by `make datasheet-rf` (scripts/datasheet_rf.py) on a fresh clone of commit 76c461e, the drawing before output power control, outside CI, and are in doc/datasheet_rf.csv. They were not rerun on this drawing. Under mismatch P_out is the power delivered into the load's resistance, and the stress ratio is the rf bench's own (largest terminal voltage over its rating). Every point ran to its end.
+The rf bench at the band edges and into a load of 2:1 VSWR at eight phases of its reflection coefficient, at tt, ss_hot and ff_cold on the extracted core, with the second and third harmonics of the load voltage at every point. The figures were recorded by `make datasheet-rf` (scripts/datasheet_rf.py) at power level 3 on a clone of commit f77e040, outside CI, and are in doc/datasheet_rf.csv. The files name that commit 'with local changes': the one change was the name of the rf bench's stress measure in scripts/datasheet_rf.py, which the commit after it carries. At 2.44 GHz into 50 ohm each corner gives the figures of the CI run. Under mismatch P_out is the power delivered into the load's resistance, and the stress ratio is the rf bench's own (largest terminal voltage over its rating). Every point ran to its end.
 
 | Point | Load (ohm) | tt P_out (dBm) | tt drain efficiency (%) | ss_hot P_out (dBm) | ss_hot drain efficiency (%) | ff_cold P_out (dBm) | ff_cold drain efficiency (%) | Stress ratio, worst of the three |
 |---|---|---|---|---|---|---|---|---|
-| 2.400 GHz | 50 | 9.39 | 47.0 | 8.10 | 41.1 | 10.52 | 52.7 | 0.81 |
-| 2.440 GHz | 50 | 9.34 | 46.3 | 8.07 | 40.7 | 10.44 | 51.6 | 0.81 |
-| 2.4835 GHz | 50 | 9.27 | 45.3 | 8.05 | 40.2 | 10.35 | 50.3 | 0.80 |
-| 2:1, 0 degrees | 100 | 9.46 | 40.8 | 7.92 | 34.0 | 10.48 | 45.5 | 0.80 |
-| 2:1, 45 degrees | 69.5 + j36.8 | 8.50 | 40.0 | 7.42 | 35.0 | 9.30 | 44.0 | 0.80 |
-| 2:1, 90 degrees | 40 + j30 | 7.78 | 40.1 | 6.89 | 36.2 | 8.60 | 44.4 | 0.80 |
-| 2:1, 135 degrees | 28.1 + j14.9 | 7.62 | 41.0 | 6.69 | 37.3 | 8.55 | 46.2 | 0.81 |
-| 2:1, 180 degrees | 25 | 8.05 | 42.2 | 6.94 | 37.7 | 9.19 | 48.0 | 0.81 |
-| 2:1, 225 degrees | 28.1 - j14.9 | 8.90 | 42.0 | 7.50 | 36.8 | 10.29 | 48.3 | 0.82 |
-| 2:1, 270 degrees | 40 - j30 | 9.75 | 41.7 | 8.01 | 35.2 | 11.34 | 48.4 | 0.82 |
-| 2:1, 315 degrees | 69.5 - j36.8 | 10.01 | 41.6 | 8.13 | 34.0 | 11.45 | 47.8 | 0.81 |
+| 2.400 GHz | 50 | 9.38 | 47.5 | 8.02 | 40.9 | 10.53 | 53.6 | 0.83 |
+| 2.440 GHz | 50 | 9.31 | 46.7 | 7.98 | 40.5 | 10.44 | 52.6 | 0.83 |
+| 2.4835 GHz | 50 | 9.24 | 45.7 | 7.94 | 39.9 | 10.35 | 51.2 | 0.83 |
+| 2:1, 0 degrees | 100 | 9.47 | 42.1 | 7.87 | 34.6 | 10.50 | 47.0 | 0.84 |
+| 2:1, 45 degrees | 69.5 + j36.8 | 8.51 | 41.6 | 7.39 | 36.1 | 9.33 | 45.8 | 0.84 |
+| 2:1, 90 degrees | 40 + j30 | 7.78 | 41.4 | 6.84 | 37.0 | 8.62 | 46.2 | 0.83 |
+| 2:1, 135 degrees | 28.1 + j14.9 | 7.59 | 41.6 | 6.61 | 37.1 | 8.57 | 47.4 | 0.83 |
+| 2:1, 180 degrees | 25 | 8.02 | 42.0 | 6.83 | 36.5 | 9.19 | 48.3 | 0.83 |
+| 2:1, 225 degrees | 28.1 - j14.9 | 8.84 | 41.2 | 7.34 | 35.0 | 10.28 | 48.1 | 0.83 |
+| 2:1, 270 degrees | 40 - j30 | 9.69 | 41.2 | 7.83 | 33.8 | 11.32 | 48.5 | 0.83 |
+| 2:1, 315 degrees | 69.5 - j36.8 | 9.99 | 42.0 | 8.00 | 33.6 | 11.45 | 48.6 | 0.83 |
 
-Across the band P_out moves by at most 0.09 dB from its value at 2.44 GHz (ff_cold, 2.4835 GHz). Into a 2:1 load the output stays at or above 6.69 dBm at every phase and corner, lowest at 135 degrees at ss_hot, and no device comes nearer than 0.82 of its rating. The budgets of the output network (ginger-burst architecture, Harmonics at the load) are at least 6.0 dBm into 2:1, a stress ratio of at most 0.9 and P_out within 0.3 dB across the band, and all three are met.
+Across the band P_out moves by at most 0.09 dB from its value at 2.44 GHz (ff_cold, 2.4835 GHz). Into a 2:1 load the output stays at or above 6.61 dBm at every phase and corner, lowest at 135 degrees at ss_hot, and no device comes nearer than 0.84 of its rating (0.836 at 0 degrees at ff_cold). The budgets of the output network (ginger-burst architecture, Harmonics at the load) are at least 6.0 dBm into 2:1, a stress ratio of at most 0.9 and P_out within 0.3 dB across the band, and all three are met.
 
 | Point | Load (ohm) | tt H2 (dBc) | tt H3 (dBc) | ss_hot H2 (dBc) | ss_hot H3 (dBc) | ff_cold H2 (dBc) | ff_cold H3 (dBc) |
 |---|---|---|---|---|---|---|---|
-| 2.400 GHz | 50 | -47.9 | -49.1 | -46.0 | -43.6 | -34.5 | -39.2 |
-| 2.440 GHz | 50 | -46.3 | -45.7 | -42.4 | -42.0 | -36.8 | -42.3 |
-| 2.4835 GHz | 50 | -42.2 | -42.6 | -38.6 | -40.7 | -40.0 | -46.6 |
-| 2:1, 0 degrees | 100 | -44.5 | -48.2 | -37.8 | -46.5 | -37.5 | -44.4 |
-| 2:1, 45 degrees | 69.5 + j36.8 | -39.0 | -46.3 | -32.9 | -43.4 | -31.9 | -42.6 |
-| 2:1, 90 degrees | 40 + j30 | -36.7 | -44.0 | -30.0 | -40.3 | -29.9 | -40.0 |
-| 2:1, 135 degrees | 28.1 + j14.9 | -37.1 | -42.2 | -30.2 | -37.6 | -30.4 | -38.2 |
-| 2:1, 180 degrees | 25 | -39.1 | -42.5 | -33.1 | -37.0 | -31.6 | -38.5 |
-| 2:1, 225 degrees | 28.1 - j14.9 | -43.6 | -44.8 | -39.2 | -38.6 | -35.9 | -43.6 |
-| 2:1, 270 degrees | 40 - j30 | -48.9 | -49.6 | -43.4 | -44.2 | -40.9 | -46.6 |
-| 2:1, 315 degrees | 69.5 - j36.8 | -53.0 | -49.6 | -43.3 | -46.8 | -63.8 | -46.9 |
+| 2.400 GHz | 50 | -47.1 | -48.9 | -46.0 | -43.4 | -34.1 | -38.8 |
+| 2.440 GHz | 50 | -46.2 | -45.6 | -43.4 | -41.6 | -36.6 | -41.8 |
+| 2.4835 GHz | 50 | -42.5 | -42.4 | -40.5 | -40.4 | -40.1 | -45.9 |
+| 2:1, 0 degrees | 100 | -46.8 | -48.0 | -40.3 | -46.5 | -39.4 | -43.8 |
+| 2:1, 45 degrees | 69.5 + j36.8 | -40.7 | -45.9 | -34.8 | -43.1 | -33.0 | -42.0 |
+| 2:1, 90 degrees | 40 + j30 | -37.6 | -43.4 | -31.2 | -39.8 | -30.4 | -39.7 |
+| 2:1, 135 degrees | 28.1 + j14.9 | -37.4 | -41.9 | -31.1 | -37.1 | -30.3 | -37.8 |
+| 2:1, 180 degrees | 25 | -38.9 | -42.6 | -33.3 | -36.6 | -31.2 | -37.9 |
+| 2:1, 225 degrees | 28.1 - j14.9 | -42.8 | -44.4 | -38.6 | -38.0 | -35.3 | -43.2 |
+| 2:1, 270 degrees | 40 - j30 | -47.4 | -49.0 | -42.7 | -43.5 | -39.8 | -46.3 |
+| 2:1, 315 degrees | 69.5 - j36.8 | -52.5 | -49.5 | -44.4 | -46.8 | -53.3 | -46.4 |
 
-Into 50 ohm both harmonics stay at or below -34.5 dBc at every point of the three corners (H2 at 2.400 GHz at ff_cold), against -30 dBc. Into 2:1 the worst is H2 at -29.9 dBc (90 degrees at ff_cold), against the -25 dBc budget. The second-harmonic trap at the drain and the third-harmonic trap after the series inductor set these figures (see the RF path reference, Output network). At the five corners in CI the rows second_harmonic and third_harmonic hold H2 and H3 at 2.44 GHz to -30 dBc.
+Into 50 ohm both harmonics stay at or below -34.1 dBc at every point of the three corners (H2 at 2.400 GHz at ff_cold), against -30 dBc. Into 2:1 the worst is H2 at -30.3 dBc (135 degrees at ff_cold), against the -25 dBc budget. The second-harmonic trap at the drain and the third-harmonic trap after the series inductor set these figures (see the RF path reference, Output network). At the five corners in CI the rows second_harmonic and third_harmonic hold H2 and H3 at 2.44 GHz to -30 dBc.
 
 With the RF input terminated, the idle bench was run into the same eight loads at tt and ff_cold (doc/datasheet_idle.csv, same run). The growth is the change of the load power over the last 50 ns against the 50 ns before, so a point that oscillated would show a positive growth.
 
 | Load (ohm) | tt growth (dB) | tt load power (dBm) | ff_cold growth (dB) | ff_cold load power (dBm) |
 |---|---|---|---|---|
-| 100 | -0.136 | -112.8 | -0.019 | -123.4 |
-| 69.5 + j36.8 | 0.000 | -130.0 | 0.000 | -130.0 |
-| 40 + j30 | 0.000 | -130.0 | 0.000 | -130.0 |
+| 100 | -3.762 | -100.2 | -0.024 | -122.6 |
+| 69.5 + j36.8 | 0.000 | -129.7 | 0.000 | -130.0 |
+| 40 + j30 | 0.000 | -129.9 | 0.000 | -130.0 |
 | 28.1 + j14.9 | 0.000 | -130.0 | 0.000 | -130.0 |
-| 25 | -0.005 | -123.9 | -0.001 | -129.2 |
-| 28.1 - j14.9 | -0.012 | -121.3 | -0.002 | -128.5 |
-| 40 - j30 | -0.043 | -116.9 | -0.006 | -126.4 |
-| 69.5 - j36.8 | -0.102 | -113.8 | -0.014 | -124.2 |
+| 25 | -0.322 | -113.3 | -0.001 | -129.1 |
+| 28.1 - j14.9 | -0.663 | -110.0 | -0.002 | -128.3 |
+| 40 - j30 | -1.836 | -104.8 | -0.007 | -125.9 |
+| 69.5 - j36.8 | -3.210 | -101.3 | -0.018 | -123.5 |
 
-No point grows. The load power stays at or below -112.8 dBm, and at several phases it is at the bench's floor of -130 dBm.
+No point grows. The load power stays at or below -100.2 dBm (tt, 100 ohm, where it falls by 3.8 dB from one 50 ns window to the next), and at several phases it is at the bench's floor of -130 dBm.
 
 ## Enable
 

@@ -71,26 +71,26 @@ Magic writes pre_layout=0 on every device. The kit's cards then drop their own f
 
 The command bench overlap_bound stands in for it. It takes the netlist that signoff gives the rf bench, sets pre_layout=1 on every extracted device, and runs the rf bench on it. The cards' own overlap and fringe then come on top of Magic's capacitance, part of which is counted twice, so the bench reads low on power and high on DC power. Its rows hold the bound to the specification's limits (P_out at least 6 dBm and drain efficiency at least 25% at every corner, DC power at most 32 mW at tt).
 
-Before the output gate was resonated, the bound met those limits at the five corners but not at every crossing. At ss devices, bcs passives, 1.14 V and 85 C it gave 5.77 dBm and 24.2% (see the failure note on the overlap bound at a crossing). The gate is now resonated by an interstage inductor in pa_match (see the RF path reference, Interstage network), and the table compares the two netlists in the CI run named in the README.
+Before the output gate was resonated, the bound met those limits at the five corners but not at every crossing. At ss devices, bcs passives, 1.14 V and 85 C it gave 5.77 dBm and 24.2% (see the failure note on the overlap bound at a crossing). The gate is now resonated by an interstage inductor in pa_match (see the RF path reference, Interstage network), and the table compares the two netlists in the CI run of commit 6cbcd31 at power level 3, on the drawing with the auxiliary slices of output power control (the CI run of f77e040 gave the same figures).
 
 | Corner | P_out (dBm), extraction as signed off | P_out (dBm), bound | drain efficiency (%), extraction | drain efficiency (%), bound | DC power (mW), extraction | DC power (mW), bound |
 |---|---|---|---|---|---|---|
-| tt | 9.34 | 9.17 | 46.3 | 43.8 | 24.3 | 25.2 |
-| ss_cold | 9.08 | 8.82 | 44.7 | 41.8 | 22.4 | 22.6 |
-| ss_hot | 8.07 | 7.70 | 40.7 | 37.5 | 20.1 | 20.1 |
-| ff_cold | 10.44 | 10.30 | 51.6 | 49.0 | 29.0 | 30.3 |
-| ff_hot | 9.62 | 9.47 | 48.5 | 46.6 | 26.4 | 27.4 |
+| tt | 9.31 | 9.10 | 46.7 | 43.5 | 24.2 | 25.1 |
+| ss_cold | 8.99 | 8.67 | 44.5 | 41.4 | 22.1 | 22.0 |
+| ss_hot | 7.98 | 7.52 | 40.5 | 36.7 | 19.8 | 19.7 |
+| ff_cold | 10.44 | 10.27 | 52.6 | 49.0 | 28.9 | 30.4 |
+| ff_hot | 9.61 | 9.42 | 49.0 | 46.3 | 26.4 | 27.6 |
 
-The revision set its own design targets, which ease no limit of the specification. Each is met in that run and in the crossing record.
+The revision set its own design targets, which ease no limit of the specification. Each is met in that run and in the crossing record (doc/crossings.md, `make crossings` on a clone of commit f77e040, outside CI).
 
 | Target | Value | Figure | Source |
 |---|---|---|---|
-| P_out on the bound, every corner | at least 7.0 dBm | 7.70 dBm (ss_hot) | CI run |
-| P_out on the bound, every crossing | at least 6.5 dBm | 7.84 dBm (ss devices, bcs passives, 1.14 V, 85 C) | crossing record |
-| drain efficiency on the bound, every corner and crossing | at least 35% | 37.5% (ss_hot), 38.5% at the same crossing | CI run, crossing record |
-| DC power at tt, extraction as signed off | at most 25 mW | 24.3 mW | CI run |
-| DC power at tt, bound | at most 27 mW | 25.2 mW | CI run |
-| enable, every corner, extraction | at most 100 ns | 65.2 ns (ss_hot) | CI run |
+| P_out on the bound, every corner | at least 7.0 dBm | 7.52 dBm (ss_hot) | CI run |
+| P_out on the bound, every crossing | at least 6.5 dBm | 7.64 dBm (ss devices, bcs passives, 1.14 V, 85 C) | crossing record |
+| drain efficiency on the bound, every corner and crossing | at least 35% | 36.7% (ss_hot), 36.9% at the same crossing | CI run, crossing record |
+| DC power at tt, extraction as signed off | at most 25 mW | 24.2 mW | CI run |
+| DC power at tt, bound | at most 27 mW | 25.1 mW | CI run |
+| enable, every corner, extraction | at most 100 ns | 82.4 ns (ss_hot) | CI run |
 
 ## Supply decoupling
 

@@ -614,4 +614,4 @@ Those fingers cannot be brought within the rule in the drawn area. The PCell's s
 
 The sizes in the schematics are unchanged. After the redraw `signoff run -j 2` ends in SIGNOFF PASS with zero DRC errors and an LVS match for signoff/pa_driver.toml, signoff/pa_out.toml (its planted fault still caught) and signoff/pa_core.toml (its planted fault still caught, quiescent current 11.34 to 14.41 mA on Magic's netlist). pa_out is 4 um taller, and the core keeps its outline.
 
-On the merged extraction of the redrawn core with the low-pass output network, the rf bench at tt (`signoff sim signoff/pa.toml rf --corner tt --samples 0`) gives 9.335 dBm, 46.26% drain efficiency and 24.34 mW, with the second and third harmonics at -46.3 and -45.7 dBc. The overlap bound at ss_hot (`signoff sim signoff/pa.toml overlap_bound --corner ss_hot` on the same netlist) gives 7.70 dBm, 37.49% and 20.15 mW, so the project's targets on the bound (7.0 dBm, 35% and 27 mW) still hold there. Neither bench was run on the previous drawing with this output network, so the cost of the extra metal is known only from the extraction, 22 fF more on the drain of pa_out and 33 fF more wiring capacitance in the core. The other corners and the crossings were not rerun.
+On the merged extraction of the redrawn core with the low-pass output network, the rf bench at tt (`signoff sim signoff/pa.toml rf --corner tt --samples 0`) gives 9.335 dBm, 46.26% drain efficiency and 24.34 mW, with the second and third harmonics at -46.3 and -45.7 dBc. The overlap bound at ss_hot (`signoff sim signoff/pa.toml overlap_bound --corner ss_hot` on the same netlist) gives 7.70 dBm, 37.49% and 20.15 mW, so the project's targets on the bound (7.0 dBm, 35% and 27 mW) still hold there. Neither bench was run on the previous drawing with this output network, so the cost of the extra metal is known only from the extraction, 22 fF more on the drain of pa_out and 33 fF more wiring capacitance in the core. The other corners and the crossings were not rerun on that drawing. On the drawing with the auxiliary slices of output power control, every corner is in the CI run named in the README and every crossing in the crossing record (doc/crossings.md, commit f77e040).

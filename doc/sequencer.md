@@ -145,7 +145,7 @@ Both views have the same ports: `.subckt pa_ctrl clk rst_n en pwr1 pwr0 bias_on 
 | RTL in d_cosim | circuits/pa_ctrl_cosim.spice | benches with RF (enable) |
 | kit cells at transistor level | build/pa_ctrl/pa_ctrl.spice | powerdown, where the clock pin current counts |
 
-circuits/ginger_burst.spice still instantiates pa_ctrl with the nine ports that it had before pwr and slice_on were added, and has no pwr input. The enable and powerdown benches therefore cannot run on these views until the top level is joined to them, and the figures below come from the views alone.
+circuits/ginger_burst.spice instantiates pa_ctrl with these ports and takes pwr1 and pwr0 at the top level, so the enable, enable_l0 and powerdown benches of signoff/pa.toml run on these views. The figures below come from the views alone.
 
 In the d_cosim view each input, pwr1 and pwr0 included, passes a kit buffer (sg13g2_buf_1), so it loads its source like a gate, and then an adc_bridge with its threshold at vdd/2. Icarus runs build/pa_ctrl/pa_ctrl.vvp, and dac_bridge outputs at vdd levels drive the same kit output buffers as in the synthesised netlist. Bridge and d_cosim delays are 100 ps instead of the 1 ns default, to keep bias_on and drv_on within 2 ns of en. The d_cosim vectors follow the port order of module pa_ctrl, and d_cosim maps a vector port from its left index to its right, so pwr[1] comes before pwr[0] and slice_on[3] directly follows ready. The .vvp must be rebuilt with `make logic` after an RTL change. d_cosim runs it in the libvvp.so of ngspice's own install, which refuses a file from another Icarus version, so the build compiles it with the iverilog beside ngspice and fails when the versions differ.
 
