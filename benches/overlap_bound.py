@@ -3,11 +3,10 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from spice_log import SpiceLogError, bench_deck, extracted_cells, flat_probes, read_figures, signoff_paths
+from spice_log import SpiceLogError, bench_deck, extracted_cells, flat_probes, read_figures, run_ngspice, signoff_paths
 
 FIGURES = ("pout_dbm", "gain_db", "de_pct", "pdc_mw")
 BoundError = SpiceLogError
@@ -43,12 +42,7 @@ def main():
         flat = extracted_cells(netlist.read_text(), args.flat)
         deck = flat_probes(Path(args.deck).read_text(), flat)
         deck = bench_deck(deck, header, run_dir / "cells_bound.spice", Path.cwd())
-        (run_dir / "bound.sp").write_text(deck)
-        run = subprocess.run(["ngspice", "-b", "bound.sp"], cwd=run_dir, capture_output=True, text=True)
-        (run_dir / "bound.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0:
-            raise BoundError(f"ngspice exited with {run.returncode}, see {run_dir / 'bound.log'}")
-        figures = read_figures(run.stdout + run.stderr, FIGURES)
+        figures = read_figures(run_ngspice("bound", deck, run_dir), FIGURES)
     except (OSError, BoundError) as error:
         raise SystemExit(f"overlap_bound: {error}")
 

@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -163,7 +162,7 @@ def main():
         fraction = fingers(args.level) / MAIN_FINGERS
         inputs, efficiency = model_inputs(sweep, figures["drive"], figures["network"], fraction)
         result = compare(inputs, efficiency, figures["rf"]["pout_dbm"])
-    except (OSError, ValueError, subprocess.TimeoutExpired, ModelBenchError, LevelError) as error:
+    except (OSError, ValueError, ModelBenchError, LevelError) as error:
         raise SystemExit(f"model: {error}")
 
     for name, value in result.items():

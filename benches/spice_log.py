@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+STOPPED = re.compile(r"timestep too small|\baborted\b", re.IGNORECASE)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
@@ -68,10 +69,14 @@ def flat_probes(deck, cells):
 
 
 def read_figures(log, names):
-    """The first value printed as 'name = value' for each name; an error line or a missing name fails."""
+    """The first value printed as 'name = value' for each name; an error line, a run that stopped
+    or a missing name fails."""
     for line in log.splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
             raise SpiceLogError(f"ngspice: {line.strip()}")
+        # ngspice reports a stopped transient as 'timestep too small' and 'simulation(s) aborted'
+        if STOPPED.search(line):
+            raise SpiceLogError(f"ngspice stopped: {line.strip()}")
     figures = {}
     for line in log.splitlines():
         match = PRINTED.match(line.strip())

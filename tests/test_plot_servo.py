@@ -194,7 +194,7 @@ def test_corner_against_another_deck_figure_fails(tmp_path):
 
 def test_stopped_run_names_the_corner(tmp_path):
     path = write_waveform(tmp_path / "wave.txt", *first_order(2e-3, 20e-9))
-    with pytest.raises(StepError, match="^ss_hot: ngspice printed no step_peak_mv"):
+    with pytest.raises(StepError, match="^ss_hot: ngspice stopped: doAnalyses: TRAN:  Timestep too small"):
         plot_servo.corner_result("ss_hot", (CASES / "servo_step_stopped.log").read_text(), path, STEP)
 
 
@@ -218,7 +218,8 @@ def test_stopped_corner_fails_the_script(tmp_path, monkeypatch, capsys):
     plot = tmp_path / "servo_step.png"
     assert plot_servo.main(["--out", str(tmp_path / "runs"), "--plot", str(plot), "--jobs", "1"]) == 1
     errors = capsys.readouterr().err.splitlines()
-    assert errors == ["plot_servo.py: ss_hot: ngspice printed no step_peak_mv, step_final_mv, step_settle_ns"]
+    assert errors == ["plot_servo.py: ss_hot: ngspice stopped: doAnalyses: TRAN:  Timestep too small; time = 3.41208e-07, "
+                      'timestep = 1.25e-19: trouble with node "xcore_c.vgb"']
     assert not plot.exists()
 
 

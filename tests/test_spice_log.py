@@ -33,3 +33,21 @@ def test_run_ngspice_writes_deck_and_log(tmp_path):
 def test_run_ngspice_failure_raises(tmp_path):
     with pytest.raises(spice_log.SpiceLogError, match="ngspice exited"):
         spice_log.run_ngspice("broken", "broken\n.include /nonexistent/nokit.lib\n.control\nquit 3\n.endc\n.end\n", tmp_path)
+
+
+# ngspice's own wording for a transient that stops, typed in from its messages
+STOPPED_LINES = [
+    'doAnalyses: TRAN:  Timestep too small; time = 1.2e-08, timestep = 1.25e-22: trouble with node "drain"',
+    "tran simulation(s) aborted",
+]
+
+
+def test_read_figures_takes_a_whole_run():
+    assert spice_log.read_figures("pout_dbm = 9.3\nde_pct = 46.7\n", ["pout_dbm", "de_pct"]) == {
+        "pout_dbm": 9.3, "de_pct": 46.7}
+
+
+@pytest.mark.parametrize("line", STOPPED_LINES)
+def test_read_figures_refuses_a_run_that_stopped(line):
+    with pytest.raises(SpiceLogError, match="stopped"):
+        spice_log.read_figures(f"pout_dbm = 9.3\n{line}\nde_pct = 46.7\n", ["pout_dbm", "de_pct"])
