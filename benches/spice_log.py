@@ -95,10 +95,13 @@ def read_figures(log, names):
     return figures
 
 
-def run_ngspice(name, deck, run_dir):
-    """Write the deck as name.sp in the run folder, run ngspice in batch there and return its log."""
+def run_ngspice(name, deck, run_dir, home=None):
+    """Write the deck as name.sp in the run folder, run ngspice in batch there and return its log.
+    home, where given, is the folder whose .spiceinit loads the kit's compact models."""
     (run_dir / f"{name}.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True, text=True)
+    environment = None if home is None else dict(os.environ, HOME=str(home))
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True, text=True,
+                         errors="replace", env=environment)
     log = run.stdout + run.stderr
     (run_dir / f"{name}.log").write_text(log)
     if run.returncode != 0:

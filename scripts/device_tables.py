@@ -12,7 +12,6 @@ import sys
 import numpy as np
 
 KIT = "ihp-sg13g2"
-NGSPICE_TIMEOUT = 300
 
 CORNERS = {
     "tt": {"process": "tt", "vdd": 1.20, "temp": 27},
@@ -99,11 +98,9 @@ def run_ngspice(deck, run_dir, expected=(), files=()):
     environment = dict(os.environ, PDK=KIT)
     try:
         process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=environment,
-                                 capture_output=True, text=True, timeout=NGSPICE_TIMEOUT)
+                                 capture_output=True, text=True)
     except FileNotFoundError:
         raise SimulationError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice timed out in {run_dir}") from None
     (run_dir / "ngspice.log").write_text(process.stdout + process.stderr)
 
     if process.returncode != 0:

@@ -3,17 +3,15 @@
 
 import argparse
 import concurrent.futures
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import spice_log  # noqa: E402
-from spice_log import SpiceLogError, read_figures, signoff_corner_deck  # noqa: E402
+from spice_log import SpiceLogError, read_figures, run_ngspice, signoff_corner_deck  # noqa: E402
 
 import matplotlib  # noqa: E402
 
@@ -191,19 +189,11 @@ def run_corner(config, corner, out):
         raise named(corner, error) from error
     try:
         step = step_time(deck)
-        (folder / "servo_step.sp").write_text(waveform_deck(deck))
         (folder / WAVEFORM).unlink(missing_ok=True)
-
         # ngspice reads the kit's osdi models from the .spiceinit that signoff leaves in the run
-        environment = dict(os.environ, HOME=str(folder.parents[2] / "spice"))
-        run = subprocess.run(["ngspice", "-b", "servo_step.sp"], cwd=folder, capture_output=True, text=True,
-                             env=environment)
-        log = run.stdout + run.stderr
-        (folder / "servo_step.log").write_text(log)
-    except (OSError, StepError) as error:
+        log = run_ngspice("servo_step", waveform_deck(deck), folder, home=folder.parents[2] / "spice")
+    except (OSError, StepError, SpiceLogError) as error:
         raise named(corner, error) from error
-    if run.returncode != 0:
-        raise StepError(f"{corner}: ngspice exited with {run.returncode}, see {folder / 'servo_step.log'}")
     return corner_result(corner, log, folder / WAVEFORM, step)
 
 

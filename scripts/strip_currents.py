@@ -4,7 +4,6 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from spice_log import SpiceLogError, read_figures  # noqa: E402
+from spice_log import SpiceLogError, read_figures, run_ngspice  # noqa: E402
 
 ACTIV, POLY, CONT = (1, 0), (5, 0), (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
@@ -730,13 +729,9 @@ def probe(args):
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text((out / args.corner / "spice" / ".spiceinit").read_text())
     (run / "cells.spice").write_text(insert_probes((folder / "cells.spice").read_text()))
-    (run / "run.sp").write_text(deck[:deck.index(".control")] + probe_control(deck))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (run / "run.log").write_text(log)
     names = [f"{name}_{statistic}" for name in PROBES for statistic in STATISTICS]
     try:
-        figures = read_figures(log, names)
+        figures = read_figures(run_ngspice("run", deck[:deck.index(".control")] + probe_control(deck), run), names)
     except SpiceLogError as error:
         raise CheckError(f"{run / 'run.log'}: {error}") from error
     lines = [f"corner = {args.corner}"] + [f"{name} = {figures[name]:.6g}" for name in names]

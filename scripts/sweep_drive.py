@@ -4,16 +4,14 @@
 import argparse
 import concurrent.futures
 import csv
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import matplotlib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
-from spice_log import SpiceLogError, read_figures, signoff_corner_deck  # noqa: E402
+from spice_log import SpiceLogError, read_figures, run_ngspice, signoff_corner_deck  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -36,16 +34,12 @@ def corner_deck(config, corner, out):
 
 def run_point(folder, text, corner, power):
     name = f"sweep_{power:+g}".replace("+", "p").replace("-", "m")
-    (folder / f"{name}.sp").write_text(POWER_LINE.sub(f".param f0=2.44e9 pav_dbm={power:g}", text))
-    # ngspice reads the kit's osdi models from the .spiceinit that signoff leaves in the run
-    environment = dict(os.environ, HOME=str(folder.parents[2] / "spice"))
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                         timeout=1800, env=environment)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0:
-        raise SweepError(f"{corner} at {power:g} dBm: ngspice exited with {run.returncode}")
-    figures = read_figures(log, FIGURES)
+    deck = POWER_LINE.sub(f".param f0=2.44e9 pav_dbm={power:g}", text)
+    try:
+        # ngspice reads the kit's osdi models from the .spiceinit that signoff leaves in the run
+        figures = read_figures(run_ngspice(name, deck, folder, home=folder.parents[2] / "spice"), FIGURES)
+    except SpiceLogError as error:
+        raise SweepError(f"{corner} at {power:g} dBm: {error}") from error
 
     # the rf deck prints its gain for -4 dBm available, so it is taken again here
     figures["gain_db"] = figures["pout_dbm"] - power
@@ -92,7 +86,7 @@ def main(argv=None):
             decks = dict(zip(corners, pool.map(lambda corner: corner_deck(args.config, corner, out), corners)))
             jobs = [pool.submit(run_point, *decks[corner], corner, power) for corner in corners for power in powers]
             rows = [job.result() for job in jobs]
-    except (OSError, ValueError, subprocess.TimeoutExpired, SweepError, SpiceLogError) as error:
+    except (OSError, ValueError, SweepError, SpiceLogError) as error:
         print(f"sweep_drive.py: {error}", file=sys.stderr)
         return 1
 

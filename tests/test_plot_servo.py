@@ -214,7 +214,7 @@ def test_stopped_corner_fails_the_script(tmp_path, monkeypatch, capsys):
         return subprocess.CompletedProcess(command, 0, log_text(figures), "")
 
     monkeypatch.setattr(plot_servo, "signoff_corner_deck", corner_deck)
-    monkeypatch.setattr(plot_servo.subprocess, "run", ngspice)
+    monkeypatch.setattr(plot_servo.spice_log.subprocess, "run", ngspice)
     plot = tmp_path / "servo_step.png"
     assert plot_servo.main(["--out", str(tmp_path / "runs"), "--plot", str(plot), "--jobs", "1"]) == 1
     errors = capsys.readouterr().err.splitlines()
@@ -238,7 +238,7 @@ def test_three_corners_plot_and_print(tmp_path, monkeypatch, capsys):
         return subprocess.CompletedProcess(command, 0, log_text(plot_servo.step_figures(*wave, STEP)), "")
 
     monkeypatch.setattr(plot_servo, "signoff_corner_deck", corner_deck)
-    monkeypatch.setattr(plot_servo.subprocess, "run", ngspice)
+    monkeypatch.setattr(plot_servo.spice_log.subprocess, "run", ngspice)
     plot = tmp_path / "servo_step.png"
     assert plot_servo.main(["--out", str(tmp_path / "runs"), "--plot", str(plot), "--jobs", "1"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())

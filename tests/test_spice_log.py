@@ -51,3 +51,14 @@ def test_read_figures_takes_a_whole_run():
 def test_read_figures_refuses_a_run_that_stopped(line):
     with pytest.raises(SpiceLogError, match="stopped"):
         spice_log.read_figures(f"pout_dbm = 9.3\n{line}\nde_pct = 46.7\n", ["pout_dbm", "de_pct"])
+
+
+def test_run_ngspice_reads_the_spiceinit_of_home(tmp_path):
+    home = tmp_path / "spice"
+    home.mkdir()
+    (home / ".spiceinit").write_text("* init of the run's home\necho home-spiceinit-read\n")
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    deck = "divider\nv1 a 0 2\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    assert "home-spiceinit-read" in spice_log.run_ngspice("divider", deck, run_dir, home=home)
+    assert "home-spiceinit-read" not in spice_log.run_ngspice("divider", deck, run_dir, home=tmp_path)
