@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of ginger-burst was reviewed before any circuit was designed, and a second set of cases (C1 and C2) was raised later against the same plan. Each row below is a fault that was shown with a concrete failing case, the fix taken in the design, and the bench or test that now covers it. Rows D1 to D4 are faults that only simulations of the whole amplifier showed. Their notes are in doc/failures. Rows S1 to S4 come from a review of the design as built on the schematic, rows R1 to R5 from a review of the plan for the drawn core, rows F1 to F4 from a review of the resonated output gate, and rows H1 to H5 from a review of the plans for the harmonics at the load and for output power control. Row D5 is the miss on the overlap bound that led to it, row D6 a bench that the assembled core broke, and rows D7 and D8 faults that the simulations of the power levels showed.
+The plan of ginger-burst was reviewed before any circuit was designed, and a second set of cases (C1 and C2) was raised later against the same plan. Each row below is a fault that was shown with a concrete failing case, the fix taken in the design, and the bench or test that now covers it. Rows D1 to D4 are faults that only simulations of the whole amplifier showed. Their notes are in doc/failures. Rows S1 to S4 come from a review of the design as built on the schematic, rows R1 to R5 from a review of the plan for the drawn core, rows F1 to F4 from a review of the resonated output gate, and rows H1 to H5 from a review of the plans for the harmonics at the load and for output power control. Row D5 is the miss on the overlap bound that led to it, row D6 a bench that the assembled core broke, rows D7 and D8 faults that the simulations of the power levels showed, and row D9 a gap in the documents that a run of the whole top level showed.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,8 @@ The plan of ginger-burst was reviewed before any circuit was designed, and a sec
      - serious
      - Output clamps on the segments and a hold device on the main gate (doc/failures/idle-slice-feedthrough.md).
      - rf and the level decks at every corner (stress rows)
+   * - D9
+     - The stress rows named neither their rating nor their window; a burst's first nanoseconds stress the input inverter's PMOS more, and more drive can pass its rating.
+     - serious
+     - The datasheet names both; -4 dBm is the maximum drive.
+     - none: only the documents changed

@@ -1,6 +1,6 @@
 # ginger-burst
 
-ginger-burst is a 2.44 GHz class-AB power amplifier driver on IHP SG13G2 for a duty-cycled short-range transceiver. It delivers at least 6 dBm into 50 ohm from a 1.14 to 1.26 V supply over -40 to 85 C, and it is back within 1 dB of full power 200 ns after enable. The output device and its load line are sized with an on-resistance-aware Fourier model of the drain waveforms (Gogineni, del Alamo and Valdes-Garcia, "Analytical Model for RF Power Performance of Deeply Scaled CMOS Devices", IEEE RFIC 2011, section II), because at 1.2 V the on-resistance, not the supply, sets the knee.
+ginger-burst is a 2.44 GHz class-AB power amplifier driver on IHP SG13G2 for a duty-cycled short-range transceiver. It delivers at least 6 dBm into 50 ohm from a 1.14 to 1.26 V supply over -40 to 85 C with -4 dBm available at its input, which is also the largest drive of its operating conditions, and it is back within 1 dB of full power 200 ns after enable. The output device and its load line are sized with an on-resistance-aware Fourier model of the drain waveforms (Gogineni, del Alamo and Valdes-Garcia, "Analytical Model for RF Power Performance of Deeply Scaled CMOS Devices", IEEE RFIC 2011, section II), because at 1.2 V the on-resistance, not the supply, sets the knee.
 
 ```
                       +------------------ pa_core, drawn and extracted -----------------+
@@ -41,7 +41,7 @@ Every figure below comes from one run of `bash .ci/run` in a fresh clone of comm
 | drain efficiency, inductor losses included (rf.de_pct) | at least 25% | 40.5% | ss_hot | 40.5 to 52.6% |
 | drain efficiency, stretch (rf.de_pct) | at least 35% at tt | 46.7% | tt | |
 | DC power while transmitting (rf.pdc_mw) | at most 32 mW at tt | 24.2 mW | tt | |
-| device stress over rating (rf.stress_ratio) | at most 1 | 0.83 | ff_cold | 0.75 to 0.83 |
+| device stress in steady transmission, over the process specification's gate-source rating (rf.stress_ratio) | at most 1 | 0.83 | ff_cold | 0.75 to 0.83 |
 | second harmonic of the load voltage (rf.h2_dbc) | at most -30 dBc | -36.6 dBc | ff_cold | -46.2 to -36.6 dBc |
 | third harmonic of the load voltage (rf.h3_dbc) | at most -30 dBc | -39.8 dBc | ss_cold | -45.6 to -39.8 dBc |
 | enable to within 1 dB of final P_out (enable.settle_ns) | at most 200 ns | 82.4 ns | ss_hot | 35.7 to 82.4 ns |
@@ -73,7 +73,7 @@ The power levels, on the same run and netlists. Their rows are the project's own
 | step from level 1 to 0 (levels.step_10_db) | 2 to 8 dB | 6.35 dB | ss_hot | 5.91 to 6.35 dB |
 | level 3 over level 0 (levels.range_db) | at least 12 dB | 14.38 dB | ff_cold | 14.38 to 19.75 dB |
 | DC power falling with each level (levels.pdc_fall_32_mw, _21_mw, _10_mw) | above 0 at tt | 3.91 mW | tt | 24.16, 17.63, 10.18 and 6.27 mW at tt |
-| stress ratio at every level (rf, rf_l2, rf_l1, rf_l0 .stress_ratio) | at most 0.9 | 0.83 | ff_cold | 0.70 to 0.83 |
+| stress ratio at every level, on the same basis (rf, rf_l2, rf_l1, rf_l0 .stress_ratio) | at most 0.9 | 0.83 | ff_cold | 0.70 to 0.83 |
 | enable at level 0 (enable_l0.settle_ns) | at most 200 ns | 73.0 ns | ss_hot | 11.5 to 73.0 ns |
 | model against the transistors at levels 2, 1, 0 (model_l2, model_l1, model_l0 .pout_error_db) | at most 1.5 dB | 0.65 dB | ff_cold, level 2 | 0.01 to 0.65 dB |
 

@@ -26,7 +26,7 @@ The output stage is a 700 um thick-oxide NMOS (sg13_hv_nmos, L = 0.6 um) in comm
 | vdd, vdd_pa | 1.14 | 1.20 | 1.26 | V |
 | temperature | -40 | 27 | 85 | C |
 | carrier frequency | | 2.44 | | GHz |
-| available input power | | -4 | | dBm |
+| available input power | | -4 | -4 | dBm |
 | source and load impedance | | 50 | | ohm |
 | clk frequency | | 32 | | MHz |
 
@@ -64,6 +64,8 @@ Every figure comes from `signoff run signoff/pa.toml` in `bash .ci/run` on a fre
 | sequencer routing and DRC violations | at most 0 | 0 | | | | | 0 | stock flow |
 | sequencer slack, slow corner, 5% derate (ns) | at least 0 | 0.382 | | | | | 0.382 | stock flow |
 | sequencer slack, fast corner, 5% derate (ns) | at least 0 | 0.131 | | | | | 0.131 | stock flow |
+
+Device voltage over its rating is the largest voltage between any two of gate, drain and source of a transistor, over the SG13G2 Process Specification's maximum gate-source voltage: 1.65 V for thin-oxide devices (sections 2.1 and 2.2) and 3.3 V for thick-oxide devices of L = 0.6 um or more (section 2.4). The rf bench takes the output array's drain against vss, every slice's gate against vss and the drain's height above every slice's gate, over 3.3 V, and every thin-oxide node of the driver against both rails, over 1.65 V. Junction voltages to the bulk are not counted as a limit of their own, and the model cards' lower safe-operating-area limits are not used: 1.6 V on every terminal pair of the thin-oxide cards, bulk included, and on the thick-oxide card 3.0 V between gate, drain and source and 1.6 V from drain or source to bulk. The rows are taken in steady transmission, over the last 20 carrier cycles of the rf bench, and do not cover the first nanoseconds of a burst, when the driver's input is still at its power-down level while its supply has risen.
 
 The DC power limit and the bound's DC power row apply at tt only, and the other corners are given for information. Magic writes pre_layout=0 on every device of the extraction, so the kit's device cards leave out part of their gate overlap and fringe capacitance, which Magic does not extract back. The extracted figures can therefore read optimistic, and this stays open in signoff/pending as a limit of the sign-off's extraction. The overlap bound rows put the cards' own overlap back on top of Magic's capacitance, which counts some of it twice, and every limit holds there too at the five corners in CI. At the crossings of the ranges, run by `make crossings` on a clone of commit f77e040 outside CI, the bound gives at least 7.64 dBm and 36.9% drain efficiency at level 3 (ss devices, bcs passives, 1.14 V, 85 C; doc/crossings.md). The sequencer's DRC count leaves out the global density and coverage rules of the flow's KLayout deck (15 findings), which hold for the filled chip, not for the 110 um block.
 
@@ -111,7 +113,7 @@ pwr[1:0] selects one of four output power levels for each burst. Level 3 is the 
 | model P_out against the transistors, level 1 (dB) | at most 1.5 | 0.06 | 0.06 | 0.09 | 0.05 | 0.32 | 0.32 | model and extracted core |
 | model P_out against the transistors, level 0 (dB) | at most 1.5 | 0.03 | 0.12 | 0.47 | 0.01 | 0.33 | 0.47 | model and extracted core |
 
-Level 3's stress ratio is held to 0.9 as well, and is at most 0.83. The lower levels' stress stays near level 3's because the figure takes every thin-oxide node of the driver against both rails, and the idle nodes of the off main slice sit near vss. The DC power rows apply at tt only. The lower levels keep the driver's first two stages running, so at level 0 the core supply (driver, bias and start-up) draws 3.55 mW of the 6.27 mW at tt. Into 50 ohm the harmonics at the lower levels are at most -43.2 dBc (H2) and -42.4 dBc (H3), both at level 2, ff_cold, in the runs above.
+Level 3's stress ratio is held to 0.9 as well, and is at most 0.83. Every stress row is taken on the basis given under Electrical characteristics: steady transmission, over the process specification's gate-source rating. The lower levels' stress stays near level 3's because the figure takes every thin-oxide node of the driver against both rails, and the idle nodes of the off main slice sit near vss. The DC power rows apply at tt only. The lower levels keep the driver's first two stages running, so at level 0 the core supply (driver, bias and start-up) draws 3.55 mW of the 6.27 mW at tt. Into 50 ohm the harmonics at the lower levels are at most -43.2 dBc (H2) and -42.4 dBc (H3), both at level 2, ff_cold, in the runs above.
 
 ![P_out against power level, model and transistors](plots/levels.png)
 
@@ -121,11 +123,11 @@ The plot is drawn by `make plots` (scripts/plot_levels.py) from the model benche
 
 ![P_out and drain efficiency against available input power](plots/drive_sweep.png)
 
-P_out and drain efficiency from the rf bench at -12 to 0 dBm of available input power, at tt and the two extreme corners for output power (ss_hot and ff_cold), on the extracted core at power level 3. The curves were recorded by `make drive-sweep` (scripts/sweep_drive.py) on a clone of commit f77e040, outside CI, and the figures are in doc/drive_sweep.csv. At -4 dBm each corner gives the figures of the CI run. At tt the output stays within 0.19 dB of its -4 dBm value down to -12 dBm, and at ff_cold within 0.05 dB. At ss_hot it is 7.98 dBm at -4 dBm, 7.72 dBm at -8 dBm and 6.62 dBm at -12 dBm, so with the resonated gate the 6 dBm limit is met with 8 dB less drive than specified at every corner of the sweep.
+P_out and drain efficiency from the rf bench at -12 to 0 dBm of available input power, at tt and the two extreme corners for output power (ss_hot and ff_cold), on the extracted core at power level 3. The curves were recorded by `make drive-sweep` (scripts/sweep_drive.py) on a clone of commit f77e040, outside CI, and the figures are in doc/drive_sweep.csv. At -4 dBm each corner gives the figures of the CI run. At tt the output stays within 0.19 dB of its -4 dBm value down to -12 dBm, and at ff_cold within 0.05 dB. At ss_hot it is 7.98 dBm at -4 dBm, 7.72 dBm at -8 dBm and 6.62 dBm at -12 dBm, so with the resonated gate the 6 dBm limit is met with 8 dB less drive than specified at every corner of the sweep. Drives above -4 dBm are shown for P_out and drain efficiency only and lie outside the operating conditions, whose maximum drive is -4 dBm.
 
 ## Band, load mismatch and harmonics
 
-The rf bench at the band edges and into a load of 2:1 VSWR at eight phases of its reflection coefficient, at tt, ss_hot and ff_cold on the extracted core, with the second and third harmonics of the load voltage at every point. The figures were recorded by `make datasheet-rf` (scripts/datasheet_rf.py) at power level 3 on a clone of commit f77e040, outside CI, and are in doc/datasheet_rf.csv. The files name that commit 'with local changes': the one change was the name of the rf bench's stress measure in scripts/datasheet_rf.py, which the commit after it carries. At 2.44 GHz into 50 ohm each corner gives the figures of the CI run. Under mismatch P_out is the power delivered into the load's resistance, and the stress ratio is the rf bench's own (largest terminal voltage over its rating). Every point ran to its end.
+The rf bench at the band edges and into a load of 2:1 VSWR at eight phases of its reflection coefficient, at tt, ss_hot and ff_cold on the extracted core, with the second and third harmonics of the load voltage at every point. The figures were recorded by `make datasheet-rf` (scripts/datasheet_rf.py) at power level 3 on a clone of commit f77e040, outside CI, and are in doc/datasheet_rf.csv. The files name that commit 'with local changes': the one change was the name of the rf bench's stress measure in scripts/datasheet_rf.py, which the commit after it carries. At 2.44 GHz into 50 ohm each corner gives the figures of the CI run. Under mismatch P_out is the power delivered into the load's resistance, and the stress ratio is the rf bench's own, in steady transmission over the process specification's gate-source rating (see the notes under Electrical characteristics). Every point ran to its end.
 
 | Point | Load (ohm) | tt P_out (dBm) | tt drain efficiency (%) | ss_hot P_out (dBm) | ss_hot drain efficiency (%) | ff_cold P_out (dBm) | ff_cold drain efficiency (%) | Stress ratio, worst of the three |
 |---|---|---|---|---|---|---|---|---|
